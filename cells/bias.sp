@@ -1,0 +1,43 @@
+.subckt bias VDD VSS IREF ENA ENB VNB VNC VPB VPC FLR
+
+* NMOS REFERENCE
+* IREF runs through the resistor into a cascoded diode, so the pin voltage is VNC and the
+* resistor bottom is VNB. The stack stays on in power-down and keeps the pin from floating.
+XRN IREF NG VSS rppd w=0.5u l=30u                $ 16 k at 10 uA puts the unit VDS near 0.18 V
+XMRC NG IREF NX VSS sg13_lv_nmos w=10u l=1u ng=10 $ ten cascode units at unit density
+XMR NX NG VSS VSS sg13_lv_nmos w=10u l=4u ng=10   $ ten units, 10 uA gives 1 uA per unit
+
+* DISTRIBUTION SWITCHES
+XSBN NG ENA VNB VSS sg13_lv_nmos w=1u l=0.13u     $ gate charge only, 1u is fast enough
+XSBP NG ENB VNB VDD sg13_lv_pmos w=1u l=0.13u     $ same
+XSCN IREF ENA VNC VSS sg13_lv_nmos w=1u l=0.13u   $ same
+XSCP IREF ENB VNC VDD sg13_lv_pmos w=1u l=0.13u   $ carries VNC at ss_cold, where the NMOS is weak
+
+* POWER-DOWN CLAMPS
+XDNB VNB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ no DC load, minimum size
+XDNC VNC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ same
+XUPB VPB ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ same
+XUPC VPC ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ same
+
+* PMOS REFERENCE
+* The sink is a cascoded copy of eight units. XKS opens it in power-down, because the
+* 8u stack alone leaks about 20 nA at ff_hot with VPC pulled to VDD.
+XKS VPC ENA KD VSS sg13_lv_nmos w=2u l=0.13u      $ under 20 mV drop at 8 uA, short L leaks least
+XKC KD VNC KX VSS sg13_lv_nmos w=8u l=1u ng=8     $ eight cascode units
+XK KX VNB VSS VSS sg13_lv_nmos w=8u l=4u ng=8     $ 8 uA slews the VPB load inside 0.5 us
+XRP VPB VPC VSS rppd w=0.5u l=30u                 $ 16 k at 8 uA puts the unit VSD near 0.2 V
+XMPC VPB VPC PY VDD sg13_lv_pmos w=16u l=1u ng=8  $ eight cascode units at unit density
+XMP PY VPB VDD VDD sg13_lv_pmos w=16u l=4u ng=8   $ eight units, 1 uA each
+
+* DIVISOR FLOOR
+* Seven narrow devices in series act as one 0.5u/28u device. The narrow-width effect lifts its
+* ratio to the unit from 1/28 to about 1/23 (43 nA at tt).
+XF1 FLR VPB F1 VDD sg13_lv_pmos w=0.5u l=4u       $ unit L, narrow W keeps the stack short
+XF2 F1 VPB F2 VDD sg13_lv_pmos w=0.5u l=4u        $ same
+XF3 F2 VPB F3 VDD sg13_lv_pmos w=0.5u l=4u        $ same
+XF4 F3 VPB F4 VDD sg13_lv_pmos w=0.5u l=4u        $ same
+XF5 F4 VPB F5 VDD sg13_lv_pmos w=0.5u l=4u        $ same
+XF6 F5 VPB F6 VDD sg13_lv_pmos w=0.5u l=4u        $ same
+XF7 F6 VPB VDD VDD sg13_lv_pmos w=0.5u l=4u       $ same
+
+.ends bias

@@ -1,0 +1,105 @@
+.subckt wake VDD VSS EN ENA ENB FILT VNB VNC VPB VPC
+
+* ENABLE BUFFER
+XI1P ENX EN VDD VDD sg13_lv_pmos w=0.6u l=0.5u        ; small input load behind the 1 kOhm
+XI1N ENX EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XI2P ENA ENX VDD VDD sg13_lv_pmos w=2u l=0.5u         ; drives the enable gates of every cell
+XI2N ENA ENX VSS VSS sg13_lv_nmos w=1u l=0.13u
+XI3P ENB ENA VDD VDD sg13_lv_pmos w=2u l=0.5u
+XI3N ENB ENA VSS VSS sg13_lv_nmos w=1u l=0.13u
+CWA ENA VSS 10f                                       ; estimate, route to all cells
+CWB ENB VSS 10f                                       ; estimate, route to all cells
+
+* SUPPLY DETECTOR
+* P = VDD - 2 uA * 265 kOhm is compared with the trip of XA1, so the flag sets near 0.91 V at tt.
+* The rppd spread makes it 1.03 V at ss and 0.81 V at ff. XRH is shorted once the latch is set.
+XRH VDD H VSS rppd w=0.5u l=52u                       ; hysteresis, 10 % of the string
+XHS H LB VDD VDD sg13_lv_pmos w=1u l=0.5u
+XR1 H R1 VSS rppd w=0.5u l=117u                       ; four segments of the 240 kOhm main string
+XR2 R1 R2 VSS rppd w=0.5u l=117u
+XR3 R2 R3 VSS rppd w=0.5u l=117u
+XR4 R3 P VSS rppd w=0.5u l=117u
+XPE P ENA PE VSS sg13_lv_nmos w=4u l=0.13u            ; lv on purpose, an hv switch starves the sink at low VDD and fakes a good supply
+XPC PE VNC PS VSS sg13_lv_nmos w=2u l=1u ng=2         ; two cascoded units, 2 uA
+XPU PS VNB VSS VSS sg13_lv_nmos w=2u l=4u ng=2
+XA1P PA P VDD VDD sg13_lv_pmos w=1u l=1u              ; trip near 0.42 VDD at every corner
+XA1N PA P VSS VSS sg13_lv_nmos w=0.5u l=1u
+XA2P PG PA VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XA2N PG PA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XA3P NB PG VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XA3N NB PG VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* BIAS PRESENT
+* Q must fall well after P has settled, otherwise a bias that appears at low VDD sets the latch.
+XQP Q VSS VDD VDD sg13_lv_pmos w=0.15u l=40u          ; weak pull-up, below 0.25 uA at every corner
+XQE Q ENA QE VSS sg13_hv_nmos w=1u l=0.5u             ; hv, also holds Q high until VDD is above its threshold
+XQN QE VNB VSS VSS sg13_lv_nmos w=1u l=8u             ; about half a unit
+XQC Q VDD cap_cmim w=26u l=26u                        ; 1 pF to VDD, Q follows the supply ramp and falls in about 1 us
+
+* START GATE
+XT1 T1 NB VDD VDD sg13_lv_pmos w=1u l=0.5u
+XT2 T2 Q T1 VDD sg13_lv_pmos w=1u l=0.5u
+XT3 T ENB T2 VDD sg13_lv_pmos w=1u l=0.5u
+XT4 T NB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XT5 T Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XT6 T ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* START LATCH
+* Set by T, reset by ENB or Q. The LB side is strong and the caps bias it, so the latch comes up
+* reset on a supply ramp, where the logic is not valid below about 0.35 V.
+XL1 L1 T VDD VDD sg13_lv_pmos w=2u l=0.13u            ; strong LB pull-up
+XL2 LB L L1 VDD sg13_lv_pmos w=2u l=0.13u
+XL3 LB T VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XL4 LB L VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XL5 L5 ENB VDD VDD sg13_lv_pmos w=0.3u l=1u           ; weak L pull-up
+XL6 L6 Q L5 VDD sg13_lv_pmos w=0.3u l=1u
+XL7 L LB L6 VDD sg13_lv_pmos w=0.3u l=1u
+XL8 L ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XL9 L Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XL10 L LB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XLC1 LB VDD cap_cmim w=5u l=5u
+XLC2 L VSS cap_cmim w=5u l=5u
+
+* SUPPLY SLOPE
+* RAMP is high while VDD rises faster than about 0.06 V/us. It holds the delay in reset during the
+* pulse only, so the preset ends 2 us after the supply has settled and supply noise cannot restart it.
+XSC VDD S cap_cmim w=36.5u l=36.5u                    ; 2 pF, 0.26 uA on a 10 us ramp
+XSD S S VSS VSS sg13_lv_nmos w=0.5u l=2u
+XSM RN S VSS VSS sg13_lv_nmos w=4u l=2u ng=8          ; 8 times the diode, beats the 1 uA pull-up on a 10 us ramp
+XSP RN VPB VDD VDD sg13_lv_pmos w=2u l=4u             ; one PMOS unit
+XSIP RAMP RN VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XSIN RAMP RN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* ONE-SHOT DELAY
+XDP1 DC VPB VDD VDD sg13_lv_pmos w=0.5u l=4u          ; a quarter unit charges XDC
+XDP2 D LB DC VDD sg13_lv_pmos w=0.5u l=0.5u
+XDR D LB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDH D RAMP DH VSS sg13_lv_nmos w=0.5u l=0.13u
+XDHG DH DB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; hold acts only before the delay has tripped
+XDC D VSS cap_cmim w=29.5u l=29.5u                    ; 1.3 pF, about 2 us at tt
+XDIP DB D VDD VDD sg13_lv_pmos w=0.5u l=1u
+XDIN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XG1 PB L VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XG2 PB DB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XG3 PB L G3 VSS sg13_lv_nmos w=0.5u l=0.13u
+XG4 G3 DB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGIP PULSE PB VDD VDD sg13_lv_pmos w=1u l=0.5u
+XGIN PULSE PB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* PRESET REPLICA
+* Copy of the lpf filter branch at 34 times its current. 15 units over 34 is 0.441 uA each.
+XRM RMID RG VDD VDD sg13_lv_pmos w=68u l=8u ng=34     ; 34 fingers of the lpf MF unit
+XRC RD RG RMID VDD sg13_lv_pmos w=408u l=1u ng=34     ; 34 fingers of the lpf MC unit
+XRF VDD RD RG VSS sg13_lv_nmos w=128u l=1u ng=16      ; lpf follower density, 32 um per uA
+XRBS RG PULSE RB VSS sg13_hv_nmos w=4u l=0.5u         ; same drop as the lpf follower switch
+XRBU RB VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4       ; four units, twice the lpf follower bias
+XRKS RD PULSE RK VSS sg13_hv_nmos w=32u l=0.5u ng=8   ; hv, wide enough to leave the cascode headroom at ss_cold
+XRKC RK VNC RKU VSS sg13_lv_nmos w=15u l=1u ng=15     ; 15 cascoded units, 15 uA
+XRKU RKU VNB VSS VSS sg13_lv_nmos w=15u l=4u ng=15
+XRUD RD PULSE VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XRUG RG PULSE VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+
+* PRESET SWITCH
+XSW FILT PB RD VDD sg13_lv_pmos w=4u l=1u             ; lv for Ron at ss_cold, long L to keep its leakage out of FILT
+CWF FILT VSS 5f                                       ; estimate, route to lpf
+.ends wake

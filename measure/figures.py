@@ -1,0 +1,141 @@
+import numpy as np
+
+from .waveform import MeasureError
+
+BAND = 0.02                 # settling band, relative to the final value
+STOP_TOLERANCE = 1e-6       # relative
+SQUARER_RANGE = (10e-6, 30e-6)
+SQUARER_POINTS = (10e-6, 15e-6, 30e-6)
+
+
+# WAVEFORM HELPERS
+
+def average(time, values):
+    """Time-weighted mean by the trapezoidal rule, because the simulator's steps are not uniform."""
+    span = time[-1] - time[0]
+    if span <= 0:
+        raise MeasureError("the averaging window has no length")
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / (2 * span))
+
+
+def rms(time, values):
+    return float(np.sqrt(average(time, values**2)))
+
+
+def tail(time, values, start):
+    """The samples after start, led by a point interpolated at start."""
+    after = time > start
+    return (np.concatenate(([start], time[after])),
+            np.concatenate(([np.interp(start, time, values)], values[after])))
+
+
+def rising(time, values, level):
+    """First time the waveform rises through level, or None."""
+    above = values >= level
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if rises.size == 0:
+        return None
+    i = rises[0]
+    return float(time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i]))
+
+
+def settling(time, values, final, start):
+    """Time from start to the last exit from final * (1 +- BAND), 0 if the waveform stays inside."""
+    time, values = tail(time, values, start)
+    low, high = final * (1 - BAND), final * (1 + BAND)
+    outside = np.flatnonzero((values < low) | (values > high))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(values) - 1:
+        raise MeasureError(f"iout is still outside {final:.4g} A +-{100 * BAND:g}% at the end of the run")
+    edge = high if values[last] > high else low
+    exit_time = time[last] + (edge - values[last]) / (values[last + 1] - values[last]) * (time[last + 1] - time[last])
+    return float(exit_time - start)
+
+
+# CONVERTER
+
+def converter(wave, stop, window=10e-6, reference="en"):
+    """RMS error, ripple, supply current and settling time of a transient run."""
+    time = wave["time"]
+    if stop <= 0 or window <= 0:
+        raise MeasureError("the stop time and the window must be positive")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    if time[-1] < stop * (1 - STOP_TOLERANCE):
+        raise MeasureError(f"the run ends at {time[-1]:.6g} s, before the stop time {stop:.6g} s (truncated)")
+    start = time[-1] - window
+    if start < time[0]:
+        raise MeasureError(f"the run is shorter than the {window:.6g} s window")
+
+    # FINAL WINDOW
+    window_time, window_iout = tail(time, wave["iout"], start)
+    final = average(window_time, window_iout)
+    signal = rms(*tail(time, wave["isig"], start))
+    supply = average(*tail(time, wave["idd"], start))
+    vdd = average(*tail(time, wave["vdd"], start))
+    if final <= 0:
+        raise MeasureError(f"the final iout is {final:.4g} A, not positive")
+    if signal <= 0:
+        raise MeasureError("isig is zero over the window")
+    true = signal / 2
+
+    # REFERENCE EDGE
+    if reference == "en":
+        level = vdd / 2
+        t0 = rising(time, wave["en"], level)
+    elif reference == "vdd":
+        level = 0.9 * vdd
+        t0 = rising(time, wave["vdd"], level)
+    else:
+        raise MeasureError(f"unknown reference {reference}")
+    if t0 is None:
+        raise MeasureError(f"{reference} never rises through {level:.4g} V")
+
+    return {
+        "rms_err_pct": 100 * (final - true) / true,
+        "ripple_pct": 100 * (window_iout.max() - window_iout.min()) / final,
+        "idd_ua": 1e6 * supply,
+        "iout_ua": 1e6 * final,
+        "irms_ua": 1e6 * signal,
+        "settle_us": 1e6 * settling(time, wave["iout"], final, t0),
+    }
+
+
+# SQUARER/DIVIDER
+
+def _nearest(iin, value, tolerance):
+    close = np.flatnonzero(np.abs(iin - value) <= tolerance)
+    if close.size == 0:
+        raise MeasureError(f"no point at iin = {1e6 * value:g} uA")
+    return close[np.argmin(np.abs(iin[close] - value))]
+
+
+def squarer(sweep):
+    """DC error of the squarer/divider against iin^2 / (4 id)."""
+    iin, iout, divisor = sweep["iin"], sweep["iout"], sweep["id"]
+    if np.any(divisor <= 0):
+        raise MeasureError("id is not positive at every point")
+    ideal = iin**2 / (4 * divisor)
+
+    # Zero is matched against the sweep span, because a swept source seldom lands on exactly 0.
+    zero = _nearest(iin, 0.0, 1e-6 * np.max(np.abs(iin)))
+    offset = iout[zero]
+
+    low, high = SQUARER_RANGE
+    magnitude = np.abs(iin)
+    inside = (magnitude >= low * (1 - 1e-6)) & (magnitude <= high * (1 + 1e-6))
+    if not inside.any():
+        raise MeasureError(f"no point with {1e6 * low:g} uA <= |iin| <= {1e6 * high:g} uA")
+    error = 100 * (iout[inside] - ideal[inside]) / ideal[inside]
+
+    figures = {"err_max_pct": float(np.max(np.abs(error)))}
+    for value in SQUARER_POINTS:
+        pair = [_nearest(iin, sign * value, 0.01 * value) for sign in (1, -1)]
+        signed = [100 * (iout[i] - ideal[i]) / ideal[i] for i in pair]
+        figures[f"err_{round(1e6 * value)}u_pct"] = float(np.mean(signed))
+    figures["offset_na"] = 1e9 * float(offset)
+    gain = np.sum(ideal[inside] * (iout[inside] - offset)) / np.sum(ideal[inside] ** 2)
+    figures["gain_pct"] = 100 * (float(gain) - 1)
+    return figures

@@ -1,0 +1,202 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, converter, read, squarer
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+NAMES = ["time", "iout", "isig", "en", "vdd", "idd"]
+
+PEAK = 20e-6
+VDD = 1.2
+T_EN = 2e-6         # en crosses VDD/2
+T_VDD = 0.9e-6      # vdd crosses 90%
+TAU = 3e-6
+RIPPLE = 1e-3       # amplitude, relative to the final value
+
+
+# SYNTHETIC WAVEFORMS
+
+def write(path, **columns):
+    lines = [" " + " ".join(f"{name:<15}" for name in columns)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in np.column_stack(list(columns.values()))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def uneven(stop):
+    steps = np.random.default_rng(1).uniform(1e-9, 5e-9, int(stop / 1e-9))
+    time = np.concatenate(([0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def supplies(time):
+    return {"en": np.interp(time, [0, T_EN - 10e-9, T_EN + 10e-9], [0, 0, VDD]),
+            "vdd": np.interp(time, [0, 1e-6], [0, VDD])}
+
+
+def sine_wave(path, stop=50e-6):
+    time = uneven(stop)
+    final = 1.03 * PEAK / (2 * np.sqrt(2))
+    since = time - T_EN
+
+    # The ripple is zero where the exponential enters the band and too small to leave it afterwards.
+    settled = TAU * np.log(50)
+    rise = 1 - np.exp(-since / TAU) + RIPPLE * np.sin(4e6 * np.pi * (since - settled))
+    iout = np.where(since > 0, final * rise, 0)
+
+    return write(path, time=time, iout=iout, isig=PEAK * np.sin(2e6 * np.pi * time),
+                 idd=80e-6 + 5e-6 * np.sin(4e6 * np.pi * time), **supplies(time))
+
+
+def square_wave(path, periods=20, high=30e-6, duty=0.25):
+    # Sampling is 50 times denser while high, so a plain sample average is far off.
+    period, edge = 1e-6, 1e-12
+    starts = np.arange(periods)[:, None] * period
+    high_times = starts + np.linspace(edge, duty * period, 51)
+    low_times = starts + np.linspace(duty * period + edge, period, 4)
+    time = np.concatenate(([0], np.hstack([high_times, low_times]).ravel()))
+    isig = np.concatenate(([0], np.hstack([np.full(high_times.shape, high), 0 * low_times]).ravel()))
+
+    iout = np.full(time.shape, 0.96 * high * np.sqrt(duty) / 2)
+    return write(path, time=time, iout=iout, isig=isig, idd=100e-6 + 40e-6 * (isig > 0), **supplies(time))
+
+
+def overshoot(path):
+    # Overshoot to 1.1 and a dip to 0.95 of the final value. The dip recovers through 0.98 at 9.2 us.
+    corners = [0, T_EN, 4e-6, 6e-6, 8e-6, 10e-6, 30e-6]
+    levels = [0, 0, 1.1, 1.0, 0.95, 1.0, 1.0]
+    time = np.union1d(np.arange(0, 30e-6, 7e-9), corners)
+    iout = 7e-6 * np.interp(time, corners, levels)
+    return write(path, time=time, iout=iout, isig=np.full(time.shape, 14e-6), idd=np.full(time.shape, 90e-6),
+                 **supplies(time))
+
+
+# CONVERTER
+
+@pytest.mark.parametrize("reference, origin", [("en", T_EN), ("vdd", T_VDD)])
+def test_sine(tmp_path, reference, origin):
+    figures = converter(read(sine_wave(tmp_path / "wave.dat"), NAMES), stop=50e-6, reference=reference)
+    assert figures["irms_ua"] == pytest.approx(20 / np.sqrt(2), abs=1e-3)
+    assert figures["iout_ua"] == pytest.approx(1.03 * 20 / (2 * np.sqrt(2)), abs=1e-3)
+    assert figures["rms_err_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["ripple_pct"] == pytest.approx(200 * RIPPLE, abs=0.002)
+    assert figures["idd_ua"] == pytest.approx(80, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(1e6 * (TAU * np.log(50) + T_EN - origin), abs=1e-3)
+
+
+def test_square_is_time_weighted(tmp_path):
+    figures = converter(read(square_wave(tmp_path / "wave.dat"), NAMES), stop=20e-6)
+    assert figures["irms_ua"] == pytest.approx(15, abs=1e-3)
+    assert figures["rms_err_pct"] == pytest.approx(-4.0, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(110, abs=0.01)
+    assert figures["ripple_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["settle_us"] == 0
+
+
+@pytest.mark.parametrize("reference, settle_us", [("en", 7.2), ("vdd", 8.3)])
+def test_last_exit_from_band(tmp_path, reference, settle_us):
+    figures = converter(read(overshoot(tmp_path / "wave.dat"), NAMES), stop=30e-6, reference=reference)
+    assert figures["settle_us"] == pytest.approx(settle_us, abs=1e-4)
+
+
+@pytest.mark.parametrize("reference, name, values, message", [
+    ("en", "en", lambda wave: 0 * wave["en"], "en never rises"),
+    ("vdd", "vdd", lambda wave: 0 * wave["vdd"] + VDD, "vdd never rises"),
+    ("en", "iout", lambda wave: 7e-6 * (1 + wave["time"] / 30e-6), "still outside"),
+])
+def test_converter_refuses(tmp_path, reference, name, values, message):
+    wave = read(overshoot(tmp_path / "wave.dat"), NAMES)
+    wave[name] = values(wave)
+    with pytest.raises(MeasureError, match=message):
+        converter(wave, stop=30e-6, reference=reference)
+
+
+# SQUARER/DIVIDER
+
+def sweep(errors=None, offset=0.0, gain=1.0, points=np.arange(-35, 36)):
+    """iin in 1 uA steps with id = 10 uA. errors maps iin in uA to an error in percent."""
+    errors = errors or {}
+    iin = 1e-6 * np.asarray(points, dtype=float)
+    factor = np.array([1 + errors.get(point, 0) / 100 for point in points])
+    return {"iin": iin, "iout": offset + gain * factor * iin**2 / 40e-6, "id": np.full(iin.shape, 10e-6)}
+
+
+def test_squarer_gain_and_offset():
+    figures = squarer(sweep(offset=5e-9, gain=1.02))
+    assert figures == pytest.approx({"err_max_pct": 2.2, "err_10u_pct": 2.2, "err_15u_pct": 2 + 0.5 / 5.625,
+                                     "err_30u_pct": 2 + 0.5 / 22.5, "offset_na": 5.0, "gain_pct": 2.0}, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors, err_30u", [
+    ({-30: 4.0, 30: -1.0}, 1.5),
+    ({-30: -4.0, 30: 1.0}, -1.5),
+    ({-30: 1.0, 30: -4.0}, -1.5),
+    ({-30: -1.0, 30: 4.0}, 1.5),
+])
+def test_squarer_worst_point(errors, err_30u):
+    figures = squarer(sweep(errors | {-35: 50.0, 9: -50.0}))
+    assert figures["err_max_pct"] == pytest.approx(4.0, abs=1e-9)
+    assert figures["err_30u_pct"] == pytest.approx(err_30u, abs=1e-9)
+
+
+@pytest.mark.parametrize("gone, message", [(0, "iin = 0 uA"), (15, "iin = 15 uA"), (-10, "iin = -10 uA")])
+def test_squarer_missing_point(gone, message):
+    with pytest.raises(MeasureError, match=message):
+        squarer(sweep(points=np.setdiff1d(np.arange(-35, 36), [gone])))
+
+
+# COMMAND LINE
+
+def run(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "measure", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def printed(stdout):
+    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
+
+
+def test_command_converter(tmp_path):
+    sine_wave(tmp_path / "wave.dat")
+    done = run(tmp_path, "converter", "--stop", "50e-6")
+    assert done.returncode == 0, done.stderr
+    figures = printed(done.stdout)
+    assert list(figures) == ["rms_err_pct", "ripple_pct", "idd_ua", "iout_ua", "irms_ua", "settle_us"]
+    assert figures["rms_err_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(1e6 * TAU * np.log(50), abs=1e-3)
+
+
+def test_command_squarer(tmp_path):
+    shutil.copy(CASES / "sd_dc.dat", tmp_path)
+    done = run(tmp_path, "sd_dc")
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout) == pytest.approx({"err_max_pct": 1.08, "err_10u_pct": 1.08, "err_15u_pct": 1 + 2 / 56.25,
+                                                  "err_30u_pct": 1 + 2 / 225, "offset_na": 2.0, "gain_pct": 1.0}, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, arguments, message", [
+    (None, ["converter", "--stop", "30e-6"], "wave.dat: no such file"),
+    (None, ["sd_dc"], "sd_dc.dat: no such file"),
+    ("garbled_row.dat", ["converter", "--stop", "2e-6"], "line 4 is not numeric"),
+    ("short_row.dat", ["converter", "--stop", "3e-6"], "line 5 has 3 values for 6 columns"),
+    ("no_idd.dat", ["converter", "--stop", "2e-6"], "no column idd"),
+    ("truncated", ["converter", "--stop", "21e-6"], "before the stop time"),
+])
+def test_command_fails(tmp_path, case, arguments, message):
+    if case == "truncated":
+        square_wave(tmp_path / "wave.dat")
+    elif case:
+        shutil.copy(CASES / case, tmp_path / "wave.dat")
+    done = run(tmp_path, *arguments)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert done.stderr.startswith("measure: ") and done.stderr.count("\n") == 1
+    assert message in done.stderr

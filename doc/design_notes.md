@@ -1,0 +1,24 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and fix. Unless a note says otherwise, the figures are schematic runs of the sqdiv DC sweep at tt with Id = 10 uA and OUT held at 0.45 V (scratch runs, outside CI).
+
+## Squarer/divider
+
+- **Gate drive could not reach the loop gate.** The flipped-follower gate drive of the plan puts the common-gate sense device's drain on the M1 gate, so the gate can never go below the input pin. At 67.5 uA on M1 the gate must sit near 0.1 V against a pin near 0.45 V. We added an NMOS source follower (XB1, XB2) between the sense node and the gate. It shifts the gate down by one VGS and also supplies the averaging resistor current, which would otherwise enter the input pin through the sense device as a 4% signal loss at 200 kOhm.
+- **Divisor copies read 9% high.** The 3 Id copies had 3 um fingers against the 1 um fingers of the divisor diode, and the narrow-width effect moved the current density. Every copy now uses the finger width of its reference.
+- **Divisor copies read 6% low after cascoding.** The divisor diode sat at VDS = VGS (0.4 V) while the cascoded copies sat near 0.2 V. The divisor diode is now cascoded with the same VNC, so its bottom device sees the copies' VDS.
+- **Common-mode loop clamped at zero input.** The excess current Icm - 3 Id cannot go negative, so a small offset of either sign left the loop saturated at Iin = 0, and the master diode starved twice per signal period. A 1 uA pedestal now runs through the master, is returned at each input by a PMOS copy, and is subtracted at the output copy by a 3/16 PMOS copy. Only the copies' mutual ratio matters, not the pedestal's absolute value. The offset at zero input fell from 0.19 uA to under 0.04 uA (full scale).
+- **Follower B offset of 5 mV.** Follower B was made a half-scale copy of follower A, because A carries twice the current at zero input, but its single 2 um finger did not match A's 4 um finger. A now uses two 2 um fingers.
+- **M3 drain 8 mV above the M1/M2 drains.** The common-mode amplifier XMI held D3 near 0.9 V while D1/D2 sat near 0.69 V, and DIBL of the sense devices moved N3. XMI was narrowed so that D3 sits near D1/D2 at the pedestal current, and the sense devices were lengthened to 2 um.
+- **Input loss of 4% at ss_hot, 30 uA.** On the high-current side the sense device went into triode, because the gate follower's VGS (0.26 V hot) left its drain at the pin voltage. The sense level (XCR0) was lowered by about 40 mV and the follower reference drop was cut from 0.2 V to 0.13 V. sd_dc then stays within 2.8% at all five corners with ideal OUT.
+
+## Source wiring
+
+- A follower that senses at its own shunt, with 5 Ohm of wiring to the loop devices, moved the 10 uA error by -3.5% at tt (the drop of 2 Icm against I3). With the follower sensing at the loop devices' common source and 5 Ohm legs to each device, the same error moved by -0.1%, because the legs carry Icm -/+ Iin and I3 and the loop averages them. The core keeps the Kelvin connection and carries the leg and feed resistances as estimates.
+
+## Loop stability
+
+- **Gate-drive loops oscillated near 53 MHz.** The first cut had -39 deg of margin on the M1 and M2 gate drives at tt (stab bench, schematic), and a transient confirmed a limit cycle. The drive node D1 had no compensation, and the input node (1/gm of a 2 uA sense device against the pin capacitance) and the gate follower gave two poles near the crossover. The sense devices now run at 4 uA with a shorter, narrower device, and D1/D2 carry 0.5 pF with a 5 kOhm zero resistor.
+- **Follower A had 22 deg at ss_cold.** Its crossover met the gate-drive crossover near 10 MHz, where the loop devices change from current-source loads to gm loads. The follower bias doubled to 8 uA, YA carries 2.9 pF with a 3 kOhm zero resistor, and follower B is the half-scale copy of both. The least margin is now 63 deg (common-mode loop at +20 uA, tt).
+- **Doubling the follower bias left the shunt in triode.** SA rose to within 30 mV of VDD because the follower reference still ran at 4 uA. The reference now runs at the follower's density, with half the resistor.
+- **Doubling the gate follower current cost 5 to 30% of sd_dc at ff_hot.** Its larger VGS pushed the drive node into the PMOS load's triode region on the low-current side. The gate follower stays at 4 uA, and its width was chosen so that its VGS fits the drive window at every corner (0.44 to 0.5 V needed at ss_cold, under 0.35 V at ff_hot).
