@@ -1,32 +1,32 @@
 .subckt cm_ctrl VDD VSS ID OUT VX VPED D3 VNB VNC VPB VPC ENA ENB
 
 * DIVISOR INPUT
-* same 1 uA per um density as the 3 Id copies in the core
-XDV1 ID VNC DVK VSS sg13_lv_nmos w=7u l=1u ng=7
+* Cascoded, so that its bottom device sees the same VDS as the 3 Id copies in the core.
+XDV1 ID VNC DVK VSS sg13_lv_nmos w=7u l=1u ng=7       ; 1 uA per um at the nominal 7 uA
 XDV0 DVK ID VSS VSS sg13_lv_nmos w=7u l=4u ng=7
 
 * COMMON-MODE AMPLIFIER
-* sized to sit near the gate-drive nodes D1/D2 at the 1 uA pedestal, so that all three sense devices see one VDS
-XMI VX D3 MIS VDD sg13_lv_pmos w=2u l=1u
-* opens the amplifier in power-down, so D3 can rest at VSS with no supply across the D3 sense device
-XMIS MIS ENB VDD VDD sg13_lv_pmos w=4u l=0.5u
-XCC ZC VDD cap_cmim w=28u l=28u
-XRZC D3 ZC VSS rppd w=0.5u l=20u b=0
-XMX VX VX VSS VSS sg13_lv_nmos w=8u l=1u ng=16
+* D3 falls when M3 carries less than 3 Id, and XMI then raises the excess master.
+XMI VX D3 MIS VDD sg13_lv_pmos w=2u l=1u              ; puts D3 near D1 and D2 at the pedestal current
+XMIS MIS ENB VDD VDD sg13_lv_pmos w=4u l=0.5u         ; opens the amplifier in power-down, so D3 rests at VSS
+XCC ZC VDD cap_cmim w=28u l=28u                       ; 1.2 pF, crossover 2 to 6 MHz
+XRZC D3 ZC VSS rppd w=0.5u l=20u b=0                  ; 10 kOhm zero
+XMX VX VX VSS VSS sg13_lv_nmos w=8u l=1u ng=16        ; master of the excess copies
 
 * PEDESTAL REFERENCE
-XPR1 VPED VNC PRK VSS sg13_lv_nmos w=1u l=1u
+* Only the copies' ratio matters, because the master carries the pedestal that they return.
+XPR1 VPED VNC PRK VSS sg13_lv_nmos w=1u l=1u          ; one cascoded unit
 XPR0 PRK VNB VSS VSS sg13_lv_nmos w=1u l=4u
-XPD VPED VPED VDD VDD sg13_lv_pmos w=8u l=4u ng=16
+XPD VPED VPED VDD VDD sg13_lv_pmos w=8u l=4u ng=16    ; same fingers as the pedestal copies
 
 * OUTPUT COPY
-* 3/N of the master, less 3/N of the pedestal, N = 16
-XOC1 OUT VNC OCK VSS sg13_lv_nmos w=1.5u l=1u ng=3
+* 3/N of the master less 3/N of the pedestal, with N = 16.
+XOC1 OUT VNC OCK VSS sg13_lv_nmos w=1.5u l=1u ng=3    ; 3 of the 16 fingers of XMX
 XOC0 OCK VX VSS VSS sg13_lv_nmos w=1.5u l=1u ng=3
-XOP1 OUT VPC OPK VDD sg13_lv_pmos w=0.4u l=1u
-XOP0 OPK VPED VDD VDD sg13_lv_pmos w=1.5u l=4u ng=3
+XOP1 OUT VPC OPK VDD sg13_lv_pmos w=0.4u l=1u         ; cascode at the pedestal copies' density
+XOP0 OPK VPED VDD VDD sg13_lv_pmos w=1.5u l=4u ng=3   ; 3 of the 16 fingers of XPD
 
 * POWER-DOWN
 XPDX VX ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPDP VPED ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-.ends
+.ends cm_ctrl

@@ -22,3 +22,21 @@ Failures met while building the first cut, each with its cause and fix. Unless a
 - **Follower A had 22 deg at ss_cold.** Its crossover met the gate-drive crossover near 10 MHz, where the loop devices change from current-source loads to gm loads. The follower bias doubled to 8 uA, YA carries 2.9 pF with a 3 kOhm zero resistor, and follower B is the half-scale copy of both. The least margin is now 63 deg (common-mode loop at +20 uA, tt).
 - **Doubling the follower bias left the shunt in triode.** SA rose to within 30 mV of VDD because the follower reference still ran at 4 uA. The reference now runs at the follower's density, with half the resistor.
 - **Doubling the gate follower current cost 5 to 30% of sd_dc at ff_hot.** Its larger VGS pushed the drive node into the PMOS load's triode region on the low-current side. The gate follower stays at 4 uA, and its width was chosen so that its VGS fits the drive window at every corner (0.44 to 0.5 V needed at ss_cold, under 0.35 V at ff_hot).
+
+## Power-down
+
+- **19 uA at ff_hot with EN low.** The followers' bias went off, SA fell to 0.5 V, and YA, pulled to VDD, forward-biased the drain of follower A into the SA well, feeding M1/M2 into the clamped inputs. In power-down SA and SB now go to VDD, YA and YB to VSS, and the loop gates to VDD.
+- **113 nA of leakage in sqdiv at ff_hot.** Lv NMOS devices were left with the full supply across them: the D3 sense device under D3 pulled to VDD, and the gate-follower sinks under G1/G2 at VDD. The common-mode amplifier now has a PMOS switch in its source, so D3 rests at VSS, and each gate-follower sink has a series switch. A 4 um, 0.13 um source switch still leaked 17 nA, so it is 0.5 um long. The IP draws 76.8 nA at ff_hot in the `pd` bench (schematic).
+- The power-down operating point of the `wake` and `wake3m` benches still converges only through ngspice's transient fallback. The same operating point converges by gmin or source stepping in a scratch run without the signal source. We have not found which node is hard to solve.
+
+## Common-mode loop speed
+
+- With a third of the D3 compensation capacitor, the common-mode loop crossed over at 12 MHz and the 1 MHz RMS error at tt fell from 3.5% to 2.6%. The loop then had 32 deg of margin at tt and 14 deg at ss_cold, so we kept the 1.2 pF capacitor and added a 10 kOhm zero, which gives 83 to 93 deg with a 2 to 6 MHz crossover. The residual RMS error is the squarer's law error at Id = 7 uA (+3.5% on the square) plus this tracking error.
+
+## Low-pass, wake and bias
+
+- A plain PMOS filter diode cannot carry 1.4 uA on 1.08 V and leave the common-gate stage its headroom (FILT fell below OUT). The filter device is a self-cascoded PMOS pair whose gate is driven from FILT through an NMOS source follower about 0.2 V below it.
+- The preset with K = 16 was slow and 27 mV off, because of slewing and the lagging lpf gate. The replica runs at K = 34 with 15 units, and the lpf follower bias was raised to two units.
+- The supply-good flag chattered, because switching the 15-unit replica sink kicks VNB. The start is latched, the latch powers up reset, and the one-shot is held in reset while VDD still rises, since a preset during the ramp left a 20% output overshoot at ff_hot.
+- The flag's threshold follows rppd, so it is 0.91 V at tt, 1.03 V at ss and 0.81 V at ff. The detector compares VDD with the bias current only, so partly-on unit currents at low VDD can look like a good supply. The supply-slope hold-off still ends the preset after the ramp. A bias-ready signal or an absolute reference would close this.
+- Bias: the 8 um NMOS copy that feeds the PMOS reference leaked 19.5 nA at ff_hot with VPC at VDD, so it has a series switch. The unit copies are within 1% except at ff_hot (+1.5% at the edge of the output range) and ss_hot (-1.25%), limited by the output resistance of the 1 um cascode.
