@@ -1,36 +1,4 @@
 * legrms wake-up with a 3 MHz sine
-.include cells/sqdiv.sp
-.include cells/legrms.sp
-
-VDD VDD 0 {vdd}
-VREF REFS 0 {vdd}
-IREF REFS IREF 10u
-
-* SIGNAL
-ISIG INN SIGM SIN(0 20u 3meg 0 0 0)
-VSIG SIGM INP 0
-RSRC INN INP 100k
-
-* ENABLE
-VEN ENS 0 PULSE(0 {vdd} 5u 10n 10n 1 2)
-REN ENS EN 1k
-
-* NEXT STAGE
-VIOUT IOUT IOD 0
-XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u
-
-XDUT VDD 0 INP INN IREF EN IOUT legrms
-
-.control
-set num_threads=1
-save i(viout) i(vsig) v(en) v(vdd) i(vdd)
-tran 2n 50u 0 2n
-let iout = i(viout)
-let isig = i(vsig)
-let en = v(en)
-let idd = -i(vdd)
-set wr_singlescale
-set wr_vecnames
-wrdata wave.dat iout isig en vdd idd
-.endc
+.param fsig=3meg
+.include benches/converter.inc
 .end
