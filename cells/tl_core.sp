@@ -46,7 +46,7 @@ XCR0 CR1 CR1 VSS VSS sg13_lv_nmos w=1.5u l=4u         ; sets the drain level, 0.
 * GATE DRIVE, M1
 * A common-gate sense device holds INP and drives G1 through a source follower, which shifts
 * the gate below the pin and supplies the averaging resistor current.
-XC1S D1 VC INP VSS sg13_lv_nmos w=4u l=1u             ; 4 uA, keeps the INP pole near 100 MHz
+XC1S D1 VC INP VSS sg13_lv_nmos w=4u l=1u             ; 4 uA, so its 1/gm keeps the input pole above the drive crossover
 XL1 D1 VPB VDD VDD sg13_lv_pmos w=8u l=4u ng=4        ; four PMOS units
 XB1 VDD D1 G1 VSS sg13_lv_nmos w=4u l=1u              ; VGS fits the drive window at every corner
 XB1S G1 ENA B1K VSS sg13_lv_nmos w=2u l=0.13u         ; keeps the sink off VDD in power-down
