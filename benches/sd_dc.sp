@@ -32,7 +32,7 @@ dc ISIG -30u 30u 1u
 let iin = "i-sweep"
 let iout = 16*i(voutm)
 let id = 10u + 0*iin
-let follower = v(xsq.xcore.sa) - v(xsq.xcore.sb)
+let follower = v(xsq.sa) - v(xsq.sb)
 let loss = (v(inn) - v(inp))/100k
 let copy_vds = vecmin(v(xsq.xctrl.ock))
 let casc_vds = vecmin(v(out) - v(xsq.xctrl.ock))

@@ -9,10 +9,10 @@ import numpy as np
 # loop: (cell, instance, net on its gate)
 LOOPS = {
     "cm": ("cm_ctrl", "XMI", "D3"),
-    "fa": ("tl_core", "XSA", "YA"),
-    "fb": ("tl_core", "XSB", "YB"),
-    "g1": ("tl_core", "XB1", "D1"),
-    "g2": ("tl_core", "XB2", "D2"),
+    "fa": ("tl_drive", "XSA", "YA"),
+    "fb": ("tl_drive", "XSB", "YB"),
+    "g1": ("tl_drive", "XB1", "D1"),
+    "g2": ("tl_drive", "XB2", "D2"),
 }
 GATE = 2                    # word index of the gate in "X d g s b model"
 

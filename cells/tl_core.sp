@@ -1,4 +1,4 @@
-.subckt tl_core VDD VSS INP INN VDIV VX VPED D3 VNB VNC VPB VPC ENA ENB
+.subckt tl_core VSS INP INN N3 SA SB G1 G2 YA YB VPF VDIV VNB VNC
 
 * TRANSLINEAR LOOP
 * The loop runs at three times the divisor, 7.5 to 67.5 uA at 30 uA of input. M3 carries
@@ -13,63 +13,17 @@ XR2 G2 G3 VSS rhigh w=0.5u l=72u b=0                  ; same
 XC1 G1 G3 cap_cmim w=14u l=14u                        ; 0.3 pF, G3 follows the mean above the RC corner
 XC2 G2 G3 cap_cmim w=14u l=14u                        ; same
 
-* FOLLOWER A
+* FOLLOWERS
+* B is a half-scale copy of A, because M3 carries half of M1 plus M2 at zero input.
 XFA YA VPF SA SA sg13_lv_pmos w=4u l=2u ng=2          ; 8 uA, 2 um fingers shared with follower B
-XSA SAF YA VDD VDD sg13_lv_pmos w=48u l=0.5u ng=8     ; 2 Icm up to 80 uA at about 0.1 V
+XFB YB VPF SB SB sg13_lv_pmos w=2u l=2u               ; one 2 um finger of XFA
 XFAN1 YA VNC FAK VSS sg13_lv_nmos w=8u l=1u ng=8      ; eight cascoded units
 XFAN0 FAK VNB VSS VSS sg13_lv_nmos w=8u l=4u ng=8
-XKA ZA VDD cap_cmim w=44u l=44u                       ; 2.9 pF puts follower A below the gate drives
-XRZA YA ZA VSS rppd w=1u l=12u b=0                    ; 3 kOhm zero, needed at ss_cold
-
-* FOLLOWER B
-* A half-scale copy of follower A, because M3 carries half of M1 plus M2 at zero input.
-XFB YB VPF SB SB sg13_lv_pmos w=2u l=2u               ; one 2 um finger of XFA
-XSB SBF YB VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4     ; half of XSA
 XFBN1 YB VNC FBK VSS sg13_lv_nmos w=4u l=1u ng=4      ; four cascoded units
 XFBN0 FBK VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
-XKB ZB VDD cap_cmim w=31u l=31u                       ; half of XKA
-XRZB YB ZB VSS rppd w=0.5u l=12u b=0                  ; twice XRZA
-
-* FOLLOWER REFERENCE
-* 2 uA through 50 kOhm puts both common sources about 0.1 V below VDD.
-XRPF VDD PF1 VSS rhigh w=1u l=40u b=0
-XFR PF1 VPF VPF PF1 sg13_lv_pmos w=1u l=2u            ; replica of the follower devices
-XFRN1 VPF VNC FRK VSS sg13_lv_nmos w=2u l=1u ng=2     ; two cascoded units
-XFRN0 FRK VNB VSS VSS sg13_lv_nmos w=2u l=4u ng=2
-
-* DRAIN SENSE REFERENCE
-* VC is one sense-device VGS above the drain level, so INP, INN and N3 sit near 0.38 V.
-XCRP VC VPB VDD VDD sg13_lv_pmos w=2u l=4u            ; one PMOS unit
-XCR1 VC VC CR1 VSS sg13_lv_nmos w=1u l=1u             ; a sense device at 1 uA per um
-XCR0 CR1 CR1 VSS VSS sg13_lv_nmos w=1.5u l=4u         ; sets the drain level, 0.1 V above the sinks' compliance
-
-* GATE DRIVE, M1
-* A common-gate sense device holds INP and drives G1 through a source follower, which shifts
-* the gate below the pin and supplies the averaging resistor current.
-XC1S D1 VC INP VSS sg13_lv_nmos w=4u l=1u             ; 4 uA, so its 1/gm keeps the input pole above the drive crossover
-XL1 D1 VPB VDD VDD sg13_lv_pmos w=8u l=4u ng=4        ; four PMOS units
-XB1 VDD D1 G1 VSS sg13_lv_nmos w=4u l=1u              ; VGS fits the drive window at every corner
-XB1S G1 ENA B1K VSS sg13_lv_nmos w=2u l=0.13u         ; keeps the sink off VDD in power-down
-XB1N B1K VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4      ; four units, uncascoded for G1 down to 0.1 V
-XK1 Z1 VSS cap_cmim w=18u l=18u                       ; 0.5 pF dominant pole
-XRZ1 D1 Z1 VSS rppd w=0.5u l=10u b=0                  ; 5 kOhm zero
-
-* GATE DRIVE, M2
-XC2S D2 VC INN VSS sg13_lv_nmos w=4u l=1u             ; as M1
-XL2 D2 VPB VDD VDD sg13_lv_pmos w=8u l=4u ng=4
-XB2 VDD D2 G2 VSS sg13_lv_nmos w=4u l=1u
-XB2S G2 ENA B2K VSS sg13_lv_nmos w=2u l=0.13u
-XB2N B2K VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
-XK2 Z2 VSS cap_cmim w=18u l=18u
-XRZ2 D2 Z2 VSS rppd w=0.5u l=10u b=0
-
-* DRAIN HOLD, M3
-XC3S D3 VC N3 VSS sg13_lv_nmos w=4u l=1u              ; as XC1S, so N3 sits at the INP level
-XL3 D3 VPB VDD VDD sg13_lv_pmos w=8u l=4u ng=4        ; as XL1
 
 * COMMON-MODE SINKS
-* Each drain sinks 3 Id plus the 4 uA its sense device brings in. The inputs also sink the
-* excess current, which the common-mode loop sets so that M3 carries exactly 3 Id.
+* Each drain sinks 3 Id plus the 4 uA its sense device brings in.
 XDP1 INP VNC DPK VSS sg13_lv_nmos w=21u l=1u ng=21    ; 1 um fingers, as the divisor diode
 XDP0 DPK VDIV VSS VSS sg13_lv_nmos w=21u l=4u ng=21   ; 3 Id
 XDN1 INN VNC DNK VSS sg13_lv_nmos w=21u l=1u ng=21
@@ -82,46 +36,14 @@ XBN1 INN VNC BNK VSS sg13_lv_nmos w=4u l=1u ng=4
 XBN0 BNK VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
 XB31 N3 VNC B3K VSS sg13_lv_nmos w=4u l=1u ng=4
 XB30 B3K VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
-XEP1 INP VNC EPK VSS sg13_lv_nmos w=8u l=1u ng=16     ; copy of the excess master XMX
-XEP0 EPK VX VSS VSS sg13_lv_nmos w=8u l=1u ng=16
-XEN1 INN VNC ENK VSS sg13_lv_nmos w=8u l=1u ng=16
-XEN0 ENK VX VSS VSS sg13_lv_nmos w=8u l=1u ng=16
-XPP1 INP VPC PPK VDD sg13_lv_pmos w=2u l=1u           ; returns the 1 uA pedestal of the master
-XPP0 PPK VPED VDD VDD sg13_lv_pmos w=8u l=4u ng=16
-XPN1 INN VPC PNK VDD sg13_lv_pmos w=2u l=1u
-XPN0 PNK VPED VDD VDD sg13_lv_pmos w=8u l=4u ng=16
-
-* POWER-DOWN
-* The common sources go to VDD and YA, YB to VSS, so the shunts carry nothing, and the loop
-* gates follow the sources, so that no drain in the SA and SB wells is left above its well.
-XPSA SA ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XPSB SB ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XPPF VPF ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XPG1 G1 ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XPG2 G2 ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XPYA YA ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPYB YB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD1 D1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD2 D2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD3 D3 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPDC VC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCLP INP ENB VSS VSS sg13_lv_nmos w=2u l=0.13u        ; carries the driver's 20 uA to VSS
-XCLN INN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * SOURCE WIRING (estimates)
 * The followers sense at the common source node. Each loop device has an equal leg from
-* it, so the legs drop alike at zero input, and the shunt feed sits outside the loop.
+* it, so the legs drop alike at zero input.
 RWS1 S1 SA 1
 RWS2 S2 SA 1
 RWS3 S3 SB 1
-RWFA SAF SA 5
-RWFB SBF SB 5
 
 * WIRE LOADS (estimates)
-CWG1 G1 VSS 5f
-CWG2 G2 VSS 5f
 CWG3 G3 VSS 5f
-CWSA SA VSS 10f
-CWSB SB VSS 5f
-CWN3 N3 VSS 5f
 .ends tl_core
