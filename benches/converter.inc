@@ -6,7 +6,7 @@ VREF REFS 0 {vdd}
 IREF REFS IREF 10u
 
 * SIGNAL
-ISIG INN SIGM SIN(0 20u {fsig} 0 0 0)
+ISIG INN SIGM SIN(0 {ipk} {fsig} {tsig} 0 0)
 VSIG SIGM INP 0
 RSRC INN INP 100k
 
@@ -20,10 +20,12 @@ XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u
 
 XDUT VDD 0 INP INN IREF EN IOUT legrms
 
+.csparam tstop={tstop}
+
 .control
 set num_threads=1
 save i(viout) i(vsig) v(en) v(vdd) i(vdd)
-tran 2n 50u 0 2n
+tran 2n $&tstop 0 2n
 let iout = i(viout)
 let isig = i(vsig)
 let en = v(en)

@@ -10,10 +10,10 @@ XMC FILT GATE MID VDD sg13_lv_pmos w=12u l=1u         ; self-cascode, same unit 
 XSF VDD FILT GATE VSS sg13_lv_nmos w=64u l=1u ng=8    ; 32 um per uA keeps the shift near 0.2 V, the wake replica uses the same density
 XSS GATE ENA SBN VSS sg13_hv_nmos w=2u l=0.5u         ; hv, blocks the follower bias leg in power-down
 XSB SBN VNB VSS VSS sg13_lv_nmos w=2u l=4u ng=2       ; two units, so GATE follows FILT during the preset
-XCF1 FILT VDD cap_cmim w=64.5u l=64.5u                ; four plates give 25 pF, tau about 7 us at tt
-XCF2 FILT VDD cap_cmim w=64.5u l=64.5u
-XCF3 FILT VDD cap_cmim w=64.5u l=64.5u
-XCF4 FILT VDD cap_cmim w=64.5u l=64.5u
+XCF1 FILT VDD cap_cmim w=57.5u l=57.5u                ; four plates give 20 pF, tau about 5.6 us at tt and 4.5 us at ff_cold
+XCF2 FILT VDD cap_cmim w=57.5u l=57.5u
+XCF3 FILT VDD cap_cmim w=57.5u l=57.5u
+XCF4 FILT VDD cap_cmim w=57.5u l=57.5u
 
 * OUTPUT MIRROR
 XOM OMID GATE VDD VDD sg13_lv_pmos w=32u l=8u ng=16   ; 16 fingers of the MF unit

@@ -29,7 +29,7 @@ XCR0 CR1 CR1 VSS VSS sg13_lv_nmos w=1.5u l=4u         ; sets the drain level, 0.
 * the gate below the pin and supplies the averaging resistor current.
 XC1S D1 VC INP VSS sg13_lv_nmos w=4u l=1u             ; 4 uA, so its 1/gm keeps the input pole above the drive crossover
 XL1 D1 VPB VDD VDD sg13_lv_pmos w=8u l=4u ng=4        ; four PMOS units
-XB1 VDD D1 G1 VSS sg13_lv_nmos w=4u l=1u              ; VGS fits the drive window at every corner
+XB1 VDD D1 G1 VSS sg13_lv_nmos w=16u l=1u ng=4       ; weak inversion keeps D1 clear of the load's compliance at ff_hot
 XB1S G1 ENA B1K VSS sg13_lv_nmos w=2u l=0.13u         ; keeps the sink off VDD in power-down
 XB1N B1K VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4      ; four units, uncascoded for G1 down to 0.1 V
 XK1 Z1 VSS cap_cmim w=18u l=18u                       ; 0.5 pF dominant pole
@@ -38,7 +38,7 @@ XRZ1 D1 Z1 VSS rppd w=0.5u l=10u b=0                  ; 5 kOhm zero
 * GATE DRIVE, M2
 XC2S D2 VC INN VSS sg13_lv_nmos w=4u l=1u             ; as M1
 XL2 D2 VPB VDD VDD sg13_lv_pmos w=8u l=4u ng=4
-XB2 VDD D2 G2 VSS sg13_lv_nmos w=4u l=1u
+XB2 VDD D2 G2 VSS sg13_lv_nmos w=16u l=1u ng=4
 XB2S G2 ENA B2K VSS sg13_lv_nmos w=2u l=0.13u
 XB2N B2K VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
 XK2 Z2 VSS cap_cmim w=18u l=18u
@@ -60,6 +60,16 @@ XPP0 PPK VPED VDD VDD sg13_lv_pmos w=8u l=4u ng=16
 XPN1 INN VPC PNK VDD sg13_lv_pmos w=2u l=1u
 XPN0 PNK VPED VDD VDD sg13_lv_pmos w=8u l=4u ng=16
 
+* OVERLOAD ESCAPE
+* A starved loop device cannot take its pin's current, so the pin rises. About 0.15 V above its
+* level the pin current spills into the excess master, so an overloaded cell gives more output
+* the harder it is driven, and the loop climbs out of a divisor at the floor.
+XOFN VDD VC VT1 VSS sg13_lv_nmos w=16u l=1u ng=4      ; sense-device fingers at 1/16 of their density, VT1 sits about 0.14 V above the pins
+XOFD VT1 VOG VOG VT1 sg13_lv_pmos w=64u l=0.5u ng=8   ; eight spill devices, so a spill device carries 30 nA at VT1
+XOFS VOG VNB VSS VSS sg13_lv_nmos w=1u l=16u          ; a quarter unit
+XOFP VX VOG INP INP sg13_lv_pmos w=8u l=0.5u ng=2     ; own well at the pin, so no body effect moves the threshold
+XOFM VX VOG INN INN sg13_lv_pmos w=8u l=0.5u ng=2
+
 * POWER-DOWN
 * The common sources go to VDD and YA, YB to VSS, so the shunts carry nothing, and the loop
 * gates follow the sources, so that no drain in the SA and SB wells is left above its well.
@@ -76,6 +86,8 @@ XPD3 D3 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPDC VC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCLP INP ENB VSS VSS sg13_lv_nmos w=2u l=0.13u        ; carries the driver's 20 uA to VSS
 XCLN INN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XPOG VOG ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPT1 VT1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * WIRE LOADS (estimates)
 CWG1 G1 VSS 5f

@@ -29,7 +29,7 @@ def main(argv=None):
     wake = commands.add_parser("converter")
     wake.add_argument("--stop", type=float, required=True, help="stop time of the deck's tran (s)")
     wake.add_argument("--file")
-    wake.add_argument("--reference", choices=("en", "vdd"), default="en")
+    wake.add_argument("--reference", choices=("en", "vdd", "signal"), default="en")
     wake.add_argument("--window", type=float, default=10e-6, help="final window (s)")
 
     dc = commands.add_parser("sd_dc")

@@ -3,6 +3,7 @@ import numpy as np
 from .waveform import MeasureError
 
 BAND = 0.02                 # settling band, relative to the final value
+SIGNAL_ONSET = 0.01         # share of the peak at which a late signal counts as started
 STOP_TOLERANCE = 1e-6       # relative
 SQUARER_RANGE = (10e-6, 30e-6)
 SQUARER_POINTS = (10e-6, 15e-6, 30e-6)
@@ -88,10 +89,14 @@ def converter(wave, stop, window=10e-6, reference="en"):
     elif reference == "vdd":
         level = 0.9 * vdd
         t0 = rising(time, wave["vdd"], level)
+    elif reference == "signal":
+        level = SIGNAL_ONSET * np.max(np.abs(wave["isig"]))
+        t0 = rising(time, np.abs(wave["isig"]), level)
     else:
         raise MeasureError(f"unknown reference {reference}")
     if t0 is None:
-        raise MeasureError(f"{reference} never rises through {level:.4g} V")
+        unit = "A" if reference == "signal" else "V"
+        raise MeasureError(f"{reference} never rises through {level:.4g} {unit}")
 
     return {
         "rms_err_pct": 100 * (final - true) / true,

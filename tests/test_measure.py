@@ -17,6 +17,7 @@ PEAK = 20e-6
 VDD = 1.2
 T_EN = 2e-6         # en crosses VDD/2
 T_VDD = 0.9e-6      # vdd crosses 90%
+T_SIG = 12e-6       # a late sine starts
 TAU = 3e-6
 RIPPLE = 1e-3       # amplitude, relative to the final value
 
@@ -41,18 +42,18 @@ def supplies(time):
             "vdd": np.interp(time, [0, 1e-6], [0, VDD])}
 
 
-def sine_wave(path, stop=50e-6):
+def sine_wave(path, stop=50e-6, start=T_EN, late=False):
     time = uneven(stop)
     final = 1.03 * PEAK / (2 * np.sqrt(2))
-    since = time - T_EN
+    since = time - start
 
     # The ripple is zero where the exponential enters the band and too small to leave it afterwards.
     settled = TAU * np.log(50)
     rise = 1 - np.exp(-since / TAU) + RIPPLE * np.sin(4e6 * np.pi * (since - settled))
     iout = np.where(since > 0, final * rise, 0)
 
-    return write(path, time=time, iout=iout, isig=PEAK * np.sin(2e6 * np.pi * time),
-                 idd=80e-6 + 5e-6 * np.sin(4e6 * np.pi * time), **supplies(time))
+    isig = np.where(since > 0, PEAK * np.sin(2e6 * np.pi * since), 0) if late else PEAK * np.sin(2e6 * np.pi * time)
+    return write(path, time=time, iout=iout, isig=isig, idd=80e-6 + 5e-6 * np.sin(4e6 * np.pi * time), **supplies(time))
 
 
 def square_wave(path, periods=20, high=30e-6, duty=0.25):
@@ -91,6 +92,17 @@ def test_sine(tmp_path, reference, origin):
     assert figures["settle_us"] == pytest.approx(1e6 * (TAU * np.log(50) + T_EN - origin), abs=1e-3)
 
 
+def test_late_signal(tmp_path):
+    wave = read(sine_wave(tmp_path / "wave.dat", stop=60e-6, start=T_SIG, late=True), NAMES)
+    figures = converter(wave, stop=60e-6, reference="signal")
+    onset = np.arcsin(0.01) / (2e6 * np.pi)     # the sine reaches 1% of its peak
+    assert figures["rms_err_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(1e6 * (TAU * np.log(50) - onset), abs=1e-4)
+
+    # the same waveform timed from enable is slower by the quiet spell
+    assert converter(wave, stop=60e-6)["settle_us"] == pytest.approx(1e6 * (TAU * np.log(50) + T_SIG - T_EN), abs=1e-3)
+
+
 def test_square_is_time_weighted(tmp_path):
     figures = converter(read(square_wave(tmp_path / "wave.dat"), NAMES), stop=20e-6)
     assert figures["irms_ua"] == pytest.approx(15, abs=1e-3)
@@ -110,6 +122,7 @@ def test_last_exit_from_band(tmp_path, reference, settle_us):
     ("en", "en", lambda wave: 0 * wave["en"], "en never rises"),
     ("vdd", "vdd", lambda wave: 0 * wave["vdd"] + VDD, "vdd never rises"),
     ("en", "iout", lambda wave: 7e-6 * (1 + wave["time"] / 30e-6), "still outside"),
+    ("signal", "isig", lambda wave: wave["isig"], "signal never rises"),
 ])
 def test_converter_refuses(tmp_path, reference, name, values, message):
     wave = read(overshoot(tmp_path / "wave.dat"), NAMES)
