@@ -3,9 +3,9 @@
 * TRANSLINEAR LOOP
 * The loop runs at three times the divisor, 7.5 to 67.5 uA at 30 uA of input. M3 carries
 * Id_core alone, so VSG3 is compared with the mean of VSG1 and VSG2 at equal density.
-XM1 INP G1 S1 SA sg13_lv_pmos w=8u l=1u ng=2          ; W/L 8, 0.85 V of VSG at 67.5 uA fits ss_cold
-XM2 INN G2 S2 SA sg13_lv_pmos w=8u l=1u ng=2          ; same
-XM3 N3 G3 S3 SB sg13_lv_pmos w=8u l=1u ng=2           ; same
+XM1 INP G1 SA SA sg13_lv_pmos w=8u l=1u ng=2          ; W/L 8, 0.85 V of VSG at 67.5 uA fits ss_cold
+XM2 INN G2 SA SA sg13_lv_pmos w=8u l=1u ng=2          ; same
+XM3 N3 G3 SB SB sg13_lv_pmos w=8u l=1u ng=2           ; same
 
 * GATE AVERAGING
 XR1 G1 G3 VSS rhigh w=0.5u l=72u b=0                  ; 200 kOhm, driven from the gate followers
@@ -36,14 +36,4 @@ XBN1 INN VNC BNK VSS sg13_lv_nmos w=4u l=1u ng=4
 XBN0 BNK VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
 XB31 N3 VNC B3K VSS sg13_lv_nmos w=4u l=1u ng=4
 XB30 B3K VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
-
-* SOURCE WIRING (estimates)
-* The followers sense at the common source node. Each loop device has an equal leg from
-* it, so the legs drop alike at zero input.
-RWS1 S1 SA 1
-RWS2 S2 SA 1
-RWS3 S3 SB 1
-
-* WIRE LOADS (estimates)
-CWG3 G3 VSS 5f
 .ends tl_core
