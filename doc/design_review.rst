@@ -50,5 +50,5 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 8
      - A few ohms of source wiring between a follower's sense point and the loop devices use up the DC error limit: 5 Ohm carrying 2 Icm against I3 moved the 10 uA error by -3.5% at tt.
      - medium
-     - Each follower senses at the common source of its loop devices, the legs to each device are equal, and the shunt feed lies outside the sense point. The core carries these resistances as estimates, so every run of the core includes them. With 5 Ohm legs the 10 uA error moved by -0.1%.
-     - ``sd_dc`` at every corner, with the estimated source resistances in ``tl_core``
+     - Each follower senses at the common source of its loop devices, the legs to each device are equal, and the shunt feed lies outside the sense point. In the drawn core each column's leg is 4.4 Ohm on both the SA and the SB side, computed from the geometry, since extraction gives capacitance only. Those legs moved the 10 uA error by about -0.09 points in a scratch run at tt.
+     - ``sd_dc`` at every corner on the extracted core; the leg resistance and its effect are estimates in the design notes, section Layout

@@ -21,7 +21,8 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 | Cell | Contents |
 |---|---|
-| `tl_core` | Loop devices M1 to M3 (W/L = 8, run at three times the divisor), 200 kOhm averaging resistors with 0.3 pF bypass, flipped voltage followers A and B at the common sources, gate drives of M1/M2 (common-gate sense at the input pin and a source follower to the gate), the drain hold of M3, the cascoded common-mode sinks, input clamps |
+| `tl_core` | Loop devices M1 to M3 (W/L = 8, run at three times the divisor), 200 kOhm averaging resistors with 0.3 pF bypass, flipped voltage followers A and B at the common sources with their sinks, the cascoded common-mode sinks. This is the drawn block. |
+| `tl_drive` | Follower shunts and reference, gate drives of M1/M2 (common-gate sense at the input pin and a source follower to the gate), the drain hold of M3, excess copies, input clamps and power-down switches |
 | `cm_ctrl` | Cascoded divisor input, common-mode amplifier and excess-current master with a 1 uA pedestal, output copy at 3/16 |
 | `sqdiv` | Wiring of `tl_core` and `cm_ctrl` |
 | `lpf` | Common-gate stage from OUT, filter device with 25 pF of cap_cmim, output mirror and divisor copy at N = 16 |
@@ -41,7 +42,7 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 ## Results
 
-All figures below come from transistor-level schematic simulation (no layout is extracted yet) in `signoff run signoff/legrms.toml`, at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. "Worst" is the corner farthest from the limit.
+All figures below come from transistor-level schematic simulation in `signoff run signoff/legrms.toml`, from a run before the core was drawn, at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. "Worst" is the corner farthest from the limit.
 
 | Row | Limit | Worst (corner) | Range over corners | Bench |
 |---|---|---|---|---|
@@ -72,16 +73,45 @@ Budgets at tt from the same run (schematic):
 | Ripple, peak to peak over mean | 1.32% | |
 | DC error of sqdiv at 10 uA / 30 uA | +0.77% / +1.59% | |
 
-Open items are listed in `signoff/pending`: the model bench and its two rows, the `tl_core` layout with DRC, LVS and extraction, the planted faults, the crossing runs outside CI and the datasheet.
+Open items are listed in `signoff/pending`: the model bench and its two rows, the planted faults, the crossing runs outside CI, the datasheet, and the core's row, which signoff cannot yet judge with the other blocks as schematics.
+
+## Drawn core
+
+`tl_core` is the one drawn block. `make layout` runs `layout/tl_core.tcl` in Magic with the kit's techfile. The script places devices from the kit's generators, routes them with plain boxes, and writes `build/gds/tl_core.gds`. A KLayout script then adds the nSD and EXTBlock layers that Magic leaves out of rhigh. `make picture` draws `doc/tl_core_layout.png`.
+
+Every size and finger count is in the SIZES table at the top of the script, in the netlist's terms (total width, length, fingers), so a resized netlist needs only that table changed. Rows, wells and tracks follow from it. The script stops with a message where a count cannot be placed: M1 and M2 need one even finger count, XFA an even count, and a sink's cascode and bottom device equal counts.
+
+- M1 and M2 have one finger in each of two SA wells and M3 both of its fingers in the SB well between them (M1 M2 | M3 M3 | M2 M1), with dummies at the ends of every well. The followers sit in the same wells above them.
+- Each follower senses at the junction of its column's metal3 spine with the loop devices' source track. The port current enters at the lower end of the spine.
+- The sinks are rows of pairs in mirrored patterns: the follower sinks (FA FB FA) next to the followers, then BP BN B3 and DP DN D3. Odd units share a row of their own.
+- Each averaging resistor is four series bars, placed ABBA between C1 and C2.
+- Ports are labelled on metal3 trunks along the left edge.
+
+`signoff run signoff/tl_core.toml` checks the core alone, with `tl_drive`, `cm_ctrl`, `lpf` and `bias` as schematics:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck with its extra rules | no violation |
+| LVS, Magic and netgen | 25 devices and 14 ports match |
+| Extraction, capacitance only | 755 fF of wiring, 10,251 um2 |
+| sd_dc error on the extracted core (limit 5%) | tt 1.61%, ss_cold 1.40%, ss_hot 3.02%, ff_cold 2.18%, ff_hot 3.25% |
+
+The verdict is `SIGNOFF OPEN`. signoff fails a row of kind analog while any block of its bench has no layout, so the row stands on the pending list with a tool reason, and its item `core_dc_error/schematic`, which is the run on the extracted core, passes at every corner.
+
+`signoff/legrms.toml` simulates the extracted core in every bench. At tt the sd_dc error is +0.79% at 10 uA and +1.61% at 30 uA, within 0.003 points of the schematic. The least phase margin is 60.7 deg at tt (68.6 deg on the schematic) and 48.7 deg at ss_cold (52.5 deg), because of the wiring on the input pins (see the design notes, section Layout). The results table above has not been rerun on the extracted core.
+
+Wire resistance is not extracted. The source legs come to 4.4 Ohm for each column, equal on the SA and SB sides, and are estimated to move the DC error at 10 uA by about -0.09 points.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`, which judges the benches against `signoff/legrms.limits.toml`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout, Python 3 with numpy and pytest, and the sign-off command `signoff`, which judges the benches against `signoff/legrms.limits.toml` and the drawn core against `signoff/tl_core.limits.toml`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
-make test                        # pytest on the measurement code, then the whole sign-off run
-make signoff                     # signoff run signoff/legrms.toml
-make sim BENCH=wake CORNER=tt    # one bench at one corner
+make layout                      # build/gds/tl_core.gds from the Magic script
+make signoff                     # the layout, then signoff run on each configuration in signoff/
+make test                        # pytest on the measurement code, then make signoff
+make sim BENCH=wake CORNER=tt    # one bench at one corner of signoff/legrms.toml
+make picture                     # doc/tl_core_layout.png
 ```
 
 `.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`.
@@ -94,5 +124,6 @@ make sim BENCH=wake CORNER=tt    # one bench at one corner
 | `benches/` | ngspice decks, and the loop-stability bench `stab.py` |
 | `measure/` | RMS, ripple, settling and DC-error code that the benches call as their post script |
 | `tests/` | pytest cases for `measure/`, with hand-written inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic script of `tl_core`, the GDS layer fix and the picture script |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |

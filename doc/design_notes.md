@@ -14,7 +14,7 @@ Failures met while building the first cut, each with its cause and fix. Unless a
 
 ## Source wiring
 
-- A follower that senses at its own shunt, with 5 Ohm of wiring to the loop devices, moved the 10 uA error by -3.5% at tt (the drop of 2 Icm against I3). With the follower sensing at the loop devices' common source and 5 Ohm legs to each device, the same error moved by -0.1%, because the legs carry Icm -/+ Iin and I3 and the loop averages them. The core keeps the Kelvin connection and carries the leg and feed resistances as estimates.
+- A follower that senses at its own shunt, with 5 Ohm of wiring to the loop devices, moved the 10 uA error by -3.5% at tt (the drop of 2 Icm against I3). With the follower sensing at the loop devices' common source and 5 Ohm legs to each device, the same error moved by -0.1%, because the legs carry Icm -/+ Iin and I3 and the loop averages them. The drawn core keeps the Kelvin connection (see Layout below), and the schematic no longer carries the estimated resistances.
 
 ## Loop stability
 
@@ -40,3 +40,29 @@ Failures met while building the first cut, each with its cause and fix. Unless a
 - The supply-good flag chattered, because switching the 15-unit replica sink kicks VNB. The start is latched, the latch powers up reset, and the one-shot is held in reset while VDD still rises, since a preset during the ramp left a 20% output overshoot at ff_hot.
 - The flag's threshold follows rppd, so it is 0.91 V at tt, 1.03 V at ss and 0.81 V at ff. The detector compares VDD with the bias current only, so partly-on unit currents at low VDD can look like a good supply. The supply-slope hold-off still ends the preset after the ramp. A bias-ready signal or an absolute reference would close this.
 - Bias: the 8 um NMOS copy that feeds the PMOS reference leaked 19.5 nA at ff_hot with VPC at VDD, so it has a series switch. The unit copies are within 1% except at ff_hot (+1.5% at the edge of the output range) and ss_hot (-1.25%), limited by the output resistance of the 1 um cascode.
+
+## Layout
+
+The core is drawn by `layout/tl_core.tcl` from the kit's Magic generators. M1 and M2 have one finger in each outer well and M3 has both of its fingers in the middle well, in the order M1 M2 | M3 M3 | M2 M1, so the three centroids coincide. Every well ends in dummies tied to its source. The followers sit above them in the same wells, and each column joins its source tracks with a metal3 spine. The follower senses at the junction of the spine with the loop devices' source track, and the current from the SA or SB port enters at the lower end of the spine, outside that junction. The averaging bars run ABBA between the two capacitors, and the sinks form mirrored rows (FA FB FA, BP BN B3, DP DN D3 and back).
+
+- **Every device landed at the origin.** The generators reset the box to the origin of the edit cell, so flat calls drew all devices on top of each other. Each device is now generated into its own cell and placed as an instance. `getcell` placed nothing while the box still belonged to a generated cell, so the top cell is loaded again before placing.
+- **Magic crashed in a clean environment.** Magic 8.3.629 stops with a segmentation fault at start-up when HOME is unset. `make layout` passes the build folder as HOME when none is set.
+- **EXTBlock came out 0.2 um wide on all sides.** KLayout's `Region.sized(dx, dy)` took the integer second argument as the sizing mode. The mode is now given, and the added layers match the kit's rhigh PCell (nSD 0.18 um and EXTBlock 0.2 um around the bar, both 0.61 um past the body ends).
+- **54 Via1 enclosure errors (V1.c, V1.c1).** After the loop-node tracks were narrowed to 0.2 um, the metal1 strips still ended at the track edge, inside the cut's end cap. The strips now run 0.05 um past the cut.
+- **Phase margin fell by 14 deg at tt.** The first drawn core gave 54.7 deg (g1 at -20 uA) against 68.6 deg on the schematic. Its input pins carried 127 to 165 fF of wiring (INP to INN alone 76 fF), mostly from row-long metal2 tracks at 0.3 um spacing in every sink row and from adjacent trunks. The tracks and trunks of INP, INN, N3, YA and YB are now 0.2 um wide with 0.7 um to their neighbours, which leaves 67 to 87 fF. The least margin is 60.7 deg at tt and 48.7 deg at ss_cold (fa at zero input), against 52.5 deg on the schematic. A further 0.4 um of spacing removed only 15 fF, so we kept 0.7 um. The margin at ss_cold is thin, and routing the sink outputs vertically across the rows would shorten these nets further.
+- **The core's configuration failed its one row although every corner met it.** signoff 1.6c fails a row of kind analog while any cell of its bench has no layout ("bias, lpf, tl_drive, cm_ctrl has no layout yet"), and only tl_core is drawn. The row stands on the pending list with a tool reason. Its item core_dc_error/schematic, which simulates the extracted tl_core with the other blocks as schematics, stands in.
+
+### Source-net resistance
+
+Extraction gives capacitance only, so the legs from each follower's sense point to the loop devices were computed from the drawn geometry with the kit's typical values from its Magic extraction deck (metal2 0.088 Ohm/sq, 9 Ohm per Via1 or Via2 cut, 17 Ohm per contact). In each column the two fingers that share a source contact also share one leg:
+
+| Part of the leg | Cuts or squares | Ohm |
+|---|---|---|
+| Via2, spine to source track | 6 cuts | 1.50 |
+| Metal2, source track and strap over the contact | | 0.33 |
+| Via1 along the source contact | 9 cuts | 1.00 |
+| Contacts to the source diffusion | 11 cuts | 1.55 |
+| Leg, equal for SA (each column, Icm) and SB (I3) | | 4.4 |
+
+The diffusion itself is left to the device model. The strap, the via and contact rows are distributed along the finger, and taking the strap at a third of its length is an estimate. A scratch copy of the schematic with each column's fingers on a 4.38 Ohm leg moved the sd_dc error at tt from +0.80% to +0.71% at 10 uA and from +1.61% to +1.54% at 30 uA, against the same netlist without legs. Twice the resistance doubled the shift, so the source wiring adds about -0.09 percentage points at 10 uA. This is an estimate, and CI does not rerun it.
+
