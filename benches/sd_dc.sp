@@ -1,5 +1,9 @@
 * sqdiv DC transfer against Iin^2/(4 Id)
 .include cells/sqdiv.sp
+.include cells/tl_drive.sp
+.include cells/cm_ctrl.sp
+.include cells/lpf.sp
+.include cells/bias.sp
 
 VDD VDD 0 {vdd}
 VREF REFS 0 {vdd}

@@ -12,6 +12,21 @@ Failures met while building the first cut, each with its cause and fix. Unless a
 - **M3 drain 8 mV above the M1/M2 drains.** The common-mode amplifier XMI held D3 near 0.9 V while D1/D2 sat near 0.69 V, and DIBL of the sense devices moved N3. XMI was narrowed so that D3 sits near D1/D2 at the pedestal current, and the sense devices were lengthened to 2 um.
 - **Input loss of 4% at ss_hot, 30 uA.** On the high-current side the sense device went into triode, because the gate follower's VGS (0.26 V hot) left its drain at the pin voltage. The sense level (XCR0) was lowered by about 40 mV and the follower reference drop was cut from 0.2 V to 0.13 V. sd_dc then stays within 2.8% at all five corners with ideal OUT.
 
+## Dead state and small-signal range
+
+Figures in this section come from scratch schematic runs (a copy of `benches/sd_dc.sp` with the divisor as a parameter, and `signoff sim signoff/legrms.toml wake --at ipk=...` on scratch copies of the cells), at the corners named.
+
+- **Dead state.** With the divisor at the 40 nA floor the loop saturates. M1 or M2 cannot be turned off below about 0.1 uA, because G1 and G2 top out one gate-follower VGS under VDD, so M3 carries more than 3 Id, the common-mode amplifier turns off and the excess, which is the output, goes to zero. The overloaded pin then rises above the supply and the starved loop device conducts backwards into SA. We added a spill path: a PMOS from each pin into the excess master, biased about 0.15 V above the pin level from a sense-device replica (XOFN, XOFD, XOFP, XOFM). Overloaded, the cell now gives about 3·|Iin|/2 at full scale (30 uA in, 30 uA out at the floor, tt), so the divisor climbs out of the floor. The `quiet` bench reads the 20 uA sine 18.8 us after it starts at tt. Below about 6 uA of input at the floor the sense loads first give up their 4 uA as D1 reaches the rail, so the spill path stays shut there.
+- **Negative offset at small divisors.** At Iin = 0 the excess is set by the difference of the sense loads XL1 and XL3. D1 sits one loop VSG plus one gate-follower VGS below SA, so it rises as the divisor falls (0.78 V at Id = 10 uA to 0.99 V at 2 uA, tt), while D3 stays near 0.77 V. The XL1 load then loses current to its channel-length modulation and, near the rail, to compression, and the offset goes negative below Id = 8 uA at tt and 7 uA at ff_hot (output clipped at zero, the dead zone of the review). Attempts, none kept:
+  1. A replica common-mode amplifier (a follower copy of XB1 into a PMOS copy of M3 at 3 Id/21 from SA and SB, the pedestal made proportional to Id), so that D3 follows D1 at every divisor. The offset became positive at every divisor, but the replica cannot swing: at 30 uA input it needs six times its pedestal and D3 fell below N3, so sd_dc read -24% at tt and -65% at ss_cold at 30 uA.
+  2. The same with the replica bias taken back locally from the master (3 Id/7), a 0.5 uA master pedestal and a wide gate follower (XB1 16 um): the offset was +1 to +40 nA at tt and ss_cold, but sd_dc read -13% at ss_hot and 30 uA (the high-current pin sagged with the lower D1) and +6.1% at ff_hot and 10 uA. With the narrow gate follower and longer sense loads it reached 2.2% at tt, 4.7% at ss_hot and 5.1% at ff_hot, with 44.5 deg of phase margin at ff_hot, still over the sd_dc limit. D3 only tracks D1 within -20 to -90 mV over the corners, and near the rail 20 mV already moves the offset by 100 nA.
+  3. Cascoded sense loads with the bottom device in triode, to make the load current independent of D1. The cascode's own DIBL moves the bottom device's VSD, so the offset moved by less than 20 nA.
+  4. A follower reference that drops more at high VDD (a resistor sink in place of one unit), to lower D1 at ff: with the first-cut amplifier it raised the ff_hot offset at 10 uA from 90 to 300 nA.
+  The first-cut amplifier stays. The offset is still negative below Id of about 8 uA at tt and ss_cold and 7 uA at ff_hot, so the 5 and 10 uA sines read low or fall to the floor at the fast corners (see the pending list).
+- **Law error at small amplitude.** At small divisors the loop devices move toward weak inversion, where the loop solves I1·I2 = I3^2 and the squarer gain rises toward twice its strong-inversion value. With the offsets made positive (attempt 2) the 5 uA sine read +5 to +8% at tt, ss_cold and ss_hot, so even a zero offset leaves the 5 uA row short at the slow corners without a larger divisor scale, which the headroom at ss_cold does not allow.
+- **Settling at 10 uA.** From the preset at the nominal output, a 10 uA sine settled in 26.1 us at ff_hot, because the filter slows as its current falls. C_F went from 25 pF to 20 pF. tau is now 5.5 us at tt and 4.45 us at ff_cold (`signoff sim signoff/legrms.toml lpf`), and the 10 uA settling 18 to 24 us.
+- **A faster common-mode loop.** Halving XCC lowered the 20 uA RMS error by about 1% but left 37 deg of margin at one corner, so XCC stays at 1.2 pF.
+
 ## Source wiring
 
 - A follower that senses at its own shunt, with 5 Ohm of wiring to the loop devices, moved the 10 uA error by -3.5% at tt (the drop of 2 Icm against I3). With the follower sensing at the loop devices' common source and 5 Ohm legs to each device, the same error moved by -0.1%, because the legs carry Icm -/+ Iin and I3 and the loop averages them. The drawn core keeps the Kelvin connection (see Layout below), and the schematic no longer carries the estimated resistances.
