@@ -8,7 +8,7 @@ import numpy as np
 
 # loop: (cell, instance, net on its gate)
 LOOPS = {
-    "cm": ("cm_ctrl", "XMI", "D3"),
+    "cm": ("cm_ctrl", "XB3", "D3"),
     "fa": ("tl_drive", "XSA", "YA"),
     "fb": ("tl_drive", "XSB", "YB"),
     "g1": ("tl_drive", "XB1", "D1"),

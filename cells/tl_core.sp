@@ -23,17 +23,17 @@ XFBN1 YB VNC FBK VSS sg13_lv_nmos w=4u l=1u ng=4      ; four cascoded units
 XFBN0 FBK VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
 
 * COMMON-MODE SINKS
-* Each drain sinks 3 Id plus the 4 uA its sense device brings in.
+* Each drain sinks 3 Id plus the 3 uA its sense device brings in.
 XDP1 INP VNC DPK VSS sg13_lv_nmos w=21u l=1u ng=21    ; 1 um fingers, as the divisor diode
 XDP0 DPK VDIV VSS VSS sg13_lv_nmos w=21u l=4u ng=21   ; 3 Id
 XDN1 INN VNC DNK VSS sg13_lv_nmos w=21u l=1u ng=21
 XDN0 DNK VDIV VSS VSS sg13_lv_nmos w=21u l=4u ng=21
 XD31 N3 VNC D3K VSS sg13_lv_nmos w=21u l=1u ng=21
 XD30 D3K VDIV VSS VSS sg13_lv_nmos w=21u l=4u ng=21
-XBP1 INP VNC BPK VSS sg13_lv_nmos w=4u l=1u ng=4      ; four units, returns the sense current
-XBP0 BPK VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
-XBN1 INN VNC BNK VSS sg13_lv_nmos w=4u l=1u ng=4
-XBN0 BNK VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
-XB31 N3 VNC B3K VSS sg13_lv_nmos w=4u l=1u ng=4
-XB30 B3K VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
+XBP1 INP VNC BPK VSS sg13_lv_nmos w=3u l=1u ng=3      ; three units, returns the sense current
+XBP0 BPK VNB VSS VSS sg13_lv_nmos w=3u l=4u ng=3
+XBN1 INN VNC BNK VSS sg13_lv_nmos w=3u l=1u ng=3
+XBN0 BNK VNB VSS VSS sg13_lv_nmos w=3u l=4u ng=3
+XB31 N3 VNC B3K VSS sg13_lv_nmos w=3u l=1u ng=3
+XB30 B3K VNB VSS VSS sg13_lv_nmos w=3u l=4u ng=3
 .ends tl_core
