@@ -26,7 +26,8 @@ ZIN_SWEEP = "dec 1 1k 1meg"
 ZIN_POINTS = {"dc": 1e3, "1m": 1e6}
 PARALLEL = 2
 LOGGED = "v(inp) v(inn) v(id) v(out) v(filt) v(vnb) v(vnc) v(vpb) v(vpc)"
-TROUBLE = re.compile(r"error|singular|no convergence|too small|aborted|not available", re.IGNORECASE)
+# A singular matrix that gmin stepping then solves is no failure, so only the outcomes count.
+TROUBLE = re.compile(r"error|stepping failed|no convergence|too small|aborted|not available", re.IGNORECASE)
 
 
 class BenchError(Exception):

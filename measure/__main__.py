@@ -45,14 +45,19 @@ def main(argv=None):
         else:
             path = _path(arguments.file, "sd_dc.dat")
             figures = squarer(read(path, ["iin", "iout", "id"]))
+        unsettled = figures.pop("unsettled", None)
         for name, value in figures.items():
-            if not math.isfinite(value):
+            if value is not None and not math.isfinite(value):
                 raise MeasureError(f"{name} is not a finite number")
     except MeasureError as error:
         sys.exit(f"measure: {path}: {error}" if path else f"measure: {error}")
 
+    # A row that needs the settling time then fails for want of it, while the others are judged.
+    if unsettled:
+        print(f"measure: {path}: no settle_us, {unsettled}", file=sys.stderr)
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -58,7 +58,11 @@ def settling(time, values, final, start):
 # CONVERTER
 
 def converter(wave, stop, window=10e-6, reference="en"):
-    """RMS error, ripple, supply current and settling time of a transient run."""
+    """RMS error, ripple, supply current and settling time of a transient run.
+
+    An output that never stays inside the band has no settling time: settle_us is then None and
+    unsettled gives the reason, while the figures of the final window still stand.
+    """
     time = wave["time"]
     if stop <= 0 or window <= 0:
         raise MeasureError("the stop time and the window must be positive")
@@ -98,14 +102,19 @@ def converter(wave, stop, window=10e-6, reference="en"):
         unit = "A" if reference == "signal" else "V"
         raise MeasureError(f"{reference} never rises through {level:.4g} {unit}")
 
-    return {
+    figures = {
         "rms_err_pct": 100 * (final - true) / true,
         "ripple_pct": 100 * (window_iout.max() - window_iout.min()) / final,
         "idd_ua": 1e6 * supply,
         "iout_ua": 1e6 * final,
         "irms_ua": 1e6 * signal,
-        "settle_us": 1e6 * settling(time, wave["iout"], final, t0),
     }
+    try:
+        figures["settle_us"] = 1e6 * settling(time, wave["iout"], final, t0)
+    except MeasureError as error:
+        figures["settle_us"] = None
+        figures["unsettled"] = str(error)
+    return figures
 
 
 # SQUARER/DIVIDER

@@ -121,7 +121,6 @@ def test_last_exit_from_band(tmp_path, reference, settle_us):
 @pytest.mark.parametrize("reference, name, values, message", [
     ("en", "en", lambda wave: 0 * wave["en"], "en never rises"),
     ("vdd", "vdd", lambda wave: 0 * wave["vdd"] + VDD, "vdd never rises"),
-    ("en", "iout", lambda wave: 7e-6 * (1 + wave["time"] / 30e-6), "still outside"),
     ("signal", "isig", lambda wave: wave["isig"], "signal never rises"),
 ])
 def test_converter_refuses(tmp_path, reference, name, values, message):
@@ -129,6 +128,15 @@ def test_converter_refuses(tmp_path, reference, name, values, message):
     wave[name] = values(wave)
     with pytest.raises(MeasureError, match=message):
         converter(wave, stop=30e-6, reference=reference)
+
+
+def test_unsettled_output_keeps_its_level(tmp_path):
+    wave = read(overshoot(tmp_path / "wave.dat"), NAMES)
+    wave["iout"] = 7e-6 * (1 + wave["time"] / 30e-6)
+    figures = converter(wave, stop=30e-6)
+    assert figures["settle_us"] is None
+    assert "still outside" in figures["unsettled"]
+    assert figures["iout_ua"] == pytest.approx(7 * (1 + 25 / 30), rel=1e-3)
 
 
 # SQUARER/DIVIDER
@@ -193,6 +201,20 @@ def test_command_squarer(tmp_path):
     assert done.returncode == 0, done.stderr
     assert printed(done.stdout) == pytest.approx({"err_max_pct": 1.08, "err_10u_pct": 1.08, "err_15u_pct": 1 + 2 / 56.25,
                                                   "err_30u_pct": 1 + 2 / 225, "offset_na": 2.0, "gain_pct": 1.0}, abs=1e-4)
+
+
+def test_command_unsettled(tmp_path):
+    path = overshoot(tmp_path / "wave.dat")
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[1] = f"{7e-6 * (1 + float(row[0]) / 30e-6):.8e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    done = run(tmp_path, "converter", "--stop", "30e-6")
+    assert done.returncode == 0, done.stderr
+    assert "settle_us" not in printed(done.stdout)
+    assert "rms_err_pct" in printed(done.stdout)
+    assert "no settle_us" in done.stderr and "still outside" in done.stderr
 
 
 @pytest.mark.parametrize("case, arguments, message", [
