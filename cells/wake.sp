@@ -11,19 +11,18 @@ CWA ENA VSS 10f                                       ; estimate, route to all c
 CWB ENB VSS 10f                                       ; estimate, route to all cells
 
 * SUPPLY DETECTOR
-* P = VDD - 2 uA * 265 kOhm is compared with the trip of XA1, so the flag sets near 0.91 V at tt.
-* The rppd spread makes it 1.03 V at ss and 0.81 V at ff. XRH is shorted once the latch is set.
-XRH VDD H VSS rppd w=0.5u l=52u                       ; hysteresis, 10 % of the string
-XHS H LB VDD VDD sg13_lv_pmos w=1u l=0.5u
-XR1 H R1 VSS rppd w=0.5u l=117u                       ; four segments of the 240 kOhm main string
-XR2 R1 R2 VSS rppd w=0.5u l=117u
-XR3 R2 R3 VSS rppd w=0.5u l=117u
-XR4 R3 P VSS rppd w=0.5u l=117u
-XPE P ENA PE VSS sg13_lv_nmos w=4u l=0.13u            ; lv on purpose, an hv switch starves the sink at low VDD and fakes a good supply
-XPC PE VNC PS VSS sg13_lv_nmos w=2u l=1u ng=2         ; two cascoded units, 2 uA
-XPU PS VNB VSS VSS sg13_lv_nmos w=2u l=4u ng=2
-XA1P PA P VDD VDD sg13_lv_pmos w=1u l=1u              ; trip near 0.42 VDD at every corner
-XA1N PA P VSS VSS sg13_lv_nmos w=0.5u l=1u
+* The sense leg is a PMOS diode, an NMOS diode and a sink in series, and P rises once XGM copies
+* more than the XGV sink, so the flag sets where VDD exceeds VSGP + VGSN at about half the sink
+* current. IREF enters only through the log of that current. A bias that is only partly on lowers
+* the threshold a little instead of faking a good supply, and Q holds the start until it is on.
+XGT GV ENB VDD VDD sg13_lv_pmos w=1u l=0.5u           ; L = 0.5 um leaks least with VDD across it
+XGP GK GK GV VDD sg13_lv_pmos w=1u l=2u
+XGN GK GK GN VSS sg13_lv_nmos w=1u l=2u
+XGU GN VNB VSS VSS sg13_lv_nmos w=1u l=8u             ; about half a unit
+XGM P GK GV VDD sg13_lv_pmos w=2u l=2u ng=2           ; twice XGP against an equal sink, trips at half current
+XGV P VNB VSS VSS sg13_lv_nmos w=1u l=8u
+XA1P PA P VDD VDD sg13_lv_pmos w=1u l=1u
+XA1N PA P VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; short L leaks less, PA is high in power-down
 XA2P PG PA VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XA2N PG PA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XA3P NB PG VDD VDD sg13_lv_pmos w=0.6u l=0.5u
@@ -36,11 +35,25 @@ XQE Q ENA QE VSS sg13_hv_nmos w=1u l=0.5u             ; hv, also holds Q high un
 XQN QE VNB VSS VSS sg13_lv_nmos w=1u l=8u             ; about half a unit
 XQC Q VDD cap_cmim w=26u l=26u                        ; 1 pF to VDD, Q follows the supply ramp and falls in about 1 us
 
+* FALLBACK DELAY
+* W charges once the bias is present and starts the preset about 5 us after EN, whether or not
+* the supply flag has set. On a supply ramp slower than about 0.03 V/us with EN tied high it
+* fires before the flag, so the preset is then taken at a lower VDD.
+XWP W VPB VDD VDD sg13_lv_pmos w=0.5u l=8u            ; about 1/8 of a PMOS unit
+XWC W VSS cap_cmim w=26u l=26u                        ; 1 pF
+XWE W ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XWQ W Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XWIP WB W VDD VDD sg13_lv_pmos w=0.5u l=1u
+XWIN WB W VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; short L leaks less, WB is high in power-down
+
 * START GATE
+* T is high once the supply is good or the delay has run out, with the bias present and EN high.
 XT1 T1 NB VDD VDD sg13_lv_pmos w=1u l=0.5u
+XT1W T1 WB VDD VDD sg13_lv_pmos w=1u l=0.5u
 XT2 T2 Q T1 VDD sg13_lv_pmos w=1u l=0.5u
 XT3 T ENB T2 VDD sg13_lv_pmos w=1u l=0.5u
-XT4 T NB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XT4 T NB T4 VSS sg13_lv_nmos w=0.3u l=0.13u
+XT4W T4 WB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XT5 T Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XT6 T ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -102,4 +115,20 @@ XRUG RG PULSE VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 * PRESET SWITCH
 XSW FILT PB RD VDD sg13_lv_pmos w=4u l=1u             ; lv for Ron at ss_cold, long L to keep its leakage out of FILT
 CWF FILT VSS 5f                                       ; estimate, route to lpf
+
+* POWER-DOWN
+* Nodes that sit between two off devices are tied to the rail that they leak towards, so the
+* operating point does not hang on leakage ratios and no clamp adds leakage.
+XZGV GV ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XZGK GK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XZP P ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XZQE QE ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XZT1 T1 ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XZT2 T2 ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XZL5 L5 ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XZL6 L6 ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XZRN RN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XZDC DC ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XZRB RB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XZRK RK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends wake
