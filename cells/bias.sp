@@ -30,14 +30,9 @@ XMPC VPB VPC PY VDD sg13_lv_pmos w=16u l=1u ng=8  $ eight cascode units at unit 
 XMP PY VPB VDD VDD sg13_lv_pmos w=16u l=4u ng=8   $ eight units, 1 uA each
 
 * DIVISOR FLOOR
-* Seven narrow devices in series act as one 0.5u/28u device. The narrow-width effect lifts its
-* ratio to the unit from 1/28 to about 1/23 (43 nA at tt).
-XF1 FLR VPB F1 VDD sg13_lv_pmos w=0.5u l=4u       $ unit L, narrow W keeps the stack short
-XF2 F1 VPB F2 VDD sg13_lv_pmos w=0.5u l=4u        $ same
-XF3 F2 VPB F3 VDD sg13_lv_pmos w=0.5u l=4u        $ same
-XF4 F3 VPB F4 VDD sg13_lv_pmos w=0.5u l=4u        $ same
-XF5 F4 VPB F5 VDD sg13_lv_pmos w=0.5u l=4u        $ same
-XF6 F5 VPB F6 VDD sg13_lv_pmos w=0.5u l=4u        $ same
-XF7 F6 VPB VDD VDD sg13_lv_pmos w=0.5u l=4u       $ same
+* One narrow device, 1/28 of the unit by W/L, lifted to about 1/23 (43 nA at tt) by the
+* narrow-width effect. It is not split into unit lengths, because the inner nodes of such a stack
+* float above VDD in power-down, held only by gate and junction leakage.
+XF FLR VPB VDD VDD sg13_lv_pmos w=0.5u l=28u      $ seven unit lengths in one device
 
 .ends bias

@@ -29,4 +29,7 @@ XOP0 OPK VPED VDD VDD sg13_lv_pmos w=1.5u l=4u ng=3   ; 3 of the 16 fingers of X
 * POWER-DOWN
 XPDX VX ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPDP VPED ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPID ID ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPOT OUT ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XPOP OPK ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 .ends cm_ctrl
