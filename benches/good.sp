@@ -23,8 +23,10 @@ XLPF VDD 0 OUT IDL IOUT FILT VNB VNC VPB VPC ENA ENB lpf
 set num_threads=1
 save v(vdd) v(xwake.nb)
 tran 20n 50u 0 20n
+* The logic is not valid below about 0.4 V, and the flag can drop again for a moment when the
+* preset releases the bias lines, so the first fall after 20 us is taken.
 let flag = v(xwake.nb) - v(vdd)/2
-meas tran t_good when flag=0 fall=last
+meas tran t_good when flag=0 fall=1 td=20u
 meas tran threshold_v find v(vdd) at=t_good
 print threshold_v
 .endc

@@ -11,15 +11,16 @@ CWA ENA VSS 10f                                       ; estimate, route to all c
 CWB ENB VSS 10f                                       ; estimate, route to all cells
 
 * SUPPLY DETECTOR
-* The sense leg is a PMOS diode, an NMOS diode and a sink in series, and P rises once XGM copies
-* more than the XGV sink, so the flag sets where VDD exceeds VSGP + VGSN at about half the sink
-* current. IREF enters only through the log of that current. A bias that is only partly on lowers
-* the threshold a little instead of faking a good supply, and Q holds the start until it is on.
+* P rises once XGM copies more than the XGV sink, that is once the PMOS diode XGP carries half of
+* the XGU sink, so the flag sets where VDD exceeds the VSG of XGP at about 0.25 uA plus the sink's
+* VDS. XGP runs in strong inversion near its zero-temperature point, like the loop devices, so the
+* threshold follows the VDD that the core needs over the corners. IREF enters only through the
+* square root of the sink current. A bias that is only partly on lowers the threshold a little,
+* and Q holds the start until the bias is on.
 XGT GV ENB VDD VDD sg13_lv_pmos w=1u l=0.5u           ; L = 0.5 um leaks least with VDD across it
-XGP GK GK GV VDD sg13_lv_pmos w=1u l=2u
-XGN GK GK GN VSS sg13_lv_nmos w=1u l=2u
-XGU GN VNB VSS VSS sg13_lv_nmos w=1u l=8u             ; about half a unit
-XGM P GK GV VDD sg13_lv_pmos w=2u l=2u ng=2           ; twice XGP against an equal sink, trips at half current
+XGP GK GK GV VDD sg13_lv_pmos w=0.5u l=13u            ; sets the threshold, 0.81 V at tt
+XGU GK VNB VSS VSS sg13_lv_nmos w=1u l=8u             ; about half a unit
+XGM P GK GV VDD sg13_lv_pmos w=1u l=13u ng=2          ; twice XGP against an equal sink, trips at half current
 XGV P VNB VSS VSS sg13_lv_nmos w=1u l=8u
 XA1P PA P VDD VDD sg13_lv_pmos w=1u l=1u
 XA1N PA P VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; short L leaks less, PA is high in power-down
@@ -36,10 +37,12 @@ XQN QE VNB VSS VSS sg13_lv_nmos w=1u l=8u             ; about half a unit
 XQC Q VDD cap_cmim w=26u l=26u                        ; 1 pF to VDD, Q follows the supply ramp and falls in about 1 us
 
 * FALLBACK DELAY
-* W charges once the bias is present and starts the preset about 5 us after EN, whether or not
-* the supply flag has set. On a supply ramp slower than about 0.03 V/us with EN tied high it
-* fires before the flag, so the preset is then taken at a lower VDD.
-XWP W VPB VDD VDD sg13_lv_pmos w=0.5u l=8u            ; about 1/8 of a PMOS unit
+* W charges from a copy of the sense leg less a fixed sink and starts the preset about 5 us after
+* EN, whether or not the flag has set. The sink holds W until XGP carries about a third of its
+* current, because a preset taken far below the threshold on a slow supply ramp left the
+* converter in its dead state.
+XWP W GK GV VDD sg13_lv_pmos w=0.5u l=26u             ; half of XGP
+XWS W VNB VSS VSS sg13_lv_nmos w=1u l=48u
 XWC W VSS cap_cmim w=26u l=26u                        ; 1 pF
 XWE W ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XWQ W Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
