@@ -2,7 +2,9 @@
 VDD VDD 0 {vdd}
 VREF REFS 0 {vdd}
 IREF REFS IREF 10u
-VEN EN 0 {vdd}
+* EN rises after t = 0, so that the operating point is the power-down state, which has no latch
+* to resolve.
+VEN EN 0 PULSE(0 {vdd} 100n 10n 10n 1 2)
 
 * DIVISOR INPUT
 VFLR FLR FLD 0
