@@ -35,8 +35,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 5
      - With EN tied high the one-shot fires during a 10 us supply ramp before the core can work, and settling from the ramp takes 22 to 35 us.
      - medium
-     - The one-shot starts on the later of EN and a latched supply-good flag (0.91 V at tt, 0.81 to 1.03 V over the corners), and is held in reset while VDD still rises. The start-up figure is measured from VDD at 90%: 4.5 to 7.8 us.
-     - ``start`` at every corner (``settle_us``)
+     - The one-shot starts on the later of EN and a latched supply-good flag (0.82 V at tt, 0.70 to 0.95 V over the corners with IREF from 8 to 12 uA), and is held in reset while VDD still rises. The start-up figure is measured from VDD at 90%: 4.5 to 7.8 us.
+     - ``start`` at every corner (``settle_us``); ``good`` at every corner and IREF (``threshold_v``)
    * - 6
      - The first three corners all gave tau near 6 us, while ff at -20 C gives 4.6 us (ripple 3.5%) and ss at 85 C gives 7.8 us. No CI corner saw either extreme.
      - medium

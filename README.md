@@ -26,7 +26,7 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 | `sqdiv` | Wiring of `tl_core` and `cm_ctrl` |
 | `lpf` | Common-gate stage from OUT, filter device with 25 pF of cap_cmim, output mirror and divisor copy at N = 16 |
 | `bias` | IREF diode stack, unit gate voltages (1 uA units) and cascode voltages, the 40 nA floor, power-down switches |
-| `wake` | Enable buffer, supply-good detector, start latch, preset one-shot, preset replica and switch |
+| `wake` | Enable buffer, supply-good detector, fallback delay, start latch, preset one-shot, preset replica and switch |
 | `legrms` | Top level, wiring only |
 
 ## Ports
@@ -46,15 +46,16 @@ All figures below come from transistor-level schematic simulation (no layout is 
 | Row | Limit | Worst (corner) | Range over corners | Bench |
 |---|---|---|---|---|
 | DC error of sqdiv, 10 to 30 uA, Id = 10 uA | at most 5% | 3.28% (ff_hot) | 1.42 to 3.28% | `sd_dc` |
-| RMS error, 1 MHz sine of 20 uA peak | within 5% | 4.30% (ss_hot) | -1.92 to 4.30% | `wake` |
+| RMS error, 1 MHz sine of 20 uA peak | within 5% | 4.30% (ss_hot) | -1.95 to 4.30% | `wake` |
 | Settling to 2% after enable | at most 25 us | 8.8 us (ss_hot) | 3.4 to 8.8 us | `wake` |
-| Ripple, peak to peak over mean | at most 4% | 1.87% (ff_cold) | 0.88 to 1.87% | `wake` |
-| Supply current with the sine | at most 150 uA | 143.4 uA (tt only) | | `wake` |
-| Power-down current | at most 100 nA | 76.8 nA (ff_hot only) | | `pd` |
-| Divisor floor current | at most 70.7 nA | 46.8 nA (ff_cold) | 41.3 to 46.8 nA | `floor` |
+| Ripple, peak to peak over mean | at most 4% | 1.87% (ff_cold) | 0.87 to 1.87% | `wake` |
+| Supply current with the sine | at most 150 uA | 141.7 uA (tt only) | | `wake` |
+| Power-down current | at most 100 nA | 77.4 nA (ff_hot only) | | `pd` |
+| Divisor floor current | at most 70.7 nA | 46.6 nA (ff_cold) | 40.5 to 46.6 nA | `floor` |
 | Filter time constant | at least 4 us | 5.6 us (ff_cold) | 5.6 to 8.8 us | `lpf` |
 | Least phase margin, every loop | at least 45 deg | 52.5 deg (ss_cold) | 52.5 to 70.9 deg | `stab` |
 | Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 7.8 us (ss_hot) | 4.5 to 7.8 us | `start` |
+| Supply-good threshold, IREF 8 to 12 uA | at most 0.98 V | 0.946 V (ss_hot, 12 uA) | 0.70 to 0.95 V | `good` |
 | RMS error at 3 MHz (stretch) | within 5% | 5.56% (ss_hot), missed | -1.07 to 5.56% | `wake3m` |
 | Mismatch sigma of the DC error at 15 uA (stretch) | at most 2% | 28.1% at tt (30 samples), missed | | `sd_dc` |
 | Square-wave duty error (model) | at most 5% | not built | | `model` |
@@ -66,7 +67,7 @@ Budgets at tt from the same run (schematic):
 
 | Figure | tt | Plan target |
 |---|---|---|
-| Supply current with the 1 MHz sine | 143.4 uA | 110 uA |
+| Supply current with the 1 MHz sine | 141.7 uA | 110 uA |
 | Filter time constant | 6.99 us | 7 us |
 | Settling to 2% | 6.8 us | 17 us |
 | Ripple, peak to peak over mean | 1.32% | |

@@ -27,7 +27,9 @@ Failures met while building the first cut, each with its cause and fix. Unless a
 
 - **19 uA at ff_hot with EN low.** The followers' bias went off, SA fell to 0.5 V, and YA, pulled to VDD, forward-biased the drain of follower A into the SA well, feeding M1/M2 into the clamped inputs. In power-down SA and SB now go to VDD, YA and YB to VSS, and the loop gates to VDD.
 - **113 nA of leakage in sqdiv at ff_hot.** Lv NMOS devices were left with the full supply across them: the D3 sense device under D3 pulled to VDD, and the gate-follower sinks under G1/G2 at VDD. The common-mode amplifier now has a PMOS switch in its source, so D3 rests at VSS, and each gate-follower sink has a series switch. A 4 um, 0.13 um source switch still leaked 17 nA, so it is 0.5 um long. The IP draws 76.8 nA at ff_hot in the `pd` bench (schematic).
-- The power-down operating point of the `wake` and `wake3m` benches still converges only through ngspice's transient fallback. The same operating point converges by gmin or source stepping in a scratch run without the signal source. We have not found which node is hard to solve.
+- **Operating point only through the transient fallback.** In power-down the `wake`, `wake3m` and `pd` benches at tt needed ngspice's transient fallback, and a scratch sweep (tt, ss and ff at -20 to 85 C and 1.08 to 1.32 V) needed it in 4 of 45 cases. The cause was nodes held between two off devices, whose voltage only a leakage ratio set. We injected 1 pA into every node in power-down (scratch `op` runs at each corner) and found the worst: the inner nodes of the seven-device floor stack floated above VDD (1.24 V at tt), RB in the preset replica moved by volts, OUT moved by 0.8 V at ss_cold, and the inner nodes of the series stacks in the start logic moved by 10 to 40 mV. Which node tipped the solver changed from case to case, so no single clamp was enough. The floor is now one 28 um device, and every such node is clamped to the rail it rests at (N3, ID, OUT, OPK, PPK, PNK, and RN, RB, RK, QE, DC, T1, T2, L5 and L6 in `wake`). No node now moves by more than 75 mV per pA at any corner, and the sweep converges by gmin stepping in 45 of 45 cases for `wake`, `pd` and `start`.
+- **Clamps to the near rail cost 110 nA.** A first set of clamps raised the power-down current at ff_hot from 76.8 to 189 nA. OUT, FRK, PRK, OMID and DMID sit a little away from the rail as the source of an off device whose drain is at the other rail, and that small negative VGS keeps the device's leakage low. Tying them to the near rail removed it, so these self-biased nodes are left alone. Two inverters whose output is high in power-down had 1 um NMOS (12 nA/um at ff_hot) and now have 0.13 um ones. The IP draws 77.4 nA at ff_hot in `pd`.
+- The `floor` bench had EN high from t = 0, so its operating point was the enabled state with the start latch to resolve, and it fell back to a transient in 13 of 45 scratch cases. EN now rises at 100 ns, and the floor current is read from 3 to 4 us as before.
 
 ## Common-mode loop speed
 
@@ -38,5 +40,17 @@ Failures met while building the first cut, each with its cause and fix. Unless a
 - A plain PMOS filter diode cannot carry 1.4 uA on 1.08 V and leave the common-gate stage its headroom (FILT fell below OUT). The filter device is a self-cascoded PMOS pair whose gate is driven from FILT through an NMOS source follower about 0.2 V below it.
 - The preset with K = 16 was slow and 27 mV off, because of slewing and the lagging lpf gate. The replica runs at K = 34 with 15 units, and the lpf follower bias was raised to two units.
 - The supply-good flag chattered, because switching the 15-unit replica sink kicks VNB. The start is latched, the latch powers up reset, and the one-shot is held in reset while VDD still rises, since a preset during the ramp left a 20% output overshoot at ff_hot.
-- The flag's threshold follows rppd, so it is 0.91 V at tt, 1.03 V at ss and 0.81 V at ff. The detector compares VDD with the bias current only, so partly-on unit currents at low VDD can look like a good supply. The supply-slope hold-off still ends the preset after the ramp. A bias-ready signal or an absolute reference would close this.
+- **Supply-good threshold followed IREF times R.** VDD less 2 uA through 265 kOhm of rppd, against an inverter trip, set the flag at 0.91 V at tt, 1.03 V at ss and 0.81 V at ff, and at 1.23 V at ss with IREF +20%, where the preset never fires. A sink that was only partly on also read as a good supply. The flag now sets once a PMOS diode (0.5/13 um) carries half of a half-unit sink, so the threshold is one VSG in strong inversion plus the sink's VDS, and IREF enters through a square root. Its limit is 0.98 V, which leaves 0.1 V to the lowest supply.
+- **Two diodes in weak inversion set the flag too low.** A first detector with a PMOS and an NMOS diode in series gave 0.61 V at ff_hot and 0.92 V at ss_cold, more than twice the corner spread of what the core needs. With VDD held constant in a scratch `wake` run, the output is within about 10% of its value at the nominal supply from 0.81 V at tt, 0.85 V at ss_cold, 0.87 V at ss_hot, 0.73 V at ff_cold and 0.74 V at ff_hot, and at ff_hot 0.6 V leaves it dead. One diode near its zero-temperature point tracks these figures (table below).
+- **Fallback delay from the bias left the converter dead.** The preset must also fire when the flag never sets. A delay that charged from 1/8 of a unit once the bias was present fired first on a 100 us supply ramp with EN tied high, at 0.50 V at ff_hot and 0.65 V at ss_hot, and the output ended at 0.25 and 0.35 uA (scratch runs). The delay now charges from a copy of the sense leg less a fixed sink, so it runs once XGP carries about a third of its current, 0 to 0.07 V below the threshold (DC sweeps). On the same ramp the preset then starts at the flag (0.74 to 0.90 V) and the output settles 12.0 to 14.6 us after VDD reaches 90% at the five corners. With the comparator removed in a scratch copy, the fallback starts the preset 4.7 to 6.1 us after EN and `wake` settles in 7.0 to 13.3 us.
 - Bias: the 8 um NMOS copy that feeds the PMOS reference leaked 19.5 nA at ff_hot with VPC at VDD, so it has a series switch. The unit copies are within 1% except at ff_hot (+1.5% at the edge of the output range) and ss_hot (-1.25%), limited by the output resistance of the 1 um cascode.
+
+Supply-good threshold in volts, from `signoff sim signoff/legrms.toml good --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iref=8u,10u,12u` (schematic):
+
+| Corner | IREF 8 uA | 10 uA | 12 uA |
+|---|---|---|---|
+| tt | 0.779 | 0.821 | 0.861 |
+| ss_cold | 0.864 | 0.897 | 0.925 |
+| ss_hot | 0.854 | 0.902 | 0.946 |
+| ff_cold | 0.702 | 0.739 | 0.774 |
+| ff_hot | 0.714 | 0.761 | 0.804 |
