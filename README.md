@@ -56,7 +56,7 @@ All figures below come from transistor-level schematic simulation (no layout is 
 | Least phase margin, every loop | at least 45 deg | 52.5 deg (ss_cold) | 52.5 to 70.9 deg | `stab` |
 | Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 7.8 us (ss_hot) | 4.5 to 7.8 us | `start` |
 | Supply-good threshold, IREF 8 to 12 uA | at most 0.98 V | 0.946 V (ss_hot, 12 uA) | 0.70 to 0.95 V | `good` |
-| RMS error at 3 MHz (stretch) | within 5% | 5.56% (ss_hot), missed | -1.07 to 5.56% | `wake3m` |
+| RMS error at 3 MHz (stretch) | within 5% | 5.56% (ss_hot), missed | -1.10 to 5.56% | `wake3m` |
 | Mismatch sigma of the DC error at 15 uA (stretch) | at most 2% | 28.1% at tt (30 samples), missed | | `sd_dc` |
 | Square-wave duty error (model) | at most 5% | not built | | `model` |
 | Model against transistors | at most 2% | not built | | `model` |

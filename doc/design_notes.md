@@ -27,7 +27,7 @@ Failures met while building the first cut, each with its cause and fix. Unless a
 
 - **19 uA at ff_hot with EN low.** The followers' bias went off, SA fell to 0.5 V, and YA, pulled to VDD, forward-biased the drain of follower A into the SA well, feeding M1/M2 into the clamped inputs. In power-down SA and SB now go to VDD, YA and YB to VSS, and the loop gates to VDD.
 - **113 nA of leakage in sqdiv at ff_hot.** Lv NMOS devices were left with the full supply across them: the D3 sense device under D3 pulled to VDD, and the gate-follower sinks under G1/G2 at VDD. The common-mode amplifier now has a PMOS switch in its source, so D3 rests at VSS, and each gate-follower sink has a series switch. A 4 um, 0.13 um source switch still leaked 17 nA, so it is 0.5 um long. The IP draws 76.8 nA at ff_hot in the `pd` bench (schematic).
-- **Operating point only through the transient fallback.** In power-down the `wake`, `wake3m` and `pd` benches at tt needed ngspice's transient fallback, and a scratch sweep (tt, ss and ff at -20 to 85 C and 1.08 to 1.32 V) needed it in 4 of 45 cases. The cause was nodes held between two off devices, whose voltage only a leakage ratio set. We injected 1 pA into every node in power-down (scratch `op` runs at each corner) and found the worst: the inner nodes of the seven-device floor stack floated above VDD (1.24 V at tt), RB in the preset replica moved by volts, OUT moved by 0.8 V at ss_cold, and the inner nodes of the series stacks in the start logic moved by 10 to 40 mV. Which node tipped the solver changed from case to case, so no single clamp was enough. The floor is now one 28 um device, and every such node is clamped to the rail it rests at (N3, ID, OUT, OPK, PPK, PNK, and RN, RB, RK, QE, DC, T1, T2, L5 and L6 in `wake`). No node now moves by more than 75 mV per pA at any corner, and the sweep converges by gmin stepping in 45 of 45 cases for `wake`, `pd` and `start`.
+- **Operating point only through the transient fallback.** In power-down the `wake`, `wake3m` and `pd` benches at tt needed ngspice's transient fallback, and a scratch sweep (tt, ss and ff at -20 to 85 C and 1.08 to 1.32 V) needed it in 4 of 45 cases. The cause was nodes held between two off devices, whose voltage only a leakage ratio set. We injected 1 pA into every node in power-down (scratch `op` runs at each corner) and found the worst: the inner nodes of the seven-device floor stack floated above VDD (1.24 V at tt), RB in the preset replica moved by volts, OUT moved by 0.8 V at ss_cold, and the inner nodes of the series stacks in the start logic moved by 10 to 40 mV. Which node tipped the solver changed from case to case, so no single clamp was enough. The floor is now one 28 um device, and every such node is clamped to the rail it rests at (N3, ID, OUT, OPK, PPK, PNK, and RN, RB, RK, QE, DC, T1, T2, L5 and L6 in `wake`). No node now moves by more than 50 mV per pA at any of the five corners, and the sweep converges by gmin stepping in 45 of 45 cases for `wake`, `pd` and `start`.
 - **Clamps to the near rail cost 110 nA.** A first set of clamps raised the power-down current at ff_hot from 76.8 to 189 nA. OUT, FRK, PRK, OMID and DMID sit a little away from the rail as the source of an off device whose drain is at the other rail, and that small negative VGS keeps the device's leakage low. Tying them to the near rail removed it, so these self-biased nodes are left alone. Two inverters whose output is high in power-down had 1 um NMOS (12 nA/um at ff_hot) and now have 0.13 um ones. The IP draws 77.4 nA at ff_hot in `pd`.
 - The `floor` bench had EN high from t = 0, so its operating point was the enabled state with the start latch to resolve, and it fell back to a transient in 13 of 45 scratch cases. EN now rises at 100 ns, and the floor current is read from 3 to 4 us as before.
 
