@@ -45,7 +45,7 @@ All figures below come from transistor-level schematic simulation (no layout is 
 
 | Row | Limit | Worst (corner) | Range over corners | Bench |
 |---|---|---|---|---|
-| DC error of sqdiv, 10 to 30 uA, Id = 10 uA | at most 5% | 3.28% (ff_hot) | 1.42 to 3.28% | `sd_dc` |
+| DC error of sqdiv, 10 to 30 uA, Id = 10 uA | at most 5% | 3.29% (ff_hot) | 1.42 to 3.29% | `sd_dc` |
 | RMS error, 1 MHz sine of 20 uA peak | within 5% | 4.30% (ss_hot) | -1.95 to 4.30% | `wake` |
 | Settling to 2% after enable | at most 25 us | 8.8 us (ss_hot) | 3.4 to 8.8 us | `wake` |
 | Ripple, peak to peak over mean | at most 4% | 1.87% (ff_cold) | 0.87 to 1.87% | `wake` |
