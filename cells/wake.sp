@@ -13,8 +13,8 @@ CWB ENB VSS 10f                                       ; estimate, route to all c
 * SUPPLY DETECTOR
 * P rises once XGM copies more than the XGV sink, that is once the PMOS diode XGP carries half of
 * the XGU sink, so the flag sets where VDD exceeds the VSG of XGP at about 0.25 uA plus the sink's
-* VDS. XGP runs in strong inversion near its zero-temperature point, like the loop devices, so the
-* threshold follows the VDD that the core needs over the corners. IREF enters only through the
+* VDS. XGP runs in strong inversion near its zero-temperature point, so the threshold moves with
+* process much as the VDD that the core needs does, and little with temperature. IREF enters only through the
 * square root of the sink current. A bias that is only partly on lowers the threshold a little,
 * and Q holds the start until the bias is on.
 XGT GV ENB VDD VDD sg13_lv_pmos w=1u l=0.5u           ; L = 0.5 um leaks least with VDD across it
@@ -42,7 +42,7 @@ XQC Q VDD cap_cmim w=26u l=26u                        ; 1 pF to VDD, Q follows t
 * current, because a preset taken far below the threshold on a slow supply ramp left the
 * converter in its dead state.
 XWP W GK GV VDD sg13_lv_pmos w=0.5u l=26u             ; half of XGP
-XWS W VNB VSS VSS sg13_lv_nmos w=1u l=48u
+XWS W VNB VSS VSS sg13_lv_nmos w=1u l=48u              ; about 1/12 of a unit
 XWC W VSS cap_cmim w=26u l=26u                        ; 1 pF
 XWE W ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XWQ W Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
