@@ -87,7 +87,7 @@ XPDC VC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCLP INP ENB VSS VSS sg13_lv_nmos w=2u l=0.13u        ; carries the driver's 20 uA to VSS
 XCLN INN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 XPOG VOG ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XPT1 VT1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPT1 VT1 ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPN3 N3 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPPP PPK ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XPPN PNK ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
