@@ -94,3 +94,28 @@ Supply-good threshold in volts, from `signoff sim signoff/legrms.toml good --cor
 | ss_hot | 0.854 | 0.902 | 0.946 |
 | ff_cold | 0.702 | 0.739 | 0.774 |
 | ff_hot | 0.714 | 0.761 | 0.804 |
+## Mismatch by device group
+
+We split the mismatch spread of the squarer/divider by device group. Each group was varied alone: in a scratch copy of the leaf cells every kit device outside the group carries `mm_ok=0` (resistors and capacitors too), and a scratch copy of the configuration points its schematic at those cells. All figures are schematic runs at tt with the fixed seeds of the sign-off tool, 30 samples of sd_dc and 16 of wake:
+
+```
+signoff sim CONFIG sd_dc --corner tt --samples 30 -j 3 --out OUT
+signoff sim CONFIG wake --corner tt --samples 16 -j 3 --out OUT
+```
+
+| Group | Devices | σ of err_15u_pct | σ of rms_err_pct | Share, sd_dc / wake |
+|---|---|---|---|---|
+| Every device | | 32.8% | 9.19% | |
+| Follower sinks | XFAN0/1, XFBN0/1 | 23.1% | 6.44% | 52% / 41% |
+| Followers | XFA, XFB | 15.1% | 5.07% | 22% / 25% |
+| Output copy and its master | XMX, XOC0/1, XOP0/1, XPD, XPR0/1 | 11.5% | 3.86% | 13% / 15% |
+| Loop devices | XM1 to XM3 | 9.0% | 3.22% | 8% / 10% |
+| 3·Id sinks | XDP0/1, XDN0/1, XD30/1 | 5.9% | 2.12% | 3% / 4% |
+| Excess copies | XEP0/1, XEN0/1, XPP0/1, XPN0/1 | 3.6% | 1.73% | 1% / 3% |
+| Sense returns and loads | XBP0/1, XBN0/1, XB30/1, XL1 to XL3 | 3.0% | 0.96% | 1% / 1% |
+| lpf | every MOS of lpf | 0.02% | 0.34% | 0% / 0.1% |
+| Everything else | bias, wake, the rest of tl_drive and cm_ctrl, every resistor and capacitor | 1.0% | 0.33% | 0.1% / 0.1% |
+
+With every device varying, the mean of err_15u_pct is -4.1% (nominal +1.05%) and the mean of rms_err_pct is +4.0% (nominal +3.6%). A share is the group's variance over the sum of the group variances. That sum is 96% of the total variance for sd_dc and 120% for wake. The two need not agree, because a device does not keep its random draw from one group run to the next, and 16 samples leave a sigma uncertain by about 18%.
+
+The follower offset explains most of the spread, as decision 13 of the architecture says. Followers and follower sinks together give 74% of the sd_dc variance and 66% of the wake variance. With every device varying, V(SA) - V(SB) at 10 uA has a sigma of 3.0 mV and accounts for 76% of the err_15u_pct variance, at 9.4% per mV. The sinks weigh more than the followers themselves. Their bias ratio (eight against four 1 um by 4 um units) has a sigma near 1.5%, and followers at W/L = 2 and 8 uA, in strong inversion, turn that into 2.5 mV. The loop devices come fourth with 8%, so the project overview's statement that the loop devices dominate is wrong.
