@@ -118,4 +118,18 @@ signoff sim CONFIG wake --corner tt --samples 16 -j 3 --out OUT
 
 With every device varying, the mean of err_15u_pct is -4.1% (nominal +1.05%) and the mean of rms_err_pct is +4.0% (nominal +3.6%). A share is the group's variance over the sum of the group variances. That sum is 96% of the total variance for sd_dc and 120% for wake. The two need not agree, because a device does not keep its random draw from one group run to the next, and 16 samples leave a sigma uncertain by about 18%.
 
-The follower offset explains most of the spread, as decision 13 of the architecture says. Followers and follower sinks together give 74% of the sd_dc variance and 66% of the wake variance. With every device varying, V(SA) - V(SB) at 10 uA has a sigma of 3.0 mV and accounts for 76% of the err_15u_pct variance, at 9.4% per mV. The sinks weigh more than the followers themselves. Their bias ratio (eight against four 1 um by 4 um units) has a sigma near 1.5%, and followers at W/L = 2 and 8 uA, in strong inversion, turn that into 2.5 mV. The loop devices come fourth with 8%, so the project overview's statement that the loop devices dominate is wrong.
+The follower offset explains most of the spread, as decision 13 of the architecture says. Followers and follower sinks together give 74% of the sd_dc variance and 66% of the wake variance. With every device varying, V(SA) - V(SB) at 10 uA has a sigma of 3.0 mV and accounts for 76% of the err_15u_pct variance, at 9.4% per mV. The sinks weigh more than the followers themselves. Their bias ratio (eight against four 1 um by 4 um units) has a sigma near 1.5%, and followers at W/L = 2 and 8 uA, in strong inversion, turn that into 2.5 mV. The loop devices come fourth with 8%, so the earlier statement in the project overview that the loop devices dominate was wrong.
+
+The table was taken on the first-cut circuit (fixed 1 uA pedestal, 4 uA sense current), before the escape path and the tracked drain hold of M3.
+
+### Sizing attempts
+
+The matched devices were resized in scratch copies against the targets of a sigma of err_15u_pct of at most 8% (30 samples) and a sigma of the wake RMS error of at most 2.5% (16 samples), both at tt. None of them is kept, so the cells still carry the first-cut sizes and the `rms_mismatch` row stands on the pending list.
+
+1. On the first-cut circuit: followers from 10u/4u units (10 and 5 units, weak inversion), follower sinks from 1u/16u units (32 and 16), a 2 pF capacitor on VPF, loop devices 13u/1.625u in four fingers (21 um2, W/L 8), 0.11 pF averaging capacitors, 3 Id sinks as three divisor units in series 63 strings wide, sense returns two units in series, the excess master and its copies from 3u/3u units and the pedestal copies from 1u/8u units. This met both targets on the fixed seeds (7.40% and 2.33%; 8.6% over 120 samples), with 46.7 deg of least margin. Its common-mode amplifier is the first cut's, which leaves the `quiet` row missed at ff_hot (-65%), so it could not be taken as it was.
+2. The same sizes on the present circuit: the excess master and its copies put about 3 pF on VX, and the common-mode loop kept 31 to 41 deg at the five corners. sd_dc read 7.9% at ff_hot. Sigmas 11.0% and 2.95%.
+3. As 2 with XCC at 2.4 pF: the least margin rose to 53.5 deg, but sd_dc read 7.9% at ff_hot and 5.0% at ss_hot, and the wake RMS error 5.7% at ss_hot. Sigmas 11.0% and 2.90%.
+4. Only the followers, their sinks, the VPF capacitor and the follower reference: 66.5 deg of least margin, sd_dc 5.3% at ff_hot, sigmas 18.3% and 6.6%.
+5. As 1 without the new master and copy units: 52.4 deg, sd_dc 5.3% at ff_hot, sigmas 16.2% and 5.3%.
+
+The matched followers expose the zero-input offset at the hot corners (in attempt 1 the old follower offset of -92 uV at ff_hot had been hiding an offset of 84 nA), and on the present circuit the tracked drain hold adds its own hot offset, so every larger follower pushed sd_dc at ff_hot past 5%. Figures are scratch schematic runs (`signoff sim CONFIG sd_dc stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim CONFIG wake --corner tt --samples 16`).
