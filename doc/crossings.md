@@ -163,17 +163,16 @@ The output recovers at every corner. Each supply edge moves the output by up to 
 
 ## Misses
 
-- **Power-down current, every corner.** The `pd` bench draws 23 to 91 uA with EN low, against 100 nA. The locked row at ff_hot misses too (90.8 uA), so CI fails on this commit. In power-down `XPOG` pulls VOG to VDD and `XPT1` pulls VT1 to VSS, which forward-biases the source junction of the spill replica `XOFD` (p+ on VOG in its own well on VT1). At ss_cold the operating point shows 0.86 V across that junction and 23.2 uA through it, limited only by the two switches. In a scratch copy of `tl_drive` with VT1 pulled to VDD by a PMOS on ENA (0.3/0.5 um) in place of `XPT1`, the power-down current fell to 0.86 nA at ss_cold and 80.1 nA at ff_hot. The current does not depend on IREF, as expected for this path.
+- **Power-down current, every corner (mended).** The `pd` bench drew 23 to 91 uA with EN low, against 100 nA, the locked row at ff_hot included (90.8 uA). In power-down `XPOG` pulled VOG to VDD and `XPT1` pulled VT1 to VSS, which forward-biased the source junction of the spill replica `XOFD` (p+ on VOG in its own well on VT1). At ss_cold the operating point showed 0.86 V across that junction and 23.2 uA through it. `XPT1` is now a PMOS on ENA that pulls VT1 to VDD. After the change the `pd` bench reads 0.86 nA (ss_cold), 6.1 nA (tt), 6.4 nA (ss_hot), 17.5 nA (ff_cold), 80.0 nA (ff_hot), 58.6 nA (ff_hot_low), 1.8 nA (ss_bcs) and 20.0 nA (ff_wcs), from `signoff sim scratch/cross/cross.toml pd --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt,ss_hot,ff_cold,ff_hot --out scratch/cross/pdfix`. The case is kept as the own row `pd_every_corner`. The other tables of this page are from the commit before the change, and only `pd` was run again.
 - **sd_dc at ff, 85 C, 1.08 V.** The DC error is 5.47% at 10 uA, against 5%. It is almost all offset: the output at zero input is 171 nA (141 nA at 1.32 V and 4.30% error), which is 6.8% of the 2.5 uA ideal output at 10 uA, while the gain error is -0.03%. At zero input D3 sits 90 mV above D1 and D2 at ff and 85 C (at both supplies) against 20 mV at ss_cold, and N3 sits 3.6 mV above INP. The drain hold of M3 and its load then work at another point than those of M1 and M2. This is likely the mechanism that the design notes (section Dead state and small-signal range) give for the offset at zero input, here with the positive sign. The 1.32 V figures are from `signoff sim scratch/cross/cross.toml sd_dc --corner ff_hot,tt --samples 0 -j 2 --out scratch/cross/out/sd_dc_ref`, which gives 2.34% at tt. With IREF at 12 uA the error at ff_hot is already 4.60%.
 - **Settling of the 10 uA sine at ff, 85 C, 1.08 V.** 25.1 us against 25 us. The output falls from the preset at the 20 uA level to 3.47 uA along a single exponential and leaves the 2% band at 30.1 us. The filter's time constant is 6.17 us at this crossing against 5.5 us at ff_hot, and the design notes (section Dead state and small-signal range, Settling at 10 uA) already show this case close to its limit.
 - **Supply current at tt with IREF at 12 uA.** 152.1 uA against 150 uA. Every bias copy scales with IREF (134.4, 143.2 and 152.1 uA at 8, 10 and 12 uA), so the 150 uA row holds only for IREF up to about 11.5 uA.
 - **RMS error of the 10 uA sine at ss_cold.** 5.58% against 5%, in the own row `range_rms` at a CI corner, so CI fails on it too. We did not analyse it. The design notes (section Dead state and small-signal range) attribute the positive error at small amplitude to the law error at small divisors.
 
-We propose these own rows, with `pd_current` already failing as it stands:
+The other misses are listed in `signoff/pending` with their figures. Own rows that would cover them:
 
 | Proposed row | Bench and condition |
 |---|---|
-| power-down current at every corner | `pd`, with no corner restriction |
 | sd_dc error at the low supply, fast and hot | `sd_dc`, `at = {vdd = 1.08}` at ff_hot |
 | settling of the 10 uA sine at the low supply, fast and hot | `wake`, `at = {ipk = "10u", vdd = 1.08}` at ff_hot |
 | supply current at IREF of 12 uA | `wake` with IREF as a parameter, `at = {iref = "12u"}` at tt |
