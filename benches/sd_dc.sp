@@ -50,5 +50,27 @@ let input_loss_10u_pct = 100*loss_at_10u/10u
 let copy_vds_min_mv = 1e3*copy_vds
 let casc_vds_min_mv = 1e3*casc_vds
 print follower_offset_uv input_loss_10u_pct copy_vds_min_mv casc_vds_min_mv
+
+* SMALL DIVISORS
+* Printed only: the offset at zero input and the error at Iin = +/-Id. A negative offset is
+* clipped by the output copy, so the zero-input figure reads 0 and the error goes negative.
+alter @idiv[dc]=5u
+dc ISIG -6u 6u 0.25u
+let iout5 = 16*i(voutm)
+meas dc out0_5u find iout5 at=0
+meas dc outp_5u find iout5 at=5u
+meas dc outn_5u find iout5 at=-5u
+let offset_id5_na = 1e9*out0_5u
+let err_id5_pct = 100*((outp_5u + outn_5u)/2 - 1.25u)/1.25u
+print offset_id5_na err_id5_pct
+alter @idiv[dc]=2u
+dc ISIG -3u 3u 0.1u
+let iout2 = 16*i(voutm)
+meas dc out0_2u find iout2 at=0
+meas dc outp_2u find iout2 at=2u
+meas dc outn_2u find iout2 at=-2u
+let offset_id2_na = 1e9*out0_2u
+let err_id2_pct = 100*((outp_2u + outn_2u)/2 - 0.5u)/0.5u
+print offset_id2_na err_id2_pct
 .endc
 .end

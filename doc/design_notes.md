@@ -17,12 +17,12 @@ Failures met while building the first cut, each with its cause and fix. Unless a
 Figures in this section come from scratch schematic runs (a copy of `benches/sd_dc.sp` with the divisor as a parameter, and `signoff sim signoff/legrms.toml wake --at ipk=...` on scratch copies of the cells), at the corners named.
 
 - **Dead state.** With the divisor at the 40 nA floor the loop saturates. M1 or M2 cannot be turned off below about 0.1 uA, because G1 and G2 top out one gate-follower VGS under VDD, so M3 carries more than 3 Id, the common-mode amplifier turns off and the excess, which is the output, goes to zero. The overloaded pin then rises above the supply and the starved loop device conducts backwards into SA. We added a spill path: a PMOS from each pin into the excess master, biased about 0.15 V above the pin level from a sense-device replica (XOFN, XOFD, XOFP, XOFM). Overloaded, the cell now gives about 3·|Iin|/2 at full scale (30 uA in, 30 uA out at the floor, tt), so the divisor climbs out of the floor. The `quiet` bench reads the 20 uA sine 18.8 us after it starts at tt. Below about 6 uA of input at the floor the sense loads first give up their 4 uA as D1 reaches the rail, so the spill path stays shut there.
-- **Negative offset at small divisors.** At Iin = 0 the excess is set by the difference of the sense loads XL1 and XL3. D1 sits one loop VSG plus one gate-follower VGS below SA, so it rises as the divisor falls (0.78 V at Id = 10 uA to 0.99 V at 2 uA, tt), while D3 stays near 0.77 V. The XL1 load then loses current to its channel-length modulation and, near the rail, to compression, and the offset goes negative below Id = 8 uA at tt and 7 uA at ff_hot (output clipped at zero, the dead zone of the review). Attempts, none kept:
+- **Negative offset at small divisors.** At Iin = 0 the excess is set by the difference of the sense loads XL1 and XL3. D1 sits one loop VSG plus one gate-follower VGS below SA, so it rises as the divisor falls (0.78 V at Id = 10 uA to 0.99 V at 2 uA, tt), while D3 stays near 0.77 V. The XL1 load then loses current to its channel-length modulation and, near the rail, to compression, and the offset goes negative below Id = 8 uA at tt and 7 uA at ff_hot (output clipped at zero, the dead zone of the review). Attempts:
   1. A replica common-mode amplifier (a follower copy of XB1 into a PMOS copy of M3 at 3 Id/21 from SA and SB, the pedestal made proportional to Id), so that D3 follows D1 at every divisor. The offset became positive at every divisor, but the replica cannot swing: at 30 uA input it needs six times its pedestal and D3 fell below N3, so sd_dc read -24% at tt and -65% at ss_cold at 30 uA.
   2. The same with the replica bias taken back locally from the master (3 Id/7), a 0.5 uA master pedestal and a wide gate follower (XB1 16 um): the offset was +1 to +40 nA at tt and ss_cold, but sd_dc read -13% at ss_hot and 30 uA (the high-current pin sagged with the lower D1) and +6.1% at ff_hot and 10 uA. With the narrow gate follower and longer sense loads it reached 2.2% at tt, 4.7% at ss_hot and 5.1% at ff_hot, with 44.5 deg of phase margin at ff_hot, still over the sd_dc limit. D3 only tracks D1 within -20 to -90 mV over the corners, and near the rail 20 mV already moves the offset by 100 nA.
   3. Cascoded sense loads with the bottom device in triode, to make the load current independent of D1. The cascode's own DIBL moves the bottom device's VSD, so the offset moved by less than 20 nA.
   4. A follower reference that drops more at high VDD (a resistor sink in place of one unit), to lower D1 at ff: with the first-cut amplifier it raised the ff_hot offset at 10 uA from 90 to 300 nA.
-  The first-cut amplifier stays. The offset is still negative below Id of about 8 uA at tt and ss_cold and 7 uA at ff_hot, so the 5 and 10 uA sines read low or fall to the floor at the fast corners (see the pending list).
+  5. Kept: the replica amplifier of attempt 2 with the narrow gate follower, the replica bias at 5 Id/7 taken back from the master, a 0.5 uA master pedestal, sense loads 8 um long and the sense current cut to 3 uA (which also lowers every load's share of the offset), with 0.86 pF on each gate-drive node for the margin that the smaller sense current costs. sd_dc reads 1.1 to 4.3% over the corners and the `quiet` row is met at all five. The zero-input output is positive at every corner at divisors of 5 and 2 uA (11 to 490 nA at full scale, printed by `sd_dc` as `offset_id5_na` and `offset_id2_na`). A 10 uA sine from the preset still falls to 2.7 uA at ff_hot and the 5 uA sine falls toward the floor at ff_cold and ff_hot, so the small-amplitude rows stay open (see the pending list). We have not found what drives the loop below its DC balance there; the DC sweeps show no negative offset.
 - **Law error at small amplitude.** At small divisors the loop devices move toward weak inversion, where the loop solves I1·I2 = I3^2 and the squarer gain rises toward twice its strong-inversion value. With the offsets made positive (attempt 2) the 5 uA sine read +5 to +8% at tt, ss_cold and ss_hot, so even a zero offset leaves the 5 uA row short at the slow corners without a larger divisor scale, which the headroom at ss_cold does not allow.
 - **Settling at 10 uA.** From the preset at the nominal output, a 10 uA sine settled in 26.1 us at ff_hot, because the filter slows as its current falls. C_F went from 25 pF to 20 pF. tau is now 5.5 us at tt and 4.45 us at ff_cold (`signoff sim signoff/legrms.toml lpf`), and the 10 uA settling 18 to 24 us.
 - **A faster common-mode loop.** Halving XCC lowered the 20 uA RMS error by about 1% but left 37 deg of margin at one corner, so XCC stays at 1.2 pF.
