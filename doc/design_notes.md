@@ -16,7 +16,7 @@ Failures met while building the first cut, each with its cause and fix. Unless a
 
 Figures in this section come from scratch schematic runs (a copy of `benches/sd_dc.sp` with the divisor as a parameter, and `signoff sim signoff/legrms.toml wake --at ipk=...` on scratch copies of the cells), at the corners named.
 
-- **Dead state.** With the divisor at the 40 nA floor the loop saturates. M1 or M2 cannot be turned off below about 0.1 uA, because G1 and G2 top out one gate-follower VGS under VDD, so M3 carries more than 3 Id, the common-mode amplifier turns off and the excess, which is the output, goes to zero. The overloaded pin then rises above the supply and the starved loop device conducts backwards into SA. We added a spill path: a PMOS from each pin into the excess master, biased about 0.15 V above the pin level from a sense-device replica (XOFN, XOFD, XOFP, XOFM). Overloaded, the cell now gives about 3·|Iin|/2 at full scale (30 uA in, 30 uA out at the floor, tt), so the divisor climbs out of the floor. The `quiet` bench reads the 20 uA sine 18.8 us after it starts at tt. Below about 6 uA of input at the floor the sense loads first give up their 4 uA as D1 reaches the rail, so the spill path stays shut there.
+- **Dead state.** With the divisor at the 40 nA floor the loop saturates. M1 or M2 cannot be turned off below about 0.1 uA, because G1 and G2 top out one gate-follower VGS under VDD, so M3 carries more than 3 Id, the common-mode amplifier turns off and the excess, which is the output, goes to zero. The overloaded pin then rises above the supply and the starved loop device conducts backwards into SA. We added a spill path: a PMOS from each pin into the excess master, biased about 0.15 V above the pin level from a sense-device replica (XOFN, XOFD, XOFP, XOFM). Overloaded, the cell now gives about 3·|Iin|/2 at full scale (30 uA in, 30 uA out at the floor, tt), so the divisor climbs out of the floor. The `quiet` bench reads the 20 uA sine 18.8 us after it starts at tt. Below about 6 uA of input at the floor the sense loads first give up their 4 uA as D1 reaches the rail, so the spill path stays shut there. With the preset switch held off (XSW gate at VDD in a scratch copy of `wake`), the 20 uA sine from enable now settles in 16.8 us at tt, 15.8 us at ss_cold, 23.3 us at ss_hot, 11.3 us at ff_cold and 22.3 us at ff_hot, at the same final value as with the preset (`signoff sim` of `wake` on that copy at the five corners); the first cut gave 34 nA for good.
 - **Negative offset at small divisors.** At Iin = 0 the excess is set by the difference of the sense loads XL1 and XL3. D1 sits one loop VSG plus one gate-follower VGS below SA, so it rises as the divisor falls (0.78 V at Id = 10 uA to 0.99 V at 2 uA, tt), while D3 stays near 0.77 V. The XL1 load then loses current to its channel-length modulation and, near the rail, to compression, and the offset goes negative below Id = 8 uA at tt and 7 uA at ff_hot (output clipped at zero, the dead zone of the review). Attempts:
   1. A replica common-mode amplifier (a follower copy of XB1 into a PMOS copy of M3 at 3 Id/21 from SA and SB, the pedestal made proportional to Id), so that D3 follows D1 at every divisor. The offset became positive at every divisor, but the replica cannot swing: at 30 uA input it needs six times its pedestal and D3 fell below N3, so sd_dc read -24% at tt and -65% at ss_cold at 30 uA.
   2. The same with the replica bias taken back locally from the master (3 Id/7), a 0.5 uA master pedestal and a wide gate follower (XB1 16 um): the offset was +1 to +40 nA at tt and ss_cold, but sd_dc read -13% at ss_hot and 30 uA (the high-current pin sagged with the lower D1) and +6.1% at ff_hot and 10 uA. With the narrow gate follower and longer sense loads it reached 2.2% at tt, 4.7% at ss_hot and 5.1% at ff_hot, with 44.5 deg of phase margin at ff_hot, still over the sd_dc limit. D3 only tracks D1 within -20 to -90 mV over the corners, and near the rail 20 mV already moves the offset by 100 nA.
