@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8). Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed".
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed".
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,43 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - Each follower senses at the common source of its loop devices, the legs to each device are equal, and the shunt feed lies outside the sense point. In the drawn core each column's leg is 4.4 Ohm on both the SA and the SB side, computed from the geometry, since extraction gives capacitance only. Those legs moved the 10 uA error by about -0.09 points in a scratch run at tt.
      - ``sd_dc`` at every corner on the extracted core; the leg resistance and its effect are estimates in the design notes, section Layout
+   * - 9
+     - The converter has a stable dead state. With the preset held off, the 20 uA sine gave 34 nA of output for good, and the overloaded pin rose above the supply. A sine that arrives after a quiet spell was never read, and a 5 uA sine from enable fell through its true value and kept falling.
+     - high
+     - A spill path from each pin into the excess master opens about 0.15 V above the pin level, so an overloaded cell gives an output that grows with the overload and the divisor climbs out of the floor. The 20 uA sine after 35 us of quiet settles in 12.3 to 21.3 us at the five corners. With the preset held off it settles in 11.3 to 23.3 us (scratch run). Small sines at the fast corners are row 11.
+     - ``quiet`` at every corner (``quiet_settle``, ``quiet_rms``); the planted fault ``spill_to_ground``; the preset-cut case as a scratch run in the design notes
+   * - 10
+     - Dead zone at small input: at a 2 uA divisor the squarer gave nothing up to 1.5 uA, because its zero-input offset was negative and the output copy clips it.
+     - high
+     - The drain hold of M3 follows the gate drives of M1 and M2 through a follower copy of XB1 and a copy of M3 at 5 Id/21 of its current, so the three sense loads work at one drain voltage, and the sense current is 3 uA from 8 um long loads. The zero-input output is now positive at divisors of 5 and 2 uA at every corner (11 to 490 nA full scale).
+     - ``sd_dc`` at every corner (printed ``offset_id5_na``, ``err_id5_pct``, ``offset_id2_na``, ``err_id2_pct``)
+   * - 11
+     - The benches used only the amplitude the preset aims at, so the settling figure measured the preset. A 10 uA sine took 24.6 us at tt.
+     - medium
+     - Own rows for 5, 10 and 30 uA. The filter capacitor went from 25 to 20 pF. The 30 uA rows are met at every corner. The 10 uA sine misses at ss_cold (+5.6%), ss_hot (+5.1%) and ff_hot, where the output falls to 2.7 uA, and the 5 uA sine misses at every corner. These rows are open, with four recorded attempts.
+     - ``wake`` at ``ipk`` 10 and 30 uA and ``wake5`` at every corner (``range_rms``, ``range_rms_5u``, ``range_settle``)
+   * - 12
+     - Mismatch: 16 samples of the wake bench spread the RMS error from -7.9 to +23.3% (sigma 9.8%), and the follower offset explains most of the sd_dc spread.
+     - high
+     - A table of contributions by device group is in the design notes: followers and their sinks give 74% of the sd_dc variance. Five sizing attempts are recorded. The one that met both targets needs the first-cut common-mode amplifier, which misses the quiet row at ff_hot, and the others miss sd_dc at ff_hot, so the cells keep their sizes. The sigma of the RMS error is 10.3% over 16 samples at tt, an open own row.
+     - ``wake`` with 16 samples at tt (``rms_mismatch``); ``sd_dc`` with 30 samples (``sd_mismatch``, stretch)
+   * - 13
+     - The supply-good threshold scaled with IREF times R (1.02 V at ss_hot, 1.23 V at ss with IREF +20%), so the preset could never fire.
+     - medium
+     - The flag sets where a PMOS diode in strong inversion carries half of a half-unit sink. The threshold is 0.70 to 0.95 V over the corners and IREF of 8 to 12 uA, and a fallback delay from EN fires the preset if the flag never sets.
+     - ``good`` at every corner with IREF 8, 10 and 12 uA (``supply_good``); the 100 us ramp and IREF crossings in the crossing runs
+   * - 14
+     - wake and wake3m reached their power-down operating point only through the transient fallback.
+     - medium
+     - Every node held only by leakage in power-down is clamped to the rail it rests at, and the floor stack is one device. No bench needs the fallback in the CI run. A later leak, the spill replica's well junction forward biased in power-down (up to 91 uA), was found in the crossing runs and mended.
+     - the fallback note absent from the whole run; ``pd`` at every corner (``pd_every_corner``)
+   * - 15
+     - Margins: the RMS error was +3.6% at tt and +4.3% at ss_hot, and the supply current 143.4 of 150 uA.
+     - medium
+     - Not met. The RMS error of the 20 uA sine is +0.5 to +4.0% over the corners (+3.5% at tt), against the aim of plus or minus 2.5%, and the supply current is 143.4 uA at tt against the aim of 135 uA. The locked rows hold.
+     - ``wake`` at every corner
+   * - 16
+     - ``stab`` broke its loops by instance names inside the core, which an extracted netlist renumbers.
+     - medium
+     - The matched devices form the drawn ``tl_core``, and every loop is broken in ``tl_drive`` or ``cm_ctrl``, which stay schematic. ``stab`` runs on the extracted core with 57.6 to 59.6 deg of least margin.
+     - ``stab`` at every corner on the extracted core
