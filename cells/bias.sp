@@ -20,14 +20,14 @@ XUPB VPB ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ same
 XUPC VPC ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ same
 
 * PMOS REFERENCE
-* The sink is a cascoded copy of eight units. XKS opens it in power-down, because the
-* 8u stack alone leaks about 20 nA at ff_hot with VPC pulled to VDD.
-XKS VPC ENA KD VSS sg13_lv_nmos w=2u l=0.13u      $ under 20 mV drop at 8 uA, short L leaks least
-XKC KD VNC KX VSS sg13_lv_nmos w=8u l=1u ng=8     $ eight cascode units
-XK KX VNB VSS VSS sg13_lv_nmos w=8u l=4u ng=8     $ 8 uA slews the VPB load inside 0.5 us
-XRP VPB VPC VSS rppd w=0.5u l=30u                 $ 16 k at 8 uA puts the unit VSD near 0.2 V
-XMPC VPB VPC PY VDD sg13_lv_pmos w=16u l=1u ng=8  $ eight cascode units at unit density
-XMP PY VPB VDD VDD sg13_lv_pmos w=16u l=4u ng=8   $ eight units, 1 uA each
+* The sink is a cascoded copy of two units. XKS opens it in power-down, because the
+* stack alone leaked about 20 nA at ff_hot with VPC pulled to VDD when it had eight units.
+XKS VPC ENA KD VSS sg13_lv_nmos w=2u l=0.13u      $ under 20 mV drop at 2 uA, short L leaks least
+XKC KD VNC KX VSS sg13_lv_nmos w=2u l=1u ng=2     $ two cascode units
+XK KX VNB VSS VSS sg13_lv_nmos w=2u l=4u ng=2     $ 2 uA slews the VPB load inside 2 us
+XRP VPB VPC VSS rppd w=0.5u l=120u                $ 64 k at 2 uA puts the unit VSD near 0.2 V
+XMPC VPB VPC PY VDD sg13_lv_pmos w=4u l=1u ng=2   $ two cascode units at unit density
+XMP PY VPB VDD VDD sg13_lv_pmos w=4u l=4u ng=2    $ two units, 1 uA each
 
 * DIVISOR FLOOR
 * One narrow device, 1/28 of the unit by W/L, lifted to about 1/23 (43 nA at tt) by the

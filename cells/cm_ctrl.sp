@@ -10,7 +10,7 @@ XDV0 DVK ID VSS VSS sg13_lv_nmos w=7u l=4u ng=7
 * the gate followers, and XMIA/XMIB copy M3 at 5/21 of its current, which XPS0 takes back
 * from the master. At zero input E3 then sits near G3 and D3 near D1 and D2 for every divisor, so
 * the three sense loads work at one drain voltage.
-XB3 VDD D3 E3 VSS sg13_lv_nmos w=1u l=1u              ; a quarter of XB1 at its density
+XB3 VDD D3 E3 VSS sg13_lv_nmos w=4u l=1u            ; a third of XB1 at its density
 XB3S E3 ENA B3K VSS sg13_lv_nmos w=2u l=0.13u
 XB3N B3K VNB VSS VSS sg13_lv_nmos w=1u l=4u           ; one unit
 XMIA VX E3 SA SA sg13_lv_pmos w=1.27u l=1u           ; with XMIB, W/L of M3 times 5/21

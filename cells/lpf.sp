@@ -16,8 +16,8 @@ XCF3 FILT VDD cap_cmim w=57.5u l=57.5u
 XCF4 FILT VDD cap_cmim w=57.5u l=57.5u
 
 * OUTPUT MIRROR
-XOM OMID GATE VDD VDD sg13_lv_pmos w=32u l=8u ng=16   ; 16 fingers of the MF unit
-XOC IOUT GATE OMID VDD sg13_lv_pmos w=192u l=1u ng=16 ; 16 fingers of the MC unit
+XOM OMID GATE VDD VDD sg13_lv_pmos w=31.28u l=8u ng=16 ; 16 MF fingers 2.25% narrower, which centres the squarer's law error over the corners
+XOC IOUT GATE OMID VDD sg13_lv_pmos w=187.68u l=1u ng=16 ; 16 MC fingers narrowed by the same 2.25%
 
 * DIVISOR COPY
 XDM DMID GATE VDD VDD sg13_lv_pmos w=32u l=8u ng=16   ; 16 fingers of the MF unit
@@ -25,9 +25,9 @@ XDC ID GATE DMID VDD sg13_lv_pmos w=192u l=1u ng=16   ; 16 fingers of the MC uni
 
 * COMMON-GATE BIAS
 * OUT sits at the LVL diode voltage because XBR runs at the same density as XCG at 0.442 uA.
-XBP VCG VPB VDD VDD sg13_lv_pmos w=2u l=4u            ; one PMOS unit, 1 uA
-XBR VCG VCG LVL VSS sg13_lv_nmos w=4.5u l=1u ng=9     ; nine XCG fingers at 1 uA, same density as XCG at 0.442 uA
-XBL LVL LVL VSS VSS sg13_lv_nmos w=1u l=10u           ; long diode, sets OUT near 0.45 V at tt
+XBP VCG VPB VDD VDD sg13_lv_pmos w=1u l=4u            ; half a PMOS unit, 0.5 uA
+XBR VCG VCG LVL VSS sg13_lv_nmos w=2u l=1u ng=4       ; four XCG fingers at 0.5 uA, near the density of XCG at 0.442 uA
+XBL LVL LVL VSS VSS sg13_lv_nmos w=0.5u l=10u         ; long diode at the density it had at 1 uA, sets OUT near 0.47 V at tt
 
 * POWER DOWN
 XPF FILT ENA VDD VDD sg13_hv_pmos w=0.5u l=0.5u       ; hv, its off leakage would land in the filter current

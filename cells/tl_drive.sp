@@ -29,18 +29,18 @@ XCR0 CR1 CR1 VSS VSS sg13_lv_nmos w=1.5u l=4u         ; sets the drain level, 0.
 * the gate below the pin and supplies the averaging resistor current.
 XC1S D1 VC INP VSS sg13_lv_nmos w=4u l=1u             ; 3 uA, so its 1/gm keeps the input pole above the drive crossover
 XL1 D1 VPB VDD VDD sg13_lv_pmos w=12u l=8u ng=3       ; three PMOS units, 8 um long so D1 moves their current little
-XB1 VDD D1 G1 VSS sg13_lv_nmos w=4u l=1u              ; VGS fits the drive window at every corner
+XB1 VDD D1 G1 VSS sg13_lv_nmos w=12u l=1u ng=2      ; 0.25 uA per um, so D1 stays clear of the rail and XL1 keeps its 3 uA when M1 nearly turns off at ff
 XB1S G1 ENA B1K VSS sg13_lv_nmos w=2u l=0.13u         ; keeps the sink off VDD in power-down
-XB1N B1K VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4      ; four units, uncascoded for G1 down to 0.1 V
+XB1N B1K VNB VSS VSS sg13_lv_nmos w=3u l=4u ng=3      ; three units, uncascoded for G1 down to 0.1 V; two units left 47 deg on the G2 drive at ff_hot
 XK1 Z1 VSS cap_cmim w=24u l=24u                       ; 0.86 pF dominant pole, for the 3 uA sense current
 XRZ1 D1 Z1 VSS rppd w=0.5u l=10u b=0                  ; 5 kOhm zero
 
 * GATE DRIVE, M2
 XC2S D2 VC INN VSS sg13_lv_nmos w=4u l=1u             ; as M1
 XL2 D2 VPB VDD VDD sg13_lv_pmos w=12u l=8u ng=3
-XB2 VDD D2 G2 VSS sg13_lv_nmos w=4u l=1u
+XB2 VDD D2 G2 VSS sg13_lv_nmos w=12u l=1u ng=2
 XB2S G2 ENA B2K VSS sg13_lv_nmos w=2u l=0.13u
-XB2N B2K VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4
+XB2N B2K VNB VSS VSS sg13_lv_nmos w=3u l=4u ng=3
 XK2 Z2 VSS cap_cmim w=24u l=24u
 XRZ2 D2 Z2 VSS rppd w=0.5u l=10u b=0
 

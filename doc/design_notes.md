@@ -22,7 +22,9 @@ Figures in this section come from scratch schematic runs (a copy of `benches/sd_
   2. The same with the replica bias taken back locally from the master (3 Id/7), a 0.5 uA master pedestal and a wide gate follower (XB1 16 um): the offset was +1 to +40 nA at tt and ss_cold, but sd_dc read -13% at ss_hot and 30 uA (the high-current pin sagged with the lower D1) and +6.1% at ff_hot and 10 uA. With the narrow gate follower and longer sense loads it reached 2.2% at tt, 4.7% at ss_hot and 5.1% at ff_hot, with 44.5 deg of phase margin at ff_hot, still over the sd_dc limit. D3 only tracks D1 within -20 to -90 mV over the corners, and near the rail 20 mV already moves the offset by 100 nA.
   3. Cascoded sense loads with the bottom device in triode, to make the load current independent of D1. The cascode's own DIBL moves the bottom device's VSD, so the offset moved by less than 20 nA.
   4. A follower reference that drops more at high VDD (a resistor sink in place of one unit), to lower D1 at ff: with the first-cut amplifier it raised the ff_hot offset at 10 uA from 90 to 300 nA.
-  5. Kept: the replica amplifier of attempt 2 with the narrow gate follower, the replica bias at 5 Id/7 taken back from the master, a 0.5 uA master pedestal, sense loads 8 um long and the sense current cut to 3 uA (which also lowers every load's share of the offset), with 0.86 pF on each gate-drive node for the margin that the smaller sense current costs. sd_dc reads 1.1 to 4.3% over the corners and the `quiet` row is met at all five. The zero-input output is positive at every corner at divisors of 5 and 2 uA (11 to 490 nA at full scale, printed by `sd_dc` as `offset_id5_na` and `offset_id2_na`). A 10 uA sine from the preset still falls to 2.7 uA at ff_hot and the 5 uA sine falls toward the floor at ff_cold and ff_hot, so the small-amplitude rows stay open (see the pending list). We have not found what drives the loop below its DC balance there; the DC sweeps show no negative offset.
+  5. Kept: the replica amplifier of attempt 2 with the narrow gate follower, the replica bias at 5 Id/7 taken back from the master, a 0.5 uA master pedestal, sense loads 8 um long and the sense current cut to 3 uA (which also lowers every load's share of the offset), with 0.86 pF on each gate-drive node for the margin that the smaller sense current costs. sd_dc reads 1.1 to 4.3% over the corners and the `quiet` row is met at all five. The zero-input output is positive at every corner at divisors of 5 and 2 uA (11 to 490 nA at full scale, printed by `sd_dc` as `offset_id5_na` and `offset_id2_na`). A 10 uA sine from the preset still falls to 2.7 uA at ff_hot and the 5 uA sine falls toward the floor at ff_cold and ff_hot, so the small-amplitude rows stayed open. At that point we had not found what drives the loop below its DC balance there; the DC sweeps, which reach only 1.5 times the divisor, showed no negative offset.
+  6. Cause found and mended. A DC sweep to 4.6 times the divisor (Id = 2.5 uA, Iin to ±11.5 uA, a scratch copy of `benches/sd_dc.sp`, with the gate followers then at 3 um and 3 uA) read 6.4 uA at ff_hot for 8.5 uA of input against 7.2 uA ideal (tt: 6.6 uA), and 4.8 uA against 11.0 uA at 10.5 uA. The operating point showed why: when M1 must nearly turn off, G1 rises to within one small VSG of SA, D1 sits one gate-follower VGS above it, and at ff_hot D1 reached 1.27 V on a 1.32 V supply. The XL1 load then went into triode and gave 1.18 uA instead of 3 uA, and the missing sense current came out of the pin as extra M1 current. Even at zero input D1 sat at 1.16 V at ff_hot, with XL1 10% short. A sine of small peak and small divisor keeps the cell in that region for most of its period, so the output fell below its DC balance. The gate followers now run at 0.25 uA per um (XB1, XB2 12 um for 3 uA, XB3 4 um for 1 uA, so D3 keeps tracking D1), which lowers D1 by about 0.1 V. At 24 um (0.125 uA per um) the ff_hot transfer was nearly ideal, but the high-current pin sagged at ss_hot and sd_dc read -5.7% at 30 uA there, as in attempt 2, so we kept 12 um. With 12 um the 10 uA sine reads +1.1% at ff_hot and settles in 20.1 us, and the 5 uA sine reads +4.1% at tt, +4.9% at ss_cold and -25% at ff_hot, against -11%, +6.5% and -54% before (`signoff sim signoff/legrms.toml wake`, `wake5`, with the extracted core). In the whole `signoff run signoff/legrms.toml` (schematic blocks, extracted core) the 10 uA sine reads +1.1 to +4.5% and settles in 16.1 to 21.1 us at the five corners, so the `range_rms` and `range_settle` rows are met; the 5 uA sine reads -0.2 to +4.9% except at ff_hot (-25.2%), where a DC sweep at Id = 2.5 uA still reads 11% low at 8.5 uA of input.
+
 - **Law error at small amplitude.** At small divisors the loop devices move toward weak inversion, where the loop solves I1·I2 = I3^2 and the squarer gain rises toward twice its strong-inversion value. With the offsets made positive (attempt 2) the 5 uA sine read +5 to +8% at tt, ss_cold and ss_hot, so even a zero offset leaves the 5 uA row short at the slow corners without a larger divisor scale, which the headroom at ss_cold does not allow.
 - **Settling at 10 uA.** From the preset at the nominal output, a 10 uA sine settled in 26.1 us at ff_hot, because the filter slows as its current falls. C_F went from 25 pF to 20 pF. tau is now 5.5 us at tt and 4.45 us at ff_cold (`signoff sim signoff/legrms.toml lpf`), and the 10 uA settling 18 to 24 us.
 - **A faster common-mode loop.** Halving XCC lowered the 20 uA RMS error by about 1% but left 37 deg of margin at one corner, so XCC stays at 1.2 pF.
@@ -94,6 +96,17 @@ Supply-good threshold in volts, from `signoff sim signoff/legrms.toml good --cor
 | ss_hot | 0.854 | 0.902 | 0.946 |
 | ff_cold | 0.702 | 0.739 | 0.774 |
 | ff_hot | 0.714 | 0.761 | 0.804 |
+## Margins: supply current and centring
+
+The first whole converter drew 143.4 uA at tt with the 1 MHz sine and read +0.5 to +4.0% over the corners. A supply breakdown at tt (scratch deck with one supply per block, schematic blocks) gave 113.7 uA in `tl_drive`, of which 91.6 uA runs through the follower shunts into the loop devices and followers, 18.3 uA in `lpf` (14.6 uA of it the output and divisor copies), 8.1 uA in `bias` (its PMOS reference leg), 1.7 uA in `cm_ctrl` and 1.6 uA in `wake`. The loop currents follow from the translinear law, so the cuts went to the bias legs. Figures are from `signoff sim signoff/legrms.toml BENCH --corner C` on the changed cells, with the extracted core.
+
+1. Gate followers at 2 uA (two sink units, follower 4 um), bias reference leg at 4 uA, follower reference at 1 uA (a 0.5 um replica): 134.0 uA, but 43.8 deg of margin at ss_cold (common-mode and follower B loops at ±20 uA) and sd_dc 6.2% at ff_hot. The narrow replica moved VPF, and with it the shunts' headroom.
+2. As 1 with the follower reference back at 2 uA: 135.0 uA, sd_dc 6.1% at ff_hot. At half the current the 4 um gate follower's VGS fell and lifted D1, and XL1 lost current near the rail (see attempt 6 of the section above).
+3. As 2 with the gate followers at their old density (2 um for 2 uA): sd_dc 2.0 to 3.9%, but 46.9 deg on the G2 drive at ff_hot and +20 uA.
+4. Kept: gate followers at 3 uA, the bias reference leg at 2 uA (it only charges the VPB line, which it still slews in about 2 us; start-up at ss_hot stays 7.3 us), and the common-gate bias of `lpf` at 0.5 uA (a half unit, with its level diodes at their old density; OUT rises by 13 to 17 mV). With the gate followers widened to 12 um (attempt 6 above) the supply is 134.7 uA at tt, and the least phase margin 57.8 deg (ss_cold) in the whole run.
+
+Centring: the squarer read high by its law error, +0.5 to +4.0% over the corners, so the output mirror (XOM, XOC) is 2.25% narrower than the divisor copy, which moves IOUT and nothing inside the loop. With the wider gate followers the 1 MHz error reads +0.90 to +1.53% over the five corners, the 30 uA sine -1.96 to -0.01% and the 3 MHz sine -0.83 to +2.64% (whole `signoff run signoff/legrms.toml`, schematic blocks, extracted core).
+
 ## Mismatch by device group
 
 We split the mismatch spread of the squarer/divider by device group. Each group was varied alone: in a scratch copy of the leaf cells every kit device outside the group carries `mm_ok=0` (resistors and capacitors too), and a scratch copy of the configuration points its schematic at those cells. All figures are schematic runs at tt with the fixed seeds of the sign-off tool, 30 samples of sd_dc and 16 of wake:
