@@ -21,14 +21,14 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 | Cell | Contents |
 |---|---|
-| `tl_core` | Loop devices M1 to M3 (W/L = 8, run at three times the divisor), 200 kOhm averaging resistors with 0.3 pF bypass, flipped voltage followers A and B at the common sources with their sinks, the cascoded common-mode sinks. This is the drawn block. |
-| `tl_drive` | Follower shunts and reference, gate drives of M1/M2 (common-gate sense at the input pin and a source follower to the gate), the drain hold of M3, excess copies, input clamps and power-down switches |
-| `cm_ctrl` | Cascoded divisor input, common-mode amplifier and excess-current master with a 1 uA pedestal, output copy at 3/16 |
-| `sqdiv` | Wiring of `tl_core` and `cm_ctrl` |
-| `lpf` | Common-gate stage from OUT, filter device with 25 pF of cap_cmim, output mirror and divisor copy at N = 16 |
-| `bias` | IREF diode stack, unit gate voltages (1 uA units) and cascode voltages, the 40 nA floor, power-down switches |
-| `wake` | Enable buffer, supply-good detector, fallback delay, start latch, preset one-shot, preset replica and switch |
-| `legrms` | Top level, wiring only |
+| `tl_core` | The drawn block. Loop devices M1 to M3 (W/L = 8, M3 at three times the divisor), the 200 kOhm averaging resistors with 0.3 pF bypass, flipped voltage followers A and B at the common sources with their cascoded sinks, the cascoded 3 Id sinks and the sense-current returns. |
+| `tl_drive` | Follower shunts and reference; gate drives of M1 and M2 (a common-gate sense device at 3 uA holding the pin, a source follower at 3 uA to the gate, 0.86 pF with a 5 kOhm zero); the drain hold of M3; the excess copies and pedestal returns; the overload spill path that lets an overloaded cell give a large output; power-down switches. |
+| `cm_ctrl` | Cascoded divisor input; the replica common-mode amplifier (a copy of the gate follower into a PMOS copy of M3 at 5/21, biased at 5 Id/7 taken back from the master); the excess master with its 0.5 uA pedestal; the output copy at 3/16. |
+| `sqdiv` | Wiring of `tl_core`, `tl_drive` and `cm_ctrl`. |
+| `lpf` | Common-gate stage from OUT, self-cascoded filter device with 20 pF of cap_cmim, the divisor copy at N = 16 and the output mirror, 2.25% narrower to centre the squarer's law error. |
+| `bias` | IREF diode stack, unit gate voltages (1 uA units) and cascode voltages, the PMOS reference leg, the 40 nA floor, power-down switches. |
+| `wake` | Enable buffer, supply-good detector (one PMOS diode against a half-unit sink, so IREF·R does not set the threshold), fallback delay that fires the preset if the flag never sets, start latch, preset one-shot, preset replica and switch, power-down clamps. |
+| `legrms` | Top level, wiring only. |
 
 ## Ports
 
@@ -42,39 +42,53 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 ## Results
 
-All figures below come from transistor-level schematic simulation in `signoff run signoff/legrms.toml`, from a run before the core was drawn, at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. "Worst" is the corner farthest from the limit.
+All figures below come from one run of `make signoff` (`signoff run signoff/legrms.toml`, then `signoff run signoff/tl_core.toml`) on the circuit of commit ae1b441, at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit. `.ci/run` repeats the same run.
 
-| Row | Limit | Worst (corner) | Range over corners | Bench |
-|---|---|---|---|---|
-| DC error of sqdiv, 10 to 30 uA, Id = 10 uA | at most 5% | 3.29% (ff_hot) | 1.42 to 3.29% | `sd_dc` |
-| RMS error, 1 MHz sine of 20 uA peak | within 5% | 4.30% (ss_hot) | -1.95 to 4.30% | `wake` |
-| Settling to 2% after enable | at most 25 us | 8.8 us (ss_hot) | 3.4 to 8.8 us | `wake` |
-| Ripple, peak to peak over mean | at most 4% | 1.87% (ff_cold) | 0.87 to 1.87% | `wake` |
-| Supply current with the sine | at most 150 uA | 141.7 uA (tt only) | | `wake` |
-| Power-down current | at most 100 nA | 77.4 nA (ff_hot only) | | `pd` |
-| Divisor floor current | at most 70.7 nA | 46.6 nA (ff_cold) | 40.5 to 46.6 nA | `floor` |
-| Filter time constant | at least 4 us | 5.6 us (ff_cold) | 5.6 to 8.8 us | `lpf` |
-| Least phase margin, every loop | at least 45 deg | 52.5 deg (ss_cold) | 52.5 to 70.9 deg | `stab` |
-| Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 7.8 us (ss_hot) | 4.5 to 7.8 us | `start` |
-| Supply-good threshold, IREF 8 to 12 uA | at most 0.98 V | 0.946 V (ss_hot, 12 uA) | 0.70 to 0.95 V | `good` |
-| RMS error at 3 MHz (stretch) | within 5% | 5.56% (ss_hot), missed | -1.10 to 5.56% | `wake3m` |
-| Mismatch sigma of the DC error at 15 uA (stretch) | at most 2% | 28.1% at tt (30 samples), missed | | `sd_dc` |
-| Square-wave duty error (model) | at most 5% | not built | | `model` |
-| Model against transistors | at most 2% | not built | | `model` |
+Rows of the specification:
 
-The two stretch rows gate nothing and are missed. The output is a small difference of two large loop currents, so random threshold mismatch of the W = 8 um, L = 1 um loop devices is multiplied many times over. At 1 MHz a faster common-mode loop (a third of its compensation capacitor) lowered the RMS error at tt from 3.5% to 2.6% but left 14 deg of margin at ss_cold, so we kept the slower loop. The 3 MHz error has not been analysed further.
+| Row | Limit | Worst (corner) | Range over corners | View | Bench |
+|---|---|---|---|---|---|
+| DC error of sqdiv, 10 to 30 uA, Id = 10 uA | at most 5% | 4.67% (ff_hot) | 1.25 to 4.67% | schematic, core extracted | `sd_dc` |
+| RMS error at tt, 1 MHz sine of 20 uA peak | within 5% | +1.53% (tt) | | schematic, core extracted | `wake` |
+| RMS error, 1 MHz sine of 20 uA peak | within 5% | +1.53% (tt) | +0.90 to +1.53% | schematic, core extracted | `wake` |
+| Settling to 2% after enable | at most 25 us | 6.34 us (ss_hot) | 5.32 to 6.34 us | schematic, core extracted | `wake` |
+| Ripple, peak to peak over mean | at most 4% | 2.76% (ff_cold) | 1.42 to 2.76% | schematic, core extracted | `wake` |
+| Supply current with the sine | at most 150 uA, tt | 134.7 uA (tt) | | schematic, core extracted | `wake` |
+| Power-down current | at most 100 nA, ff_hot | 78.4 nA (ff_hot) | | schematic, core extracted | `pd` |
+| Divisor floor current | at most 70.7 nA | 46.7 nA (ff_cold) | 40.5 to 46.7 nA | schematic | `floor` |
+| Filter time constant | at least 4 us | 4.45 us (ff_cold) | 4.45 to 6.97 us | schematic | `lpf` |
+| Least phase margin, every loop | at least 45 deg | 57.8 deg (ss_cold) | 57.8 to 60.6 deg | schematic, core extracted | `stab` |
+| Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 7.27 us (ss_cold) | 6.30 to 7.27 us | schematic, core extracted | `start` |
+| RMS error at 3 MHz (stretch) | within 5% | +2.64% (tt) | -0.83 to +2.64% | schematic, core extracted | `wake3m` |
+| Mismatch sigma of the DC error at 15 uA (stretch) | at most 2% | 23.1% at tt (30 samples), missed | | schematic, core extracted | `sd_dc` |
+| Square-wave duty error | at most 5% | not built | | model | `model` |
+| Model against transistors | at most 2% | not built | | model | `model` |
 
-Budgets at tt from the same run (schematic):
+Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 
-| Figure | tt | Plan target |
+| Row | Limit | Worst (corner) | Range over corners | View | Bench |
+|---|---|---|---|---|---|
+| Settling of a sine that starts 35 us after enable | at most 25 us | 15.3 us (ff_hot) | 11.3 to 15.3 us | schematic, core extracted | `quiet` |
+| RMS error of that sine | within 5% | +1.53% (tt) | +0.90 to +1.53% | schematic, core extracted | `quiet` |
+| RMS error, 10 and 30 uA peak | within 5% | +4.49% (ss_hot, 10 uA) | -1.96 to +4.49% | schematic, core extracted | `wake` |
+| RMS error, 5 uA peak | within 5% | -25.2% (ff_hot), missed | -25.2 to +4.91% | schematic, core extracted | `wake5` |
+| Settling, 10 and 30 uA peak | at most 25 us | 21.1 us (ss_hot, 10 uA) | 9.8 to 21.1 us | schematic, core extracted | `wake` |
+| Mismatch sigma of the RMS error, 16 samples at tt | at most 2.5% | 9.92%, missed | | schematic, core extracted | `wake` |
+| Power-down current at every corner | at most 100 nA | 78.4 nA (ff_hot) | 0.87 to 78.4 nA | schematic, core extracted | `pd` |
+| Supply-good threshold, IREF 8 to 12 uA | at most 0.98 V | 0.946 V (ss_hot, 12 uA) | 0.70 to 0.95 V | schematic | `good` |
+
+The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing.
+
+Mismatch. In 16 samples at tt the RMS error spreads from -11.7% to +24.7% (mean +8.2%), and 3 of the 16 are within 5%; the supply current spreads from 123.7 to 157.4 uA, one sample over 150 uA. The spread is not centred on the nominal +1.5%: a positive offset raises the output, while a negative one is clipped by the output copy. A table of contributions by device group (design notes, section Mismatch by device group) shows that the followers and their sinks dominate, through the offset they put between the common sources, and not the loop devices. Five recorded sizing attempts did not reach 2.5% on a circuit that also meets every locked row.
+
+Margins at tt, same run:
+
+| Figure | tt | Target |
 |---|---|---|
-| Supply current with the 1 MHz sine | 141.7 uA | 110 uA |
-| Filter time constant | 6.99 us | 7 us |
-| Settling to 2% | 6.8 us | 17 us |
-| Ripple, peak to peak over mean | 1.32% | |
-| DC error of sqdiv at 10 uA / 30 uA | +0.77% / +1.59% | |
-
-Open items are listed in `signoff/pending`: the model bench and its two rows, the planted faults, the crossing runs outside CI, the datasheet, and the core's row, which signoff cannot yet judge with the other blocks as schematics.
+| Supply current with the 1 MHz sine | 134.7 uA | at most 135 uA |
+| RMS error over the corners | +0.90 to +1.53% | within 2.5% |
+| Filter time constant | 5.55 us | |
+| Settling to 2% | 6.3 us | |
 
 ## Drawn core
 
@@ -88,20 +102,26 @@ Every size and finger count is in the SIZES table at the top of the script, in t
 - Each averaging resistor is four series bars, placed ABBA between C1 and C2.
 - Ports are labelled on metal3 trunks along the left edge.
 
-`signoff run signoff/tl_core.toml` checks the core alone, with `tl_drive`, `cm_ctrl`, `lpf` and `bias` as schematics:
+`signoff run signoff/tl_core.toml` (same run) checks the core alone, with `tl_drive`, `cm_ctrl`, `lpf` and `bias` as the bench's schematics. Its verdict is `SIGNOFF PASS`:
 
 | Check | Result |
 |---|---|
-| DRC, the kit's KLayout deck with its extra rules | no violation |
+| DRC, the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | 25 devices and 14 ports match |
-| Extraction, capacitance only | 755 fF of wiring, 10,251 um2 |
-| sd_dc error on the extracted core (limit 5%) | tt 1.61%, ss_cold 1.40%, ss_hot 3.02%, ff_cold 2.18%, ff_hot 3.25% |
+| Extraction, capacitance only | 741 fF of wiring, 10,251 um2 |
+| sd_dc error on the extracted core (limit 5%) | 1.25% (ff_cold) to 4.67% (ff_hot) |
+| Planted layout fault (M3 drawn 1.2 um long) | caught by LVS |
 
-The verdict is `SIGNOFF OPEN`. signoff fails a row of kind analog while any block of its bench has no layout, so the row stands on the pending list with a tool reason, and its item `core_dc_error/schematic`, which is the run on the extracted core, passes at every corner.
+Wire resistance is not extracted. The source legs come to 4.4 Ohm for each column, equal on the SA and SB sides, and are estimated from a scratch run to move the DC error at 10 uA by about -0.09 points (design notes, section Source-net resistance).
 
-`signoff/legrms.toml` simulates the extracted core in every bench. At tt the sd_dc error is +0.79% at 10 uA and +1.61% at 30 uA, within 0.003 points of the schematic. The least phase margin is 60.7 deg at tt (68.6 deg on the schematic) and 48.7 deg at ss_cold (52.5 deg), because of the wiring on the input pins (see the design notes, section Layout). The results table above has not been rerun on the extracted core.
+## Open items
 
-Wire resistance is not extracted. The source legs come to 4.4 Ohm for each column, equal on the SA and SB sides, and are estimated to move the DC error at 10 uA by about -0.09 points.
+`signoff/pending` is the one list of what is not met or not built; CI prints it. Today it holds:
+
+- the 5 uA sine at ff_hot (-25.2%; six recorded attempts, design notes, section Dead state and small-signal range);
+- the mismatch sigma of the RMS error (9.92% against 2.5%; five recorded attempts);
+- the model, its two rows and its planted fault, and the datasheet;
+- the misses found at the crossing runs outside CI (`doc/crossings.md`).
 
 ## Use
 

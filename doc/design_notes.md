@@ -146,3 +146,5 @@ The matched devices were resized in scratch copies against the targets of a sigm
 5. As 1 without the new master and copy units: 52.4 deg, sd_dc 5.3% at ff_hot, sigmas 16.2% and 5.3%.
 
 The matched followers expose the zero-input offset at the hot corners (in attempt 1 the old follower offset of -92 uV at ff_hot had been hiding an offset of 84 nA), and on the present circuit the tracked drain hold adds its own hot offset, so every larger follower pushed sd_dc at ff_hot past 5%. Figures are scratch schematic runs (`signoff sim CONFIG sd_dc stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim CONFIG wake --corner tt --samples 16`).
+
+On the circuit of the margins section (wide gate followers, trimmed output mirror), the whole `signoff run signoff/legrms.toml` gives a sigma of 23.1% for err_15u_pct (30 samples) and 9.92% for the wake RMS error (16 samples), both at tt with the extracted core. The 16 wake samples run from -11.7% to +24.7% with a mean of +8.2%, against +1.5% for the nominal, and 3 of them are within 5% (the first cut had 7 of 16). The spread is lopsided because a positive zero-input offset adds to the output while a negative one is clipped by the output copy, and the offsets were made positive at every corner to remove the dead zone. So centring the nominal does not centre the population. Since the sizing attempts above resized the first-cut devices, the table's shares have not been measured again on this circuit.
