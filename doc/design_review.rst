@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed".
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 9
      - The converter has a stable dead state. With the preset held off, the 20 uA sine gave 34 nA of output for good, and the overloaded pin rose above the supply. A sine that arrives after a quiet spell was never read, and a 5 uA sine from enable fell through its true value and kept falling.
      - high
-     - A spill path from each pin into the excess master opens about 0.15 V above the pin level, so an overloaded cell gives an output that grows with the overload and the divisor climbs out of the floor. The 20 uA sine after 35 us of quiet settles in 12.3 to 21.3 us at the five corners. With the preset held off it settles in 11.3 to 23.3 us (scratch run). Small sines at the fast corners are row 11.
+     - A spill path from each pin into the excess master opens about 0.15 V above the pin level, so an overloaded cell gives an output that grows with the overload and the divisor climbs out of the floor. The 20 uA sine after 35 us of quiet settles in 11.3 to 15.3 us at the five corners. With the preset held off it settles in 11.3 to 23.3 us (scratch run). Small sines at the fast corners are row 11.
      - ``quiet`` at every corner (``quiet_settle``, ``quiet_rms``); the planted fault ``spill_to_ground``; the preset-cut case as a scratch run in the design notes
    * - 10
      - Dead zone at small input: at a 2 uA divisor the squarer gave nothing up to 1.5 uA, because its zero-input offset was negative and the output copy clips it.
@@ -65,12 +65,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 11
      - The benches used only the amplitude the preset aims at, so the settling figure measured the preset. A 10 uA sine took 24.6 us at tt.
      - medium
-     - Own rows for 5, 10 and 30 uA. The filter capacitor went from 25 to 20 pF. The 30 uA rows are met at every corner. The 10 uA sine misses at ss_cold (+5.6%), ss_hot (+5.1%) and ff_hot, where the output falls to 2.7 uA, and the 5 uA sine misses at every corner. These rows are open, with four recorded attempts.
+     - Own rows for 5, 10 and 30 uA. The filter capacitor went from 25 to 20 pF. At the fast corners a loop device that nearly turns off drove its gate-drive node to the rail, where the sense load lost current; the gate followers now run at a quarter of their former density, which lowers that node by about 0.1 V. The 10 and 30 uA rows are met at every corner (-2.0 to +4.5%, settling 9.8 to 21.1 us). The 5 uA sine reads -0.2 to +4.9% but -25.2% at ff_hot, an open row after six recorded attempts.
      - ``wake`` at ``ipk`` 10 and 30 uA and ``wake5`` at every corner (``range_rms``, ``range_rms_5u``, ``range_settle``)
    * - 12
      - Mismatch: 16 samples of the wake bench spread the RMS error from -7.9 to +23.3% (sigma 9.8%), and the follower offset explains most of the sd_dc spread.
      - high
-     - A table of contributions by device group is in the design notes: followers and their sinks give 74% of the sd_dc variance. Five sizing attempts are recorded. The one that met both targets needs the first-cut common-mode amplifier, which misses the quiet row at ff_hot, and the others miss sd_dc at ff_hot, so the cells keep their sizes. The sigma of the RMS error is 10.3% over 16 samples at tt, an open own row.
+     - A table of contributions by device group is in the design notes: followers and their sinks give 74% of the sd_dc variance. Five sizing attempts are recorded. The one that met both targets needs the first-cut common-mode amplifier, which misses the quiet row at ff_hot, and the others miss sd_dc at ff_hot, so the cells keep their sizes. The sigma of the RMS error is 9.9% over 16 samples at tt (3 of 16 within 5%), an open own row.
      - ``wake`` with 16 samples at tt (``rms_mismatch``); ``sd_dc`` with 30 samples (``sd_mismatch``, stretch)
    * - 13
      - The supply-good threshold scaled with IREF times R (1.02 V at ss_hot, 1.23 V at ss with IREF +20%), so the preset could never fire.
@@ -85,10 +85,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 15
      - Margins: the RMS error was +3.6% at tt and +4.3% at ss_hot, and the supply current 143.4 of 150 uA.
      - medium
-     - Not met. The RMS error of the 20 uA sine is +0.5 to +4.0% over the corners (+3.5% at tt), against the aim of plus or minus 2.5%, and the supply current is 143.4 uA at tt against the aim of 135 uA. The locked rows hold.
+     - The output mirror is 2.25% narrower than the divisor copy, the bias reference leg runs at 2 uA, the gate followers at 3 uA and the lpf common-gate bias at 0.5 uA, after three recorded attempts that missed a locked row. The RMS error of the 20 uA sine is +0.90 to +1.53% over the corners and the supply current 134.7 uA at tt. The locked rows hold.
      - ``wake`` at every corner
    * - 16
      - ``stab`` broke its loops by instance names inside the core, which an extracted netlist renumbers.
      - medium
-     - The matched devices form the drawn ``tl_core``, and every loop is broken in ``tl_drive`` or ``cm_ctrl``, which stay schematic. ``stab`` runs on the extracted core with 57.6 to 59.6 deg of least margin.
+     - The matched devices form the drawn ``tl_core``, and every loop is broken in ``tl_drive`` or ``cm_ctrl``, which stay schematic. ``stab`` runs on the extracted core with 57.8 to 60.6 deg of least margin.
      - ``stab`` at every corner on the extracted core

@@ -77,7 +77,7 @@ Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 | Power-down current at every corner | at most 100 nA | 78.4 nA (ff_hot) | 0.87 to 78.4 nA | schematic, core extracted | `pd` |
 | Supply-good threshold, IREF 8 to 12 uA | at most 0.98 V | 0.946 V (ss_hot, 12 uA) | 0.70 to 0.95 V | schematic | `good` |
 
-The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing.
+The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing. Its planted fault (`tests/cases/faults/spill_to_ground.patch`, the spill path returned to VSS instead of the excess master) is caught by the `quiet` settling row.
 
 Mismatch. In 16 samples at tt the RMS error spreads from -11.7% to +24.7% (mean +8.2%), and 3 of the 16 are within 5%; the supply current spreads from 123.7 to 157.4 uA, one sample over 150 uA. The spread is not centred on the nominal +1.5%: a positive offset raises the output, while a negative one is clipped by the output copy. A table of contributions by device group (design notes, section Mismatch by device group) shows that the followers and their sinks dominate, through the offset they put between the common sources, and not the loop devices. Five recorded sizing attempts did not reach 2.5% on a circuit that also meets every locked row.
 
