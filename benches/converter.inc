@@ -3,7 +3,7 @@
 
 VDD VDD 0 {vdd}
 VREF REFS 0 {vdd}
-IREF REFS IREF 10u
+IREF REFS IREF {iref}
 
 * SIGNAL
 ISIG INN SIGM SIN(0 {ipk} {fsig} {tsig} 0 0)
