@@ -172,7 +172,7 @@ Found on commit 5ad1694, with what became of each:
 
 Found on the present circuit:
 
-- **sd_dc with IREF at 12 uA at ss_hot and ff_hot (open).** 5.17% at ss_hot, where the 30 uA point reads -5.17% and 2.45% of the input is lost at 10 uA, and 5.09% at ff_hot, where the zero-input output is 131 nA. Both were within the row on commit 5ad1694 (2.67% and 4.60%), so the changes between the two commits (wider gate followers, cut bias legs, trimmed output mirror) cost this margin; the loss at 30 uA and ss_hot looks like the sag of the high-current pin that the design notes record for gate followers at 24 um, which we have not confirmed by an operating point. Listed in `signoff/pending`.
+- **sd_dc with IREF at 12 uA at ss_hot and ff_hot (open).** 5.17% at ss_hot, where the 30 uA point reads -5.17% and 2.45% of the input is lost at 10 uA, and 5.09% at ff_hot, where the zero-input output is 131 nA. Both were within the row on commit 5ad1694 (2.67% and 4.60%), so the changes between the two commits (wider gate followers, cut bias legs, trimmed output mirror) cost this margin; the loss at 30 uA and ss_hot looks like the sag of the high-current pin that the design notes record for gate followers at 24 um, which we have not confirmed by an operating point. One attempt: gate followers at 8 um (XB3 at 2.67 um) gave 4.03% at ss_hot and 4.88% at ff_hot with IREF at 12 uA, but the 5 uA sine then read -61.7% at ff_hot (against -25.2%) and the 10 uA sine settled in 23.1 us there (against 20.1 us), so we kept 12 um (`signoff sim scratch/cross/cross.toml sd_dc_iref --corner ss_hot,ff_hot --at iref=12u --samples 0`, `signoff sim signoff/legrms.toml wake wake5 --corner ff_hot` on a scratch change of the two cells). Listed in `signoff/pending`.
 
 ## Not run
 
