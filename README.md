@@ -76,6 +76,10 @@ Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 | Mismatch sigma of the RMS error, 16 samples at tt | at most 2.5% | 9.92%, missed | | schematic, core extracted | `wake` |
 | Power-down current at every corner | at most 100 nA | 78.4 nA (ff_hot) | 0.87 to 78.4 nA | schematic, core extracted | `pd` |
 | Supply-good threshold, IREF 8 to 12 uA | at most 0.98 V | 0.946 V (ss_hot, 12 uA) | 0.70 to 0.95 V | schematic | `good` |
+| Supply current with IREF at 12 uA (\*) | at most 150 uA, tt | 141.9 uA (tt) | | schematic, core extracted | `wake` |
+| Settling of the 10 uA sine at ff_hot and 1.08 V (\*) | at most 25 us | 19.0 us (ff_hot) | | schematic, core extracted | `wake` |
+
+(\*) Rows kept from the crossing runs, added after the run named above; their figures are from `signoff sim signoff/legrms.toml wake --corner tt` and `--corner ff_hot` on the same circuit.
 
 The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing. Its planted fault (`tests/cases/faults/spill_to_ground.patch`, the spill path returned to VSS instead of the excess master) is caught by the `quiet` settling row.
 
@@ -121,7 +125,7 @@ Wire resistance is not extracted. The source legs come to 4.4 Ohm for each colum
 - the 5 uA sine at ff_hot (-25.2%; six recorded attempts, design notes, section Dead state and small-signal range);
 - the mismatch sigma of the RMS error (9.92% against 2.5%; five recorded attempts);
 - the model, its two rows and its planted fault, and the datasheet;
-- the misses found at the crossing runs outside CI (`doc/crossings.md`).
+- two misses found at the crossing runs outside CI (`doc/crossings.md`): the sd_dc error at ff, 85 C, 1.08 V (5.82%) and with IREF at 12 uA at ss_hot and ff_hot (5.17% and 5.09%).
 
 ## Use
 
