@@ -1,0 +1,203 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, converter, read
+from measure.figures import rising, settling
+
+from . import fit, loop
+from .parameters import ModelError
+from .spice import Run, header_lines
+
+LEGRMS = fit.ROOT / "cells" / "legrms.sp"
+
+# TOP RUN
+PEAK = 20e-6
+FREQUENCY = 1e6
+ENABLE = 5e-6
+STOP = 50e-6
+WINDOW = 10e-6
+
+# SQUARE WAVE
+SQUARE_HIGH = 15e-6
+DUTIES = (0.5, 0.6, 0.7, 0.8, 0.9)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set (the bench runs under signoff)")
+    return value
+
+
+def top_deck(header, netlist):
+    lines = [
+        "* legrms wake-up with a 1 MHz sine, for the model",
+        *header_lines(header, netlist, fit.SQDIV, LEGRMS),
+        "",
+        "VDD VDD 0 {vdd}",
+        "VREF REFS 0 {vdd}",
+        "IREF REFS IREF 10u",
+        "",
+        f"ISIG INN SIGM SIN(0 {PEAK:g} {FREQUENCY:g} 0 0 0)",
+        "VSIG SIGM INP 0",
+        "RSRC INN INP 100k",
+        "",
+        f"VEN ENS 0 PULSE(0 {{vdd}} {ENABLE:g} 10n 10n 1 2)",
+        "REN ENS EN 1k",
+        "",
+        "VIOUT IOUT IOD 0",
+        "XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u",
+        "",
+        "XDUT VDD 0 INP INN IREF EN IOUT legrms",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(viout) i(vsig) v(en) v(vdd) i(vdd) v(xdut.xwake.pb)",
+        f"tran 2n {STOP:g} 0 2n",
+        "let iout = i(viout)",
+        "let isig = i(vsig)",
+        "let en = v(en)",
+        "let idd = -i(vdd)",
+        "let preset = v(xdut.xwake.pb)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.dat iout isig en vdd idd preset",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def sine(phase):
+    return PEAK * np.sin(2 * np.pi * phase)
+
+
+def square(duty):
+    return lambda phase: np.where(phase < duty, SQUARE_HIGH, 0.0)
+
+
+# FIGURES
+
+def fit_figures(parameters):
+    figures = {"fit_floor_na": 1e9 * parameters.floor}
+    for label, current in (("", 7.07e-6), ("_1u", 1e-6), ("_14u", 14.14e-6)):
+        figures[f"fit_tau{label}_us"] = 1e6 * float(loop.time_constant(parameters, current))
+    figures["fit_output_gain"] = float(np.interp(7.07e-6, parameters.gain_currents, parameters.output_gain))
+    figures["fit_divisor_gain"] = float(np.interp(7.07e-6, parameters.gain_currents, parameters.divisor_gain))
+    for label, scale, offset in zip(fit.DIVISORS, parameters.scale, parameters.offset):
+        figures[f"fit_scale_{label}"] = scale
+        figures[f"fit_offset_{label}_na"] = 1e9 * offset
+    return figures
+
+
+def square_figures(parameters):
+    figures = {}
+    for duty in DUTIES:
+        true = SQUARE_HIGH / 2 * math.sqrt(duty)
+        mean = loop.mean_output(parameters, square(duty), FREQUENCY)
+        figures[f"square_err_{round(100 * duty)}_pct"] = 100 * (mean - true) / true
+    figures["square_err_pct"] = max(abs(value) for value in figures.values())
+    return figures
+
+
+def sine_figures(parameters):
+    true = PEAK / (2 * math.sqrt(2))
+    figures = {}
+    for form, name in (("transfer", "model"), ("law", "law")):
+        mean = loop.mean_output(parameters, sine, FREQUENCY, form=form)
+        figures[f"{name}_iout_ua"] = 1e6 * mean
+        figures[f"{name}_rms_err_pct"] = 100 * (mean - true) / true
+    settled = loop.steady(parameters, sine, FREQUENCY)
+    figures["model_ripple_pct"] = 100 * (settled.iout.max() - settled.iout.min()) / settled.mean
+    return figures
+
+
+def preset(wave):
+    """EN at VDD/2 to the opening of the preset switch (PB back high), and IOUT at that moment."""
+    time, level = wave["time"], wave["vdd"][-1] / 2
+    enable = rising(time, wave["en"], level)
+    if enable is None:
+        raise ModelError("EN never rises in the top run")
+    after = time > enable
+    closed = np.flatnonzero(after & (wave["preset"] < level))
+    if closed.size == 0:
+        raise ModelError("the preset switch never closes after EN in the top run")
+    opened = rising(time[closed[0]:], wave["preset"][closed[0]:], level)
+    if opened is None:
+        raise ModelError("the preset switch never opens in the top run")
+    return opened - enable, float(np.interp(opened, time, wave["iout"])), enable
+
+
+def top_figures(parameters, folder):
+    path = Path(folder) / "wave.dat"
+    try:
+        wave = read(path, ["time", "iout", "isig", "en", "vdd", "idd", "preset"])
+        measured = converter(wave, STOP, WINDOW, "en")
+    except MeasureError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if measured["settle_us"] is None:
+        raise ModelError(f"{path}: no settling time, {measured['unsettled']}")
+
+    parameters.preset_delay, parameters.preset_output, enable = preset(wave)
+    figures = {
+        "transistor_iout_ua": measured["iout_ua"],
+        "transistor_rms_err_pct": measured["rms_err_pct"],
+        "transistor_ripple_pct": measured["ripple_pct"],
+        "transistor_settle_us": measured["settle_us"],
+        "fit_preset_delay_us": 1e6 * parameters.preset_delay,
+        "fit_preset_output_ua": 1e6 * parameters.preset_output,
+    }
+
+    # model wake-up from the measured preset, in phase with the top run's sine
+    start = enable + parameters.preset_delay
+    final = loop.mean_output(parameters, sine, FREQUENCY)
+    time, iout = loop.wake(parameters, lambda phase: sine(phase + start * FREQUENCY), FREQUENCY,
+                           parameters.preset_output, STOP - start)
+    try:
+        figures["model_settle_us"] = 1e6 * (parameters.preset_delay + settling(time, iout, final, 0.0))
+    except MeasureError as error:
+        raise ModelError(f"the model's wake-up: {error}") from None
+    return figures
+
+
+# MAIN
+
+def main():
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    work = Path(environment("SIGNOFF_DIR")).resolve()
+    for path in (fit.SQDIV, LEGRMS):
+        if not path.is_file():
+            raise ModelError(f"{path} is missing (the bench runs from the project root)")
+
+    # The top run takes longest, so it starts first and the block runs share the other slots.
+    top = Run(work / "top", "top", top_deck(header, netlist)).start()
+    try:
+        parameters = fit.fit_corner(header, netlist, work / "blocks")
+        figures = fit_figures(parameters) | square_figures(parameters) | sine_figures(parameters)
+        top.finish()
+    finally:
+        top.stop()
+    figures |= top_figures(parameters, top.folder)
+    model, transistors = figures["model_iout_ua"], figures["transistor_iout_ua"]
+    figures["agree_pct"] = 100 * abs(model - transistors) / transistors
+    parameters.save(work / "parameters.json")
+
+    missing = [name for name, value in figures.items() if not math.isfinite(value)]
+    if missing:
+        raise ModelError(f"not finite: {', '.join(missing)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def run():
+    try:
+        sys.exit(main())
+    except ModelError as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,309 @@
+import dataclasses
+import warnings
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .parameters import ModelError, RangeWarning
+
+STEPS = 1000                # RK4 steps a period
+TOLERANCE = 1e-7            # relative, on the filter current after one period
+ITERATIONS = 30
+EDGE_SPAN = 10              # grid steps over which the transfer's end slope is taken
+FORMS = ("transfer", "law")
+MINIMUM_DIVISOR = 1e-15     # stands in for Id = 0 when a fit has no floor
+
+
+@dataclasses.dataclass
+class Tables:
+    """The parameters as arrays, in the shape that the terms use."""
+
+    log_divisors: np.ndarray
+    ratios: np.ndarray
+    ratio_step: float
+    normalised: np.ndarray      # F/Id, one row a divisor
+    edge_slope: np.ndarray      # d(F/Id)/d|Iin/Id| at the ends of each row, negative end first
+    scale: np.ndarray
+    offset: np.ndarray
+    log_filter_currents: np.ndarray
+    log_time_constants: np.ndarray
+    gain_currents: np.ndarray
+    output_gain: np.ndarray
+    divisor_gain: np.ndarray
+    floor: float
+
+
+def tables(parameters):
+    """The arrays of a Parameters object. The terms take either, and the integration makes them once."""
+    if isinstance(parameters, Tables):
+        return parameters
+    parameters.check()
+    divisors = np.array(parameters.divisors)
+    ratios = np.array(parameters.ratios)
+    steps = np.diff(ratios)
+    if not np.allclose(steps, steps[0], rtol=1e-6):
+        raise ModelError("the ratio grid of the transfer must be uniform")
+    normalised = np.array(parameters.transfer) / divisors[:, None]
+    span = EDGE_SPAN * steps[0]
+    edge_slope = np.column_stack(((normalised[:, EDGE_SPAN] - normalised[:, 0]) / -span,
+                                  (normalised[:, -1] - normalised[:, -1 - EDGE_SPAN]) / span))
+    made = Tables(
+        log_divisors=np.log(divisors),
+        ratios=ratios,
+        ratio_step=float(steps[0]),
+        normalised=normalised,
+        edge_slope=np.maximum(edge_slope, 0),
+        scale=np.array(parameters.scale),
+        offset=np.array(parameters.offset),
+        log_filter_currents=np.log(parameters.filter_currents),
+        log_time_constants=np.log(parameters.time_constants),
+        gain_currents=np.array(parameters.gain_currents),
+        output_gain=np.array(parameters.output_gain),
+        divisor_gain=np.array(parameters.divisor_gain),
+        floor=float(parameters.floor),
+    )
+    return made
+
+
+# TERMS
+
+def _divisor_position(table, divisor):
+    """Row k and weight w of log(Id) between rows k and k + 1, held at the first and last row."""
+    position = np.interp(np.log(divisor), table.log_divisors, np.arange(len(table.log_divisors)))
+    row = np.minimum(position.astype(int), len(table.log_divisors) - 2)
+    return row, position - row
+
+
+def squarer(parameters, iin, divisor):
+    """Squarer/divider output F(Iin, Id) at output scale (16 I(OUT)), in A.
+
+    F = Id * f(Iin/Id, Id), with f = F/Id the measured DC transfer of the sqdiv runs, linear in
+    Iin/Id on the ratio grid and linear in log(Id) between the divisors of the runs. Outside them
+    the nearest run's f is held. Past the swept ratio (|Iin| = 6 Id) one loop device is cut off and
+    the cell is linear: f goes on from the end of the sweep with its slope over the last half Id.
+    The output copy cannot sink current the wrong way, so F >= 0.
+    """
+    table = tables(parameters)
+    iin, divisor = np.asarray(iin, float), np.maximum(divisor, MINIMUM_DIVISOR)
+    ratio = iin / divisor
+    row, weight = _divisor_position(table, divisor)
+    last = len(table.ratios) - 1
+
+    # bilinear on the uniform ratio grid
+    clipped = np.clip(ratio, table.ratios[0], table.ratios[-1])
+    place = (clipped - table.ratios[0]) / table.ratio_step
+    column = np.minimum(place.astype(int), last - 1)
+    share = place - column
+    low = table.normalised[row, column] * (1 - share) + table.normalised[row, column + 1] * share
+    high = table.normalised[row + 1, column] * (1 - share) + table.normalised[row + 1, column + 1] * share
+    normalised = low * (1 - weight) + high * weight
+
+    # overload
+    end = (ratio > 0).astype(int)
+    slope = table.edge_slope[row, end] * (1 - weight) + table.edge_slope[row + 1, end] * weight
+    normalised = normalised + slope * np.abs(ratio - clipped)
+    return np.maximum(divisor * normalised, 0.0)
+
+
+def square_law(parameters, iin, divisor):
+    """Squarer/divider output by its fitted law, F = s(Id) Iin^2/(4 Id) + o(Id), in A.
+
+    s and o are linear in log(Id) between the runs and held outside them. F >= 0 as above. The law
+    is fitted over 1 <= |Iin|/Id <= 3 and knows nothing of the overload.
+    """
+    table = tables(parameters)
+    iin, divisor = np.asarray(iin, float), np.maximum(divisor, MINIMUM_DIVISOR)
+    row, weight = _divisor_position(table, divisor)
+    scale = table.scale[row] * (1 - weight) + table.scale[row + 1] * weight
+    offset = table.offset[row] * (1 - weight) + table.offset[row + 1] * weight
+    return np.maximum(scale * iin**2 / (4 * divisor) + offset, 0.0)
+
+
+def divisor(parameters, filter_current):
+    """Divisor Id = g_d(If) If + Ifloor, in A, with g_d the lpf's DC divisor-copy gain."""
+    table = tables(parameters)
+    gain = np.interp(filter_current, table.gain_currents, table.divisor_gain)
+    return gain * filter_current + table.floor
+
+
+def output(parameters, filter_current):
+    """Output Iout = g_o(If) If, in A, with g_o the lpf's DC output-mirror gain. If >= 0, so Iout >= 0."""
+    table = tables(parameters)
+    return np.interp(filter_current, table.gain_currents, table.output_gain) * filter_current
+
+
+def time_constant(parameters, filter_current):
+    """Filter time constant tau(If) = C_F/gm_F(If), in s.
+
+    From the lpf's small-signal corner at each filter current, tau = 1/(2 pi f_3dB), linear in
+    log-log between the runs and held outside them.
+    """
+    table = tables(parameters)
+    current = np.log(np.maximum(filter_current, 1e-15))
+    return np.exp(np.interp(current, table.log_filter_currents, table.log_time_constants))
+
+
+def slope(parameters, iin, filter_current, form="transfer"):
+    """Loop equation, dIf/dt = (F(Iin, Id(If)) - If) / tau(If), in A/s.
+
+    A single filter node on C_F gives this exactly, because dIf/dt = gm_F/C_F * dV/dt.
+    """
+    law = square_law if form == "law" else squarer
+    return (law(parameters, iin, divisor(parameters, filter_current)) - filter_current) / time_constant(
+        parameters, filter_current)
+
+
+# INTEGRATION
+
+def _inputs(waveform, steps, periods=1):
+    """Iin at the nodes and midpoints of the RK4 steps over whole periods, one row a step.
+
+    The last stage takes the input just before the next node, so that a square wave's edge that
+    falls on a node counts on its own side.
+    """
+    phase = np.arange(steps) / steps
+    half = 0.5 / steps
+    columns = [phase, phase + half, phase + 2 * half * (1 - 1e-9)]
+    values = [np.asarray(waveform(column), float) for column in columns]
+    for value in values:
+        if value.shape != phase.shape or not np.all(np.isfinite(value)):
+            raise ModelError("the waveform must give one finite current for each phase")
+    return np.tile(np.column_stack(values), (periods, 1))
+
+
+def _integrate(parameters, inputs, start, step, form):
+    """RK4 over the rows of inputs from If = start (one value or an array of them); If at every node."""
+    state = np.array(start, float)
+    path = np.empty((len(inputs) + 1,) + state.shape)
+    path[0] = state
+    for k, (node, middle, end) in enumerate(inputs):
+        k1 = slope(parameters, node, state, form)
+        k2 = slope(parameters, middle, state + step / 2 * k1, form)
+        k3 = slope(parameters, middle, state + step / 2 * k2, form)
+        k4 = slope(parameters, end, state + step * k3, form)
+        state = np.maximum(state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4), 0.0)
+        path[k + 1] = state
+    return path
+
+
+def _quasi_static(parameters, inputs, form):
+    """If that balances the mean of F over a period when If is held constant (the loop without ripple)."""
+    law = square_law if form == "law" else squarer
+    iin = inputs[:, 0]
+
+    def balance(current):
+        return np.mean(law(parameters, iin, divisor(parameters, current))) - current
+
+    low, high = 1e-12, 1e-3
+    if balance(low) <= 0:
+        return 0.0
+    if balance(high) >= 0:
+        raise ModelError("the loop has no balance below 1 mA of filter current")
+    return brentq(balance, low, high, rtol=1e-10)
+
+
+def _range_notes(parameters, iin, filter_current):
+    """Where a run left the ranges of the fit, so that the model held the nearest fit there.
+
+    iin and filter_current are taken at the same nodes.
+    """
+    table = tables(parameters)
+    current = np.asarray(filter_current)
+    id_ = divisor(table, current)
+    notes = []
+    low, high = np.exp(table.log_divisors[[0, -1]])
+    if id_.min() < low * (1 - 1e-9) or id_.max() > high * (1 + 1e-9):
+        notes.append(f"Id from {id_.min() * 1e6:.4g} to {id_.max() * 1e6:.4g} uA leaves the sqdiv runs' "
+                     f"{low * 1e6:.4g} to {high * 1e6:.4g} uA, so the nearest run's transfer is held")
+    reach = np.max(np.abs(iin) / np.maximum(id_, MINIMUM_DIVISOR))
+    if reach > table.ratios[-1]:
+        notes.append(f"|Iin| reaches {reach:.3g} Id, past the swept {table.ratios[-1]:.3g} Id, so the "
+                     "overloaded cell is taken as linear from the end of the sweep")
+    low, high = np.exp(table.log_filter_currents[[0, -1]])
+    if current.min() < low * (1 - 1e-9) or current.max() > high * (1 + 1e-9):
+        notes.append(f"If from {current.min() * 1e6:.4g} to {current.max() * 1e6:.4g} uA leaves the lpf runs' "
+                     f"{low * 1e6:.4g} to {high * 1e6:.4g} uA, so the nearest time constant is held")
+    return notes
+
+
+@dataclasses.dataclass
+class Steady:
+    """One period of the settled loop. Currents in A, time in s from the period's start."""
+
+    mean: float             # mean Iout
+    time: np.ndarray
+    iout: np.ndarray
+    notes: list             # ranges that the fit does not cover
+
+
+def steady(parameters, waveform, frequency, form="transfer", steps=STEPS):
+    """The periodic solution: If(0) such that one period brings If back to If(0), by Newton's method."""
+    if form not in FORMS:
+        raise ModelError(f"form must be one of {', '.join(FORMS)}")
+    if not frequency > 0:
+        raise ModelError("the frequency must be positive")
+    table = tables(parameters)
+    inputs = _inputs(waveform, steps)
+    step = 1 / (frequency * steps)
+
+    current = _quasi_static(table, inputs, form)
+    if current > 0:
+        for _ in range(ITERATIONS):
+            probe = current * (1 + 1e-4)
+            after = _integrate(table, inputs, [current, probe], step, form)[-1]
+            residue = after[0] - current
+            derivative = (after[1] - probe - residue) / (probe - current)
+            if derivative >= 0:
+                raise ModelError("the period map does not contract, so the loop has no stable periodic solution")
+            change = -residue / derivative
+            current = max(current + change, current / 2)
+            if abs(change) <= TOLERANCE * current:
+                break
+        else:
+            raise ModelError(f"the periodic solution did not converge in {ITERATIONS} periods")
+
+    path = _integrate(table, inputs, current, step, form)
+    iout = output(table, path)
+    return Steady(mean=float(np.mean(iout[:-1])), time=np.arange(steps + 1) * step, iout=iout,
+                  notes=_range_notes(table, inputs[:, 0], path[:-1]))
+
+
+def mean_output(parameters, waveform, frequency, form="transfer"):
+    """Steady-state mean Iout in A for a periodic input; waveform(phase) gives Iin in A for phase in [0, 1).
+
+    A RangeWarning is issued for every range of the fit that the solution leaves.
+    """
+    result = steady(parameters, waveform, frequency, form)
+    for note in result.notes:
+        warnings.warn(note, RangeWarning, stacklevel=2)
+    return result.mean
+
+
+def filter_current_for(parameters, iout):
+    """If that gives this Iout, the inverse of output()."""
+    table = tables(parameters)
+    current = float(iout)
+    for _ in range(20):
+        current = iout / np.interp(current, table.gain_currents, table.output_gain)
+    return float(current)
+
+
+def wake(parameters, waveform, frequency, start_output, stop, form="transfer", steps=STEPS):
+    """Iout against time from Iout = start_output at t = 0, with the input at phase 0, until stop (s).
+
+    Returns (time, iout) in s and A. A RangeWarning is issued for every range of the fit that the
+    run leaves.
+    """
+    if not frequency > 0 or not stop > 0:
+        raise ModelError("the frequency and the stop time must be positive")
+    if not start_output >= 0:
+        raise ModelError("the start output must not be negative")
+    table = tables(parameters)
+    periods = int(np.ceil(stop * frequency * (1 - 1e-9)))
+    step = 1 / (frequency * steps)
+    inputs = _inputs(waveform, steps, periods)
+    count = int(np.ceil(stop / step * (1 - 1e-9)))
+    path = _integrate(table, inputs[:count], filter_current_for(table, start_output), step, form)
+    for note in _range_notes(table, inputs[:count, 0], path[:-1]):
+        warnings.warn(note, RangeWarning, stacklevel=2)
+    return np.arange(count + 1) * step, output(table, path)

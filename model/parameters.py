@@ -1,0 +1,93 @@
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+
+class ModelError(Exception):
+    """A fit or a model run that cannot give a result."""
+
+
+class RangeWarning(UserWarning):
+    """The model left the range that its parameters were fitted over and held the nearest fit."""
+
+
+@dataclasses.dataclass
+class Parameters:
+    """One corner's fit. Currents in A, times in s.
+
+    The filter current If is counted at output scale, as 16 * I(OUT) at DC, so that the squarer's
+    transfer and the lpf's gains meet in one unit.
+    """
+
+    corner: str
+
+    # squarer/divider, one row of transfer a divisor
+    divisors: list              # Id of each sqdiv run
+    ratios: list                # Iin/Id grid shared by every row
+    transfer: list              # F = 16 * I(OUT) at Iin = ratio * Id
+    scale: list                 # s(Id) of F = s * Iin^2/(4 Id) + o over 1 <= |Iin|/Id <= 3
+    offset: list                # o(Id)
+
+    # lpf
+    filter_currents: list       # If of each AC run
+    time_constants: list        # tau(If) = 1/(2 pi f_3dB) of IOUT
+    gain_currents: list         # If of the DC sweep
+    output_gain: list           # g_o = I(IOUT)/If
+    divisor_gain: list          # g_d = I(ID copy)/If
+
+    # bias and wake
+    floor: float                # Ifloor into ID
+    preset_output: float = None  # IOUT as the preset switch opens, from the top run
+    preset_delay: float = None   # from EN at VDD/2 to that moment
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        """Raises ModelError unless every table has its shape and holds finite numbers."""
+        rows = len(self.divisors)
+        if rows < 2:
+            raise ModelError("the squarer needs runs at two divisors at least")
+        if len(self.transfer) != rows or len(self.scale) != rows or len(self.offset) != rows:
+            raise ModelError(f"transfer, scale and offset need one entry for each of the {rows} divisors")
+        if any(len(row) != len(self.ratios) for row in self.transfer):
+            raise ModelError(f"every row of transfer needs {len(self.ratios)} points, one a ratio")
+        if len(self.time_constants) != len(self.filter_currents) or len(self.filter_currents) < 2:
+            raise ModelError("tau needs two filter currents at least, and one value for each")
+        if not len(self.output_gain) == len(self.divisor_gain) == len(self.gain_currents) >= 2:
+            raise ModelError("the lpf gains need two currents at least, and one value of each gain for each")
+
+        numbers = [*self.divisors, *self.ratios, *(value for row in self.transfer for value in row), *self.scale,
+                   *self.offset, *self.filter_currents, *self.time_constants, *self.gain_currents, *self.output_gain,
+                   *self.divisor_gain, self.floor]
+        numbers += [value for value in (self.preset_output, self.preset_delay) if value is not None]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
+            raise ModelError("a parameter is not a finite number")
+        for name in ("divisors", "ratios", "filter_currents", "gain_currents"):
+            values = getattr(self, name)
+            if any(later <= earlier for earlier, later in zip(values, values[1:])):
+                raise ModelError(f"{name} must rise")
+        if min(self.divisors) <= 0 or min(self.filter_currents) <= 0 or min(self.time_constants) <= 0:
+            raise ModelError("divisors, filter currents and time constants must be positive")
+        if min(self.output_gain) <= 0 or min(self.divisor_gain) <= 0 or self.floor < 0:
+            raise ModelError("the lpf gains must be positive and the floor not negative")
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            given = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as error:
+            raise ModelError(f"{path}: cannot be read ({error})") from None
+        names = {field.name for field in dataclasses.fields(cls)}
+        if not isinstance(given, dict):
+            raise ModelError(f"{path}: not a parameter file")
+        if unknown := sorted(given.keys() - names):
+            raise ModelError(f"{path}: unknown keys {', '.join(unknown)}")
+        try:
+            return cls(**given)
+        except TypeError as error:
+            raise ModelError(f"{path}: {error}") from None

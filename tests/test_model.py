@@ -1,0 +1,218 @@
+import warnings
+
+import numpy as np
+import pytest
+
+from model import ModelError, Parameters, RangeWarning
+from model import fit, loop, spice
+
+PEAK = 20e-6
+FREQUENCY = 1e6
+TAU = 5e-6
+DIVISORS = [1e-6, 2e-6, 5e-6, 7.07e-6, 10e-6, 14.14e-6]
+
+
+# SYNTHETIC PARAMETERS
+
+def ideal(offset=0.0, floor=0.0, tau=TAU):
+    """An ideal square-law squarer, unit gains and a constant time constant."""
+    ratios = np.linspace(-6, 6, 241)
+    currents = [0.5e-6, 1e-6, 4e-6, 16e-6, 30e-6]
+    gain_currents = np.linspace(0.1e-6, 30e-6, 50)
+    return Parameters(
+        corner="ideal",
+        divisors=DIVISORS,
+        ratios=ratios.tolist(),
+        transfer=[(divisor * ratios**2 / 4 + offset).tolist() for divisor in DIVISORS],
+        scale=[1.0] * len(DIVISORS),
+        offset=[offset] * len(DIVISORS),
+        filter_currents=currents,
+        time_constants=[tau] * len(currents),
+        gain_currents=gain_currents.tolist(),
+        output_gain=[1.0] * len(gain_currents),
+        divisor_gain=[1.0] * len(gain_currents),
+        floor=floor,
+    )
+
+
+def sine(phase):
+    return PEAK * np.sin(2 * np.pi * phase)
+
+
+def square(high, duty):
+    return lambda phase: np.where(phase < duty, high, 0.0)
+
+
+# LOOP
+
+@pytest.mark.parametrize("form", loop.FORMS)
+def test_sine_reads_half_its_rms(form):
+    mean = loop.mean_output(ideal(), sine, FREQUENCY, form=form)
+    assert mean == pytest.approx(PEAK / (2 * np.sqrt(2)), rel=1e-3)
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.7, 0.9])
+def test_square_wave_reads_half_its_rms(duty):
+    mean = loop.mean_output(ideal(), square(15e-6, duty), FREQUENCY)
+    assert mean == pytest.approx(7.5e-6 * np.sqrt(duty), rel=1e-3)
+
+
+def test_bipolar_square_wave_is_its_peak_over_two():
+    wave = lambda phase: np.where(phase < 0.5, 12e-6, -12e-6)
+    assert loop.mean_output(ideal(), wave, FREQUENCY) == pytest.approx(6e-6, rel=1e-3)
+
+
+def test_floor_lowers_the_output_by_half_of_it():
+    floor = 40e-9
+    mean = loop.mean_output(ideal(floor=floor), sine, FREQUENCY)
+    rms = PEAK / np.sqrt(2)
+    assert mean == pytest.approx((np.sqrt(floor**2 + rms**2) - floor) / 2, rel=1e-3)
+
+
+def test_negative_offset_is_clipped_by_the_output_copy():
+    parameters = ideal(offset=-50e-9)
+    assert loop.squarer(parameters, 0.0, 2e-6) == 0
+    assert np.all(loop.squarer(parameters, np.linspace(-0.5e-6, 0.5e-6, 11), 2e-6) == 0)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RangeWarning)
+        assert loop.mean_output(parameters, lambda phase: 0 * phase, FREQUENCY) == 0
+
+
+def test_output_never_goes_negative():
+    parameters = ideal(offset=-50e-9)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RangeWarning)
+        time, iout = loop.wake(parameters, lambda phase: 0 * phase, FREQUENCY, 7e-6, 200e-6, steps=50)
+    assert np.all(iout >= 0)
+    assert iout[-1] < 1e-3 * iout[0]
+
+
+def test_overload_goes_on_linearly():
+    parameters = ideal()
+    divisor = 2e-6
+    edge = loop.squarer(parameters, 6 * divisor, divisor)
+    slope = (edge - loop.squarer(parameters, 5.5 * divisor, divisor)) / (0.5 * divisor)
+    beyond = loop.squarer(parameters, 8 * divisor, divisor)
+    assert beyond == pytest.approx(edge + 2 * divisor * slope, rel=1e-9)
+
+
+def test_wake_settles_to_the_steady_output():
+    time, iout = loop.wake(ideal(), sine, FREQUENCY, 5e-6, 60e-6)
+    assert time[0] == 0 and time[-1] == pytest.approx(60e-6)
+    assert iout[0] == pytest.approx(5e-6)
+    assert np.mean(iout[-1000:]) == pytest.approx(PEAK / (2 * np.sqrt(2)), rel=2e-3)
+
+
+def test_range_is_flagged():
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always")
+        loop.mean_output(ideal(), lambda phase: 0.5e-6 * np.sin(2 * np.pi * phase), FREQUENCY)
+    notes = [str(warning.message) for warning in caught if warning.category is RangeWarning]
+    assert any(note.startswith("Id from") for note in notes)
+    assert any(note.startswith("If from") for note in notes)
+
+
+def test_overload_is_flagged():
+    with pytest.warns(RangeWarning, match="past the swept"):
+        loop.mean_output(ideal(), lambda phase: np.where(phase < 0.02, 50e-6, 0.0), FREQUENCY)
+
+
+def test_nothing_is_flagged_inside_the_fit():
+    with warnings.catch_warnings():
+        warnings.simplefilter("error", RangeWarning)
+        loop.mean_output(ideal(), sine, FREQUENCY)
+
+
+# PARAMETERS
+
+def test_parameters_round_trip(tmp_path):
+    parameters = ideal(offset=3e-9, floor=40e-9)
+    parameters.preset_output = 7.1e-6
+    loop.mean_output(parameters, sine, FREQUENCY)
+    parameters.save(tmp_path / "parameters.json")
+    loaded = Parameters.load(tmp_path / "parameters.json")
+    assert loaded == parameters
+    assert loop.mean_output(loaded, sine, FREQUENCY) == loop.mean_output(parameters, sine, FREQUENCY)
+
+
+@pytest.mark.parametrize("text", ["", "[1, 2]", '{"corner": "tt"}', '{"colour": 1}'])
+def test_bad_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    with pytest.raises(ModelError):
+        Parameters.load(path)
+
+
+def test_inconsistent_parameters_fail():
+    parameters = ideal()
+    with pytest.raises(ModelError):
+        Parameters(**{**parameters.__dict__, "time_constants": [TAU]})
+
+
+# FITS
+
+def fake_runs(folder):
+    """Outputs shaped like those of the block runs, for an ideal circuit."""
+    def write(path, names, columns):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lines = [" " + " ".join(names)]
+        lines += [" ".join(f"{value: .10e}" for value in row) for row in np.column_stack(columns)]
+        path.write_text("\n".join(lines) + "\n")
+
+    for label, divisor in fit.DIVISORS.items():
+        for name, sign in (("positive", 1), ("negative", -1)):
+            iin = sign * np.arange(121) * 0.05 * divisor
+            write(folder / f"sqdiv_{label}" / f"{name}.dat", ["i-sweep", "iout"], [iin, iin**2 / (4 * divisor)])
+    current = np.arange(0.02e-6, 1.3e-6, 0.01e-6)
+    write(folder / "lpf" / "gains.dat", ["i-sweep", "iout", "icopy"], [current, 16 * current, 16 * current])
+    frequency = np.logspace(2, 8, 301)
+    for label, current in fit.FILTER_CURRENTS.items():
+        gain = 16 / np.abs(1 + 2j * np.pi * frequency * TAU)
+        write(folder / "lpf" / f"ac_{label}.dat", ["frequency", "gain"], [frequency, gain])
+    time = np.linspace(0, 4e-6, 401)
+    write(folder / "floor" / "floor.dat", ["time", "floor"], [time, np.full(time.shape, 40e-9)])
+
+
+def test_fit_of_an_ideal_circuit(tmp_path):
+    fake_runs(tmp_path)
+    parameters = fit.fit_folder("ideal", tmp_path)
+    assert parameters.scale == pytest.approx([1] * len(fit.DIVISORS), rel=1e-6)
+    assert max(map(abs, parameters.offset)) < 1e-15
+    assert parameters.time_constants == pytest.approx([TAU] * len(fit.FILTER_CURRENTS), rel=2e-3)
+    assert parameters.floor == pytest.approx(40e-9)
+    rms = PEAK / np.sqrt(2)
+    assert loop.mean_output(parameters, sine, FREQUENCY) == pytest.approx((np.hypot(40e-9, rms) - 40e-9) / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["empty", "missing", "garbled", "truncated", "short sweep"])
+def test_fit_of_broken_output_fails(tmp_path, damage):
+    fake_runs(tmp_path)
+    path = tmp_path / "sqdiv_7u" / "positive.dat"
+    if damage == "empty":
+        path.write_text("")
+    elif damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text().replace("e-0", "x-0", 3))
+    elif damage == "truncated":
+        path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    else:
+        path.write_text("\n".join(path.read_text().splitlines()[:60]) + "\n")
+    with pytest.raises(ModelError):
+        fit.fit_folder("broken", tmp_path)
+
+
+@pytest.mark.parametrize("path", ["lpf/ac_7u.dat", "lpf/gains.dat", "floor/floor.dat"])
+def test_fit_of_empty_block_output_fails(tmp_path, path):
+    fake_runs(tmp_path)
+    (tmp_path / path).write_text("")
+    with pytest.raises(ModelError):
+        fit.fit_folder("broken", tmp_path)
+
+
+@pytest.mark.parametrize("line", ["R2 a", ".include /nonexistent/cells.spice", "X1 a 0 nosuch"])
+def test_failed_ngspice_run_raises(tmp_path, line):
+    deck = f"* broken deck\nV1 a 0 1\nR1 a 0 1k\n{line}\n.control\nop\n.endc\n.end\n"
+    runs = [spice.Run(tmp_path / name, name, deck) for name in ("first", "second")]
+    with pytest.raises(ModelError, match="ngspice failed"):
+        spice.run_all(runs, 2)
