@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := build/gds/tl_core.gds
 
-.PHONY: signoff test pytest sim layout picture
+.PHONY: signoff test pytest sim layout picture records datasheet
 
 layout: $(GDS)
 
@@ -35,3 +35,10 @@ pytest:
 
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Long sweeps outside CI, one corner after another (CORNERS=tt,ss_cold for fewer)
+records: layout
+	$(PYTHON) -m records.run $(if $(CORNERS),--corner $(CORNERS))
+
+datasheet:
+	$(PYTHON) doc/datasheet.py

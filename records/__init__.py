@@ -1,0 +1,2 @@
+class RecordError(Exception):
+    """An input that cannot give a record."""
