@@ -8,7 +8,7 @@ import numpy as np
 from measure import MeasureError, converter, read
 from measure.figures import rising, settling
 
-from . import fit, loop
+from . import fit, loop, noise
 from .parameters import ModelError
 from .spice import Run, header_lines
 
@@ -180,6 +180,7 @@ def main():
     try:
         parameters = fit.fit_corner(header, netlist, work / "blocks")
         figures = fit_figures(parameters) | square_figures(parameters) | sine_figures(parameters)
+        figures |= noise.estimate(header, netlist, work / "noise", environment("SIGNOFF_CORNER"))
         top.finish()
     finally:
         top.stop()

@@ -7,10 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-try:
-    from . import ModelError
-except ImportError:         # a checkout without the model package's own error class
-    ModelError = Exception
+from .parameters import ModelError
 
 
 BOLTZMANN = 1.380649e-23
