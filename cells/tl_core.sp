@@ -8,7 +8,7 @@ XM2 INN G2 SA SA sg13_lv_pmos w=8u l=1u ng=2          ; same
 XM3 N3 G3 SB SB sg13_lv_pmos w=8u l=1u ng=2           ; same
 
 * GATE AVERAGING
-XR1 G1 G3 VSS rhigh w=0.5u l=72u b=0                  ; 200 kOhm, driven from the gate followers
+XR1 G1 G3 VSS rhigh w=0.5u l=72u b=0                  ; 233 kOhm at tt (153 to 325 kOhm over the corners), driven from the gate followers
 XR2 G2 G3 VSS rhigh w=0.5u l=72u b=0                  ; same
 XC1 G1 G3 cap_cmim w=14u l=14u                        ; 0.3 pF, G3 follows the mean above the RC corner
 XC2 G2 G3 cap_cmim w=14u l=14u                        ; same

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Rows 17 to 21 were found while the model, the noise estimate and the records were built. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 3
      - The averaging node (R/2 near 0.5 MOhm with 50 to 70 fF) puts a 4 to 9 MHz pole in the common-mode loop. A 20 MHz crossover has 17 to 26 deg of margin.
      - high
-     - The resistors sit between driven gates, so they are 200 kOhm, each bypassed by a matched 0.3 pF cap_cmim. The common-mode loop crosses over at 1.7 to 6 MHz and is compensated on D3 with a zero.
+     - The resistors sit between driven gates, so they are about 230 kOhm (233 kOhm at tt in the kit's model), each bypassed by a matched 0.3 pF cap_cmim. The common-mode loop crosses over at 1.7 to 6 MHz and is compensated on D3 with a zero.
      - ``stab`` at every corner, Iin = 0 and +/-20 uA (``pm_min_deg``, printed ``pm_cm_*``)
    * - 4
      - The error allowances of the DC transfer at 10 uA added up to -9.5% against 5%, a follower offset term was missing (about 26% of output per mV), and the sweep had no zero-input point.
@@ -92,3 +92,28 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - The matched devices form the drawn ``tl_core``, and every loop is broken in ``tl_drive`` or ``cm_ctrl``, which stay schematic. ``stab`` runs on the extracted core with 57.8 to 60.6 deg of least margin.
      - ``stab`` at every corner on the extracted core
+   * - 17
+     - The model uses the squarer's DC transfer, while under the 1 MHz sine the squarer's mean output is 2.6% above it (scratch deck at tt), so the model reads 1.3 to 1.7% below the transistors.
+     - medium
+     - No circuit change. The cause is recorded in the design notes and in the model's note, and the agreement row is met at every corner. A dynamic squarer term would need transient block runs at each frequency and is not built.
+     - ``model`` at every corner (``agree_pct``, printed ``model_iout_ua`` and ``transistor_iout_ua``)
+   * - 18
+     - At the ends of the divisor range the cell leaves its law: at ff_hot it reads 0.33 of the square law at Id = 1 uA, and at ss_hot 0.77 at 14.14 uA.
+     - medium
+     - No circuit change in this round. The fit keeps the measured transfer instead of rejecting it, and the record sweeps follow it and flag the points outside the fitted range. The 5 uA sine at ff_hot, which sits at this end, stays an open row.
+     - ``model`` at every corner (printed ``fit_scale_1u`` to ``fit_scale_14u``); ``records/rms_amplitude_C.csv`` from ``make records``
+   * - 19
+     - At the start of the preset the replica's gate slews from VDD while its 15 uA sink already pulls the filter node, so FILT undershoots by 0.24 V and IOUT reaches 20.4 uA at ff_cold for about 0.5 us.
+     - medium
+     - Not fixed in this circuit; the intended fix is to start the replica before the switch closes. The settling rows include the overshoot and are met. It is stated in the datasheet.
+     - the wake-up waveforms of ``make records`` at every corner; a scratch run at ff_cold with the preset nodes saved
+   * - 20
+     - The output noise of the reading was not known, and ngspice's devices are silent in transient.
+     - low
+     - An estimate from ``.noise`` of the squarer, the lpf and the bias at their operating points across the sine, averaged over phase and closed through the loop's transfer, checked against ``.noise`` of the loop closed in the netlist at a DC input. The kit's rhigh and rppd resistors were checked to give 4kT/R.
+     - ``model`` at every corner (printed ``noise_iout_na``, ``noise_jitter_pct``, ``closed_check_pct``, ``rhigh_thermal_ratio``)
+   * - 21
+     - A model whose parameters did not follow the circuit would still pass its rows, so a slip in a circuit must move a figure of the model.
+     - medium
+     - The planted fault ``output_mirror_fingers`` (12 fingers of the filter unit in place of 16) moves IOUT a quarter low against the divisor copy, and the model's fit must carry that into the square-wave row (-24.4 to -25.0% in a scratch run at tt).
+     - the fault in the whole ``signoff run signoff/legrms.toml`` (``square_duty``)

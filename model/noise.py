@@ -1,13 +1,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .parameters import ModelError
+from .spice import Run, run_all
 
 
 BOLTZMANN = 1.380649e-23
@@ -26,8 +26,6 @@ DENSITY_HZ = 1e3
 DC_STEP_A = 0.25e-6
 PARALLEL = 2
 
-# A singular matrix that gmin stepping then solves is no failure, so only the outcomes count.
-TROUBLE = re.compile(r"error|stepping failed|no convergence|too small|aborted|not available", re.IGNORECASE)
 PRINTED = re.compile(r"^(op_\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 # device groups, by instance path; the first match wins
@@ -401,40 +399,19 @@ def resistor_deck(corner, header):
 
 # SIMULATION
 
-def simulate(jobs):
-    """Runs each (folder, deck) in turn, two at a time, and raises if any of them failed."""
-    waiting = list(jobs)
-    running = []
-    failures = []
-    while waiting or running:
-        while waiting and len(running) < PARALLEL:
-            folder, deck = waiting.pop(0)
-            # Notes on stderr land inside printed numbers when both streams share a file.
-            out = open(folder / "ngspice.log", "w")
-            err = open(folder / "ngspice.err", "w")
-            try:
-                process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err)
-            except OSError as error:
-                out.close()
-                err.close()
-                raise NoiseError(f"ngspice cannot be started ({error})") from None
-            running.append((folder, process, out, err))
-        folder, process, out, err = running.pop(0)
-        process.wait()
-        out.close()
-        err.close()
-
-        text = "\n".join((folder / name).read_text(errors="replace") for name in ("ngspice.log", "ngspice.err"))
-        trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
-        if process.returncode != 0 or trouble:
-            failures.append(f"{folder}: {' / '.join(trouble[:3]) or f'ngspice exited with code {process.returncode}'}")
-    if failures:
-        raise NoiseError("ngspice failed in " + "; ".join(failures))
+def simulate(folders, decks):
+    """Runs one deck a folder, two at a time, and raises NoiseError if any of them failed."""
+    try:
+        run_all([Run(folder, "noise", deck) for folder, deck in zip(folders, decks)], PARALLEL)
+    except NoiseError:
+        raise
+    except ModelError as error:
+        raise NoiseError(str(error)) from None
 
 
 def _fresh(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    for old in list(folder.glob("*.raw")) + list(folder.glob("*.dat")) + list(folder.glob("ngspice.*")):
+    for old in list(folder.glob("*.raw")) + list(folder.glob("*.dat")) + list(folder.glob("noise.*")):
         old.unlink()
     return folder
 
@@ -454,7 +431,7 @@ def _temperature(header):
 
 def resistor_check(folder, temperature):
     """Thermal density of each kit resistor over 4kT/R, from its own noise1 plot."""
-    values = read_printed(folder / "ngspice.log", ["op_rhigh", "op_rppd"])
+    values = read_printed(folder / "noise.log", ["op_rhigh", "op_rppd"])
     result = {}
     for kind in ("rhigh", "rppd"):
         names, columns = raw_columns(folder / f"{kind}.raw")
@@ -512,7 +489,7 @@ def squarer_mean(folder):
 
 
 def read_point(folder, frequency=None):
-    op = read_printed(folder / "ngspice.log", ["op_sq", "op_iout", "op_copy", "op_filt"])
+    op = read_printed(folder / "noise.log", ["op_sq", "op_iout", "op_copy", "op_filt"])
     f_out, output, _ = read_raw(folder / "out.raw")
     f_div, divisor, _ = read_raw(folder / "div.raw")
     f_ac, lr, li, tr, ti = read_table(folder / "loop.dat", ["lr", "li", "tr", "ti"])
@@ -584,21 +561,15 @@ def estimate(header, netlist, folder, corner):
 
     # squarer transfer and the resistor check
     transfer = _fresh(folder / "transfer")
-    (transfer / "noise.sp").write_text(transfer_deck(corner, header, netlist, sqdiv))
     resistors = _fresh(folder / "resistors")
-    (resistors / "noise.sp").write_text(resistor_deck(corner, header))
-    simulate([(transfer, "noise.sp"), (resistors, "noise.sp")])
+    simulate([transfer, resistors], [transfer_deck(corner, header, netlist, sqdiv), resistor_deck(corner, header)])
     sweep, squarer, mean = squarer_mean(transfer)
 
     # open loop at each phase point
     currents, weights = phase_points()
-    folders = []
-    for current in currents:
-        point = _fresh(folder / f"iin_{label(current)}")
-        compensation = float(np.interp(current, sweep, squarer)) - mean
-        (point / "noise.sp").write_text(point_deck(corner, header, netlist, sqdiv, current, compensation))
-        folders.append(point)
-    simulate([(point, "noise.sp") for point in folders])
+    folders = [_fresh(folder / f"iin_{label(current)}") for current in currents]
+    simulate(folders, [point_deck(corner, header, netlist, sqdiv, current, float(np.interp(current, sweep, squarer)) - mean)
+                       for current in currents])
 
     points = []
     for point in folders:
@@ -655,9 +626,8 @@ def estimate(header, netlist, folder, corner):
             raise NoiseError(f"the phase grid has no point at {sign * COMPARED_A * 1e6:.2f} uA")
         compared[sign] = points[k]
     closed = _fresh(folder / "closed")
-    (closed / "noise.sp").write_text(closed_deck(corner, header, netlist, sqdiv, compared[1]["op"]["op_filt"]))
-    simulate([(closed, "noise.sp")])
-    printed = read_printed(closed / "ngspice.log", ["op_p_iout", "op_n_iout"])
+    simulate([closed], [closed_deck(corner, header, netlist, sqdiv, compared[1]["op"]["op_filt"])])
+    printed = read_printed(closed / "noise.log", ["op_p_iout", "op_n_iout"])
     direct = []
     estimated = []
     for sign, data in compared.items():

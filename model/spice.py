@@ -20,23 +20,30 @@ class Run:
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text(text)
         self.log_path = self.folder / f"{name}.log"
+        self.error_path = self.folder / f"{name}.err"
         self.process = None
 
     def start(self):
+        # Notes on stderr land inside printed numbers when both streams share a file.
         self.log = open(self.log_path, "w")
+        self.errors = open(self.error_path, "w")
         try:
             self.process = subprocess.Popen(["ngspice", "-b", self.deck.name], cwd=self.folder, stdout=self.log,
-                                            stderr=subprocess.STDOUT)
+                                            stderr=self.errors)
         except OSError as error:
-            self.log.close()
+            self.close()
             raise ModelError(f"ngspice cannot be started ({error})") from None
         return self
+
+    def close(self):
+        self.log.close()
+        self.errors.close()
 
     def finish(self):
         """Waits for the run, and raises ModelError if ngspice failed or complained."""
         self.process.wait()
-        self.log.close()
-        text = self.log_path.read_text(errors="replace")
+        self.close()
+        text = "\n".join(path.read_text(errors="replace") for path in (self.log_path, self.error_path))
         trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
         if self.process.returncode != 0 or trouble:
             complaint = " / ".join(trouble[:3]) or f"ngspice exited with code {self.process.returncode}"
@@ -46,7 +53,7 @@ class Run:
         if self.process is not None and self.process.poll() is None:
             self.process.kill()
             self.process.wait()
-            self.log.close()
+            self.close()
 
 
 def run_all(runs, parallel):

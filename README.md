@@ -21,7 +21,7 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 | Cell | Contents |
 |---|---|
-| `tl_core` | The drawn block. Loop devices M1 to M3 (W/L = 8, M3 at three times the divisor), the 200 kOhm averaging resistors with 0.3 pF bypass, flipped voltage followers A and B at the common sources with their cascoded sinks, the cascoded 3 Id sinks and the sense-current returns. |
+| `tl_core` | The drawn block. Loop devices M1 to M3 (W/L = 8, M3 at three times the divisor), the averaging resistors (233 kOhm at tt) with 0.3 pF bypass, flipped voltage followers A and B at the common sources with their cascoded sinks, the cascoded 3 Id sinks and the sense-current returns. |
 | `tl_drive` | Follower shunts and reference; gate drives of M1 and M2 (a common-gate sense device at 3 uA holding the pin, a source follower at 3 uA to the gate, 0.86 pF with a 5 kOhm zero); the drain hold of M3; the excess copies and pedestal returns; the overload spill path that lets an overloaded cell give a large output; power-down switches. |
 | `cm_ctrl` | Cascoded divisor input; the replica common-mode amplifier (a copy of the gate follower into a PMOS copy of M3 at 5/21, biased at 5 Id/7 taken back from the master); the excess master with its 0.5 uA pedestal; the output copy at 3/16. |
 | `sqdiv` | Wiring of `tl_core`, `tl_drive` and `cm_ctrl`. |
@@ -42,7 +42,7 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 ## Results
 
-All figures below come from one run of `make signoff` (`signoff run signoff/legrms.toml`, then `signoff run signoff/tl_core.toml`) on the circuit of commit ae1b441, at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit. `.ci/run` repeats the same run.
+All figures below come from one run of `make signoff` (`signoff run signoff/legrms.toml`, then `signoff run signoff/tl_core.toml`) on commit 378b432, at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit. `.ci/run` repeats the same run.
 
 Rows of the specification:
 
@@ -61,8 +61,8 @@ Rows of the specification:
 | Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 7.27 us (ss_cold) | 6.30 to 7.27 us | schematic, core extracted | `start` |
 | RMS error at 3 MHz (stretch) | within 5% | +2.64% (tt) | -0.83 to +2.64% | schematic, core extracted | `wake3m` |
 | Mismatch sigma of the DC error at 15 uA (stretch) | at most 2% | 23.1% at tt (30 samples), missed | | schematic, core extracted | `sd_dc` |
-| Square-wave duty error | at most 5% | not built | | model | `model` |
-| Model against transistors | at most 2% | not built | | model | `model` |
+| Square-wave duty error, 15 uA unipolar, 50 to 90% | at most 5% | 0.86% (tt) | 0.40 to 0.86% | model | `model` |
+| Model against transistors, RMS output of the 20 uA sine | at most 2% | 1.73% (ss_hot) | 1.29 to 1.73% | model | `model` |
 
 Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 
@@ -79,9 +79,9 @@ Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 | Supply current with IREF at 12 uA (\*) | at most 150 uA, tt | 141.9 uA (tt) | | schematic, core extracted | `wake` |
 | Settling of the 10 uA sine at ff_hot and 1.08 V (\*) | at most 25 us | 19.0 us (ff_hot) | | schematic, core extracted | `wake` |
 
-(\*) Rows kept from the crossing runs, added after the run named above; their figures are from `signoff sim signoff/legrms.toml wake --corner tt` and `--corner ff_hot` on the same circuit.
+(\*) Rows kept from the crossing runs.
 
-The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing. Its planted fault (`tests/cases/faults/spill_to_ground.patch`, the spill path returned to VSS instead of the excess master) is caught by the `quiet` settling row.
+The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing. Its two planted faults are caught: `tests/cases/faults/spill_to_ground.patch` (the spill path returned to VSS instead of the excess master) by the `quiet` settling row, and `tests/cases/faults/output_mirror_fingers.patch` (the output mirror drawn with 12 fingers instead of 16) by the model's square-wave row.
 
 Mismatch. In 16 samples at tt the RMS error spreads from -11.7% to +24.7% (mean +8.2%), and 3 of the 16 are within 5%; the supply current spreads from 123.7 to 157.4 uA, one sample over 150 uA. The spread is not centred on the nominal +1.5%: a positive offset raises the output, while a negative one is clipped by the output copy. A table of contributions by device group (design notes, section Mismatch by device group) shows that the followers and their sinks dominate, through the offset they put between the common sources, and not the loop devices. Five recorded sizing attempts did not reach 2.5% on a circuit that also meets every locked row.
 
@@ -118,18 +118,25 @@ Every size and finger count is in the SIZES table at the top of the script, in t
 
 Wire resistance is not extracted. The source legs come to 4.4 Ohm for each column, equal on the SA and SB sides, and are estimated from a scratch run to move the DC error at 10 uA by about -0.09 points (design notes, section Source-net resistance).
 
+## Model, noise and datasheet
+
+The `model` bench fits the loop model at each corner from its own runs of the blocks (the squarer's DC transfer at Id = 1 to 14.14 uA, the lpf's time constant and gains, the floor current) and integrates the loop equation with it. `doc/model.md` describes the equations, the fit and why the model reads 1.3 to 1.7% below the transistors at 1 MHz. The same bench prints an estimate of the output noise from `.noise`: 12.6 to 13.3 nA RMS from 100 Hz to 1 MHz over the corners, or 0.18 to 0.19% of the nominal reading (same `make signoff` run). ngspice's devices are silent in transient, so this is an estimate and not a simulated jitter.
+
+`make records` runs the long sweeps outside CI with the model (RMS error against amplitude, frequency and crest factor, wake-up against amplitude) and the transistor runs that the plots need. Its tables are in `records/`. `doc/datasheet.md` is the datasheet, and `make datasheet` writes its plots and its table of rows.
+
 ## Open items
 
 `signoff/pending` is the one list of what is not met or not built; CI prints it. Today it holds:
 
 - the 5 uA sine at ff_hot (-25.2%; six recorded attempts, design notes, section Dead state and small-signal range);
 - the mismatch sigma of the RMS error (9.92% against 2.5%; five recorded attempts);
-- the model, its two rows and its planted fault, and the datasheet;
 - two misses found at the crossing runs outside CI (`doc/crossings.md`): the sd_dc error at ff, 85 C, 1.08 V (5.82%) and with IREF at 12 uA at ss_hot and ff_hot (5.17% and 5.09%).
+
+Not on that list, because no row limits it: IOUT overshoots for about 0.5 us at the start of the preset (20.4 uA at ff_cold), described in the datasheet and the design notes.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout, Python 3 with numpy and pytest, and the sign-off command `signoff`, which judges the benches against `signoff/legrms.limits.toml` and the drawn core against `signoff/tl_core.limits.toml`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, which judges the benches against `signoff/legrms.limits.toml` and the drawn core against `signoff/tl_core.limits.toml`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
 make layout                      # build/gds/tl_core.gds from the Magic script
@@ -137,6 +144,8 @@ make signoff                     # the layout, then signoff run on each configur
 make test                        # pytest on the measurement code, then make signoff
 make sim BENCH=wake CORNER=tt    # one bench at one corner of signoff/legrms.toml
 make picture                     # doc/tl_core_layout.png
+make records                     # long sweeps with the model, about 10 minutes a corner (CORNERS=tt for one)
+make datasheet                   # the datasheet's plots and its table of rows, from make signoff and make records
 ```
 
 `.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`.
@@ -148,7 +157,9 @@ make picture                     # doc/tl_core_layout.png
 | `cells/` | one subcircuit per file |
 | `benches/` | ngspice decks, and the loop-stability bench `stab.py` |
 | `measure/` | RMS, ripple, settling and DC-error code that the benches call as their post script |
-| `tests/` | pytest cases for `measure/`, with hand-written inputs in `tests/cases/` |
+| `model/` | the loop model, its fit from block runs, the noise estimate and the `model` bench |
+| `records/` | the long sweeps of `make records` and their tables, generated by `records/run.py` |
+| `tests/` | pytest cases for `measure/`, `model/` and `records/`, with hand-written inputs in `tests/cases/` |
 | `layout/` | the Magic script of `tl_core`, the GDS layer fix and the picture script |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | datasheet and its plot script, the model's note, design notes and the design review table |

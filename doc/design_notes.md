@@ -148,3 +148,11 @@ The matched devices were resized in scratch copies against the targets of a sigm
 The matched followers expose the zero-input offset at the hot corners (in attempt 1 the old follower offset of -92 uV at ff_hot had been hiding an offset of 84 nA), and on the present circuit the tracked drain hold adds its own hot offset, so every larger follower pushed sd_dc at ff_hot past 5%. Figures are scratch schematic runs (`signoff sim CONFIG sd_dc stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim CONFIG wake --corner tt --samples 16`).
 
 On the circuit of the margins section (wide gate followers, trimmed output mirror), the whole `signoff run signoff/legrms.toml` gives a sigma of 23.1% for err_15u_pct (30 samples) and 9.92% for the wake RMS error (16 samples), both at tt with the extracted core. The 16 wake samples run from -11.7% to +24.7% with a mean of +8.2%, against +1.5% for the nominal, and 3 of them are within 5% (the first cut had 7 of 16). The spread is lopsided because a positive zero-input offset adds to the output while a negative one is clipped by the output copy, and the offsets were made positive at every corner to remove the dead zone. So centring the nominal does not centre the population. Since the sizing attempts above resized the first-cut devices, the table's shares have not been measured again on this circuit.
+
+## Model, noise and records
+
+- **The fit stopped at ff_hot.** The first model bench rejected a fitted scale outside 0.5 to 2, and at ff_hot the cell reads 0.33 of the square law at Id = 1 uA. That reading is real (the small-signal range problem of the section above, seen at the block), so the check now rejects only a fit that is not finite.
+- **The model reads 1.3 to 1.7% below the transistors at 1 MHz.** With a DC input the model and the top agree to 0.01% (a scratch deck at tt with 0 V probes at OUT and at the divisor copy), so the lpf gains, the floor and the DC transfer are right. Under the 1 MHz sine the mean of 16·I(OUT) is 2.6% above what the DC transfer gives for the same instantaneous Iin and Id. The squarer lags its inputs and rectifies part of that lag, and the excess grows with frequency (0.5% at 100 kHz, and the 3 MHz stretch row reads higher than the 1 MHz one). A delay of Id alone in a scratch model moved the output by only 0.2 to 0.4 points. The model stays quasi-static, so it meets the 2% agreement row with 0.27 points to spare at ss_hot, and its results above 1 MHz read low.
+- **.noise gave no per-device figures** until `pts_per_summary = 1` was set, and the closed-loop noise deck found no operating point until its input source had an AC value. ngspice's notes on stderr landed inside printed numbers at ss_hot, so the two streams are now written to separate files.
+- **The averaging resistors are not 200 kOhm.** The netlist comment said 200 kOhm (144 squares at the nominal sheet resistance), while the kit's model gives 233 kOhm at tt and 153 to 325 kOhm over the corners at this size. Only the comment was wrong; the corner where the resistor matters (the common-mode loop pole) is covered by `stab` with the kit's values.
+- **IOUT overshoots at the start of the preset.** The records' wake-up runs show IOUT at 20.4 uA (2.9 times the nominal) at ff_cold and about 10 uA at the other corners, for about 0.5 us, about 1.7 us after EN. A scratch run at ff_cold with the preset nodes saved shows the cause. When PULSE rises, the replica gate RG starts from VDD, where its pull-up held it, and slews down through the replica follower, while the 15 uA cascoded sink already pulls RD and, through the closed switch, the 20 pF filter node. FILT falls from 1.08 V to 0.84 V before the replica takes its current, and the filter gate follows it, so every lpf copy runs high. FILT is back at the replica's 1.05 V within 1 us, and the preset still ends at the nominal output. No row limits the overshoot, and the settling rows include it. The fix we intend is to start the replica before the switch closes (PULSE ahead of PB by about 0.5 us), so that RD settles on its own small node. It is not made in this circuit, and it is listed in the datasheet as a property of the present cell.

@@ -54,11 +54,11 @@ The periodic solution is found by Newton's method on the map of one period, inte
 
 ## Bench
 
-`signoff sim signoff/legrms.toml model --corner C --samples 0` runs `python3 -m model`. The top run starts first and the block runs and the model fit inside it, so a corner takes about as long as the top run, with at most two ngspice runs at a time. The bench writes `parameters.json` in its run folder and prints the fit (`fit_*`), the square-wave errors (`square_err_50_pct` to `square_err_90_pct`, and `square_err_pct`, their largest magnitude), the model's and the transistors' output for the sine (`model_iout_ua`, `transistor_iout_ua`, their RMS errors and ripple), and `agree_pct`. It also runs `wake` from the measured preset output, in phase with the top run, and prints the settling time from EN of both (`model_settle_us`, `transistor_settle_us`). Any ngspice failure, failed fit or missing figure ends the bench with a message on stderr and a non-zero exit.
+`signoff sim signoff/legrms.toml model --corner C --samples 0` runs `python3 -m model`. The top run starts first and the block runs and the model fit inside it, so a corner takes about as long as the top run, with at most two ngspice runs at a time. The bench writes `parameters.json` in its run folder and prints the fit (`fit_*`), the square-wave errors (`square_err_50_pct` to `square_err_90_pct`, and `square_err_pct`, their largest magnitude), the model's and the transistors' output for the sine (`model_iout_ua`, `transistor_iout_ua`, their RMS errors and ripple), and `agree_pct`. It also runs `wake` from the measured preset output, in phase with the top run, and prints the settling time from EN of both (`model_settle_us`, `transistor_settle_us`). It then prints the noise estimate of `model.noise` (section Noise). Any ngspice failure, failed fit or missing figure ends the bench with a message on stderr and a non-zero exit.
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/legrms.toml model --corner C --samples 0` on the circuit of commit 223f281. The model figures come from the model, fitted from schematic runs of the blocks with the core extracted. The transistor figures come from the bench's own top run, also schematic with the core extracted. The run time is the wall time of the `signoff sim` command, two corners at a time (ff_hot alone).
+Each corner was run once with `signoff sim signoff/legrms.toml model --corner C --samples 0` on the circuit of commit 223f281. The model figures come from the model, fitted from schematic runs of the blocks with the core extracted. The transistor figures come from the bench's own top run, also schematic with the core extracted. The whole `make signoff` on commit 378b432, whose circuit is the same, gave the same two figures at every corner. The run time is the wall time of the `signoff sim` command, two corners at a time (ff_hot alone).
 
 | Corner | square_err_pct (max 5) | agree_pct (max 2) | Iout, model | Iout, transistors | RMS error, model | RMS error, transistors | Run time |
 |---|---|---|---|---|---|---|---|
@@ -104,3 +104,21 @@ The fitted scale s shows where the cell leaves its law:
 | ff_hot | 0.334 | 0.792 | 1.038 | 1.038 | 1.019 | 0.994 |
 
 At ff_hot the cell reads about a third of the square law at Id = 1 uA. This is the small-signal range problem that the design notes record for the 5 uA sine at ff_hot (section Dead state and small-signal range), seen here at the block. At the slow corners the cell compresses at 14.14 uA, where the loop currents reach about 12 Id at the ends of the sweep. Both ends matter for model sweeps of the sine amplitude from 2 to 40 uA peak (Id from 0.7 to 14 uA), which will follow these transfers and not the ideal law.
+
+## Noise
+
+`model.noise.estimate` gives the output noise as an estimate from `.noise`, because ngspice's devices are silent in transient. The squarer, the lpf and the bias are run open loop with the divisor at 7.07 uA, at the DC inputs of a 16-point phase grid of the 20 uA sine. At each point a DC source at FILT takes the squarer's excess over its phase average, so the squarer sits at its instantaneous point and the filter, the output mirror and the divisor copy at their mean. The densities are averaged over the phase, which is close to what a reading sees because the 1 MHz carrier is far above the loop's bandwidth, and which leaves out the noise that the 2 MHz modulation folds down.
+
+The loop is then closed on the averaged spectra. An AC current into ID gives the loop gain L and the path T from the divisor to IOUT. In-loop sources are scaled by 1/|1 - L|², about a quarter at DC, the divisor copy and the floor by |T|²/|1 - L|², and the output mirror is left as it is. As a check, `.noise` of the loop closed in the netlist at a DC input of ±14.14 uA is compared with the estimate at the same input. The band is 100 Hz to 1 MHz, and the figure from 10 Hz is printed too, because flicker noise dominates. `.noise` uses the sparse solver, since KLU breaks it, and a separate deck checks that one rhigh and one rppd resistor give 4kT/R.
+
+From the `model` bench of `make signoff` on commit 378b432:
+
+| Corner | noise_iout_na | noise_jitter_pct | From 10 Hz | closed_check_pct | rhigh, rppd against 4kT/R |
+|---|---|---|---|---|---|
+| tt | 12.93 | 0.183 | 14.78 nA | +4.4 | 1.000, 1.000 |
+| ss_cold | 13.28 | 0.188 | 15.18 nA | +4.0 | 1.000, 1.000 |
+| ss_hot | 12.61 | 0.178 | 14.52 nA | +4.4 | 1.000, 1.000 |
+| ff_cold | 13.12 | 0.186 | 14.93 nA | +3.6 | 1.000, 1.000 |
+| ff_hot | 12.59 | 0.178 | 14.41 nA | +4.6 | 1.000, 1.000 |
+
+At tt, same run, the squarer gives 98.1% of the noise power, the filter branch 0.9%, the output mirror 1.0% and the divisor copy 0.04%. Inside the squarer the bench's `contributors.txt` puts follower B (the extracted device on SB, VPF and YB) at 33.9%, the two fingers of follower A at 8.5% each, the two fingers of M3 at 7.2% each, `cm_ctrl` XOC0 at 5.3% and the averaging resistors at 4.1%. The devices are flicker-dominated.
