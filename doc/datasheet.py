@@ -183,8 +183,9 @@ def plot_rms(out, entries, run, record, column, scale, xlabel, name, ci_filter, 
     axes.set_xlim(*span)
     axes.legend(fontsize=7, ncol=2)
     model_words = f"model at {corners_text(modelled)}" if modelled else "no model points"
-    axes.set_title(f"RMS error against {name}: {model_words}; {views_text(views)} transistors at "
-                   f"{corners_text(measured)}", fontsize=9)
+    blocks = views_text(views).replace("extracted", "schematic blocks with the extracted tl_core")
+    axes.set_title(f"RMS error against {name}\nlines: {model_words}\ncircles: transistors ({blocks}) at "
+                   f"{corners_text(measured)}", fontsize=8)
     footer = (f"Lines: records/{record}_C.csv from python3 -m records.run (make records), {failed} failed points left out. "
               f"Circles: the CI rows in {run}.")
     if not modelled:
