@@ -16,8 +16,8 @@ XCF3 FILT VDD cap_cmim w=57.5u l=57.5u
 XCF4 FILT VDD cap_cmim w=57.5u l=57.5u
 
 * OUTPUT MIRROR
-XOM OMID GATE VDD VDD sg13_lv_pmos w=31.28u l=8u ng=16 ; 16 MF fingers 2.25% narrower, which centres the squarer's law error over the corners
-XOC IOUT GATE OMID VDD sg13_lv_pmos w=187.68u l=1u ng=16 ; 16 MC fingers narrowed by the same 2.25%
+XOM OMID GATE VDD VDD sg13_lv_pmos w=29.92u l=8u ng=16 ; 16 MF fingers 6.5% narrower, which centres the squarer's law and tracking errors over the corners
+XOC IOUT GATE OMID VDD sg13_lv_pmos w=179.52u l=1u ng=16 ; 16 MC fingers narrowed by the same 6.5%
 
 * DIVISOR COPY
 XDM DMID GATE VDD VDD sg13_lv_pmos w=32u l=8u ng=16   ; 16 fingers of the MF unit

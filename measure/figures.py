@@ -3,6 +3,7 @@ import numpy as np
 from .waveform import MeasureError
 
 BAND = 0.02                 # settling band, relative to the final value
+RMS_LIMIT_PCT = 5           # a part whose RMS error is inside this counts towards the yield
 SIGNAL_ONSET = 0.01         # share of the peak at which a late signal counts as started
 STOP_TOLERANCE = 1e-6       # relative
 SQUARER_RANGE = (10e-6, 30e-6)
@@ -109,6 +110,7 @@ def converter(wave, stop, window=10e-6, reference="en"):
         "iout_ua": 1e6 * final,
         "irms_ua": 1e6 * signal,
     }
+    figures["rms_in_band"] = float(abs(figures["rms_err_pct"]) <= RMS_LIMIT_PCT)
     try:
         figures["settle_us"] = 1e6 * settling(time, wave["iout"], final, t0)
     except MeasureError as error:

@@ -87,6 +87,7 @@ def test_sine(tmp_path, reference, origin):
     assert figures["irms_ua"] == pytest.approx(20 / np.sqrt(2), abs=1e-3)
     assert figures["iout_ua"] == pytest.approx(1.03 * 20 / (2 * np.sqrt(2)), abs=1e-3)
     assert figures["rms_err_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["rms_in_band"] == 1
     assert figures["ripple_pct"] == pytest.approx(200 * RIPPLE, abs=0.002)
     assert figures["idd_ua"] == pytest.approx(80, abs=0.01)
     assert figures["settle_us"] == pytest.approx(1e6 * (TAU * np.log(50) + T_EN - origin), abs=1e-3)
@@ -110,6 +111,15 @@ def test_square_is_time_weighted(tmp_path):
     assert figures["idd_ua"] == pytest.approx(110, abs=0.01)
     assert figures["ripple_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["settle_us"] == 0
+
+
+@pytest.mark.parametrize("scale, in_band", [(1.06 / 1.03, 0), (0.94 / 1.03, 0), (1.049 / 1.03, 1), (0.951 / 1.03, 1)])
+def test_yield_counts_both_signs(tmp_path, scale, in_band):
+    wave = read(sine_wave(tmp_path / "wave.dat"), NAMES)
+    wave["iout"] = scale * wave["iout"]
+    figures = converter(wave, stop=50e-6)
+    assert figures["rms_err_pct"] == pytest.approx(100 * (1.03 * scale - 1), abs=0.01)
+    assert figures["rms_in_band"] == in_band
 
 
 @pytest.mark.parametrize("reference, settle_us", [("en", 7.2), ("vdd", 8.3)])
@@ -190,7 +200,8 @@ def test_command_converter(tmp_path):
     done = run(tmp_path, "converter", "--stop", "50e-6")
     assert done.returncode == 0, done.stderr
     figures = printed(done.stdout)
-    assert list(figures) == ["rms_err_pct", "ripple_pct", "idd_ua", "iout_ua", "irms_ua", "settle_us"]
+    assert list(figures) == ["rms_err_pct", "ripple_pct", "idd_ua", "iout_ua", "irms_ua", "rms_in_band", "settle_us"]
+    assert figures["rms_in_band"] == 1
     assert figures["rms_err_pct"] == pytest.approx(3.0, abs=0.01)
     assert figures["settle_us"] == pytest.approx(1e6 * TAU * np.log(50), abs=1e-3)
 

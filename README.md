@@ -98,12 +98,13 @@ Margins at tt, same run:
 
 `tl_core` is the one drawn block. `make layout` runs `layout/tl_core.tcl` in Magic with the kit's techfile. The script places devices from the kit's generators, routes them with plain boxes, and writes `build/gds/tl_core.gds`. A KLayout script then adds the nSD and EXTBlock layers that Magic leaves out of rhigh. `make picture` draws `doc/tl_core_layout.png`.
 
-Every size and finger count is in the SIZES table at the top of the script, in the netlist's terms (total width, length, fingers), so a resized netlist needs only that table changed. Rows, wells and tracks follow from it. The script stops with a message where a count cannot be placed: M1 and M2 need one even finger count, XFA an even count, and a sink's cascode and bottom device equal counts.
+Every size and finger count is in the SIZES table at the top of the script, in the netlist's terms (total width, length, fingers), so a resized netlist needs only that table changed. Rows, wells and tracks follow from it. The script stops with a message where a count cannot be placed: M1 and M2 need one even finger count, XFA an even count, a sink's cascode and each of its stacked bottom devices equal counts, and the units of an array must share out equally between double rows of at most `row_length`.
 
-- M1 and M2 have one finger in each of two SA wells and M3 both of its fingers in the SB well between them (M1 M2 | M3 M3 | M2 M1), with dummies at the ends of every well. The followers sit in the same wells above them.
+- Each SA well holds four fingers each of M1 and M2 (M1 M2 M2 M1 M1 M2 M2 M1) and the SB well between them the eight fingers of M3, with dummies at the ends of every well. The followers sit in the same wells above them, XFA in the two SA wells and XFB in the SB well.
 - Each follower senses at the junction of its column's metal3 spine with the loop devices' source track. The port current enters at the lower end of the spine.
-- The sinks are rows of pairs in mirrored patterns: the follower sinks (FA FB FA) next to the followers, then BP BN B3 and DP DN D3. Odd units share a row of their own.
-- Each averaging resistor is four series bars, placed ABBA between C1 and C2.
+- A sink unit is one cascode finger over one finger of each of its stacked bottom devices. The bottom devices fill double rows, one group to each (FA, FB, or a 3·Id sink with its sense return such as DP with BP), ordered so that the groups' centroids coincide.
+- The cascodes have two double rows of their own under the PMOS rows (FA FB FA, and DP DN D3 D3 DN DP BP BN B3 B3 BN BP), so the loop nodes have short tracks.
+- Each averaging resistor is six series bars, placed ABBA right of the PMOS columns. C1 and C2 lie over the cascode rows.
 - Ports are labelled on metal3 trunks along the left edge.
 
 `signoff run signoff/tl_core.toml` (same run) checks the core alone, with `tl_drive`, `cm_ctrl`, `lpf` and `bias` as the bench's schematics. Its verdict is `SIGNOFF PASS`:
@@ -111,12 +112,12 @@ Every size and finger count is in the SIZES table at the top of the script, in t
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 25 devices and 14 ports match |
-| Extraction, capacitance only | 741 fF of wiring, 10,251 um2 |
-| sd_dc error on the extracted core (limit 5%) | 1.25% (ff_cold) to 4.67% (ff_hot) |
-| Planted layout fault (M3 drawn 1.2 um long) | caught by LVS |
+| LVS, Magic and netgen | 34 devices and 14 ports match |
+| Extraction, capacitance only | 2,369 fF of wiring, 22,748 um2 (176.2 by 129.1 um) |
+| sd_dc error on the extracted core (limit 5%) | 1.84% (ff_cold) to 3.71% (ff_hot) |
+| Planted layout fault (M3 drawn 3.45 um long) | caught by LVS |
 
-Wire resistance is not extracted. The source legs come to 4.4 Ohm for each column, equal on the SA and SB sides, and are estimated from a scratch run to move the DC error at 10 uA by about -0.09 points (design notes, section Source-net resistance).
+Wire resistance is not extracted. The source legs were estimated at 4.4 Ohm for each column of the previous drawing (design notes, section Source-net resistance), and they have not been estimated again for this one.
 
 ## Model, noise and datasheet
 

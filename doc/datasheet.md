@@ -112,7 +112,7 @@ With EN low the supply current is 78.4 nA at ff_hot (limit 100 nA) and at most 1
 
 ## Area
 
-The drawn core `tl_core` (loop devices, followers, sinks, averaging resistors and their capacitors) is 10,251 um², from `signoff run signoff/tl_core.toml` in the same `make signoff`. DRC is clean and LVS matches with 25 devices and 14 ports. The filter capacitor is four cap_cmim plates of 57.5 by 57.5 um (13,225 um², 20 pF). The other blocks are not drawn yet, so the area of the whole IP is not given.
+The drawn core `tl_core` (loop devices, followers, sinks, averaging resistors and their capacitors) is 22,748 um², from `signoff run signoff/tl_core.toml` in the same `make signoff`. DRC is clean and LVS matches with 34 devices and 14 ports. The filter capacitor is four cap_cmim plates of 57.5 by 57.5 um (13,225 um², 20 pF). The other blocks are not drawn yet, so the area of the whole IP is not given.
 
 ![Drawn core](tl_core_layout.png)
 

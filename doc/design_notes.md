@@ -64,7 +64,22 @@ Figures in this section come from scratch schematic runs (a copy of `benches/sd_
 
 ## Layout
 
-The core is drawn by `layout/tl_core.tcl` from the kit's Magic generators. M1 and M2 have one finger in each outer well and M3 has both of its fingers in the middle well, in the order M1 M2 | M3 M3 | M2 M1, so the three centroids coincide. Every well ends in dummies tied to its source. The followers sit above them in the same wells, and each column joins its source tracks with a metal3 spine. The follower senses at the junction of the spine with the loop devices' source track, and the current from the SA or SB port enters at the lower end of the spine, outside that junction. The averaging bars run ABBA between the two capacitors, and the sinks form mirrored rows (FA FB FA, BP BN B3, DP DN D3 and back).
+The core is drawn by `layout/tl_core.tcl` from the kit's Magic generators. Each outer well holds four fingers each of M1 and M2 (M1 M2 M2 M1 M1 M2 M2 M1) and the middle well the eight fingers of M3, so the three centroids coincide. Every well ends in dummies tied to its source. The followers sit above them in the same wells, five fingers of XFA in each outer well and the five of XFB in the middle one, and each column joins its source tracks with a metal3 spine. The follower senses at the junction of the spine with the loop devices' source track, and the current from the SA or SB port enters at the lower end of the spine, outside that junction.
+
+Each sink is a cascode over a stack of bottom devices. The bottom fingers of a unit share one diffusion (VSS, XFAN0D, FA1, XFAN0C, FA2, XFAN0B, FA3, XFAN0A, FAK for follower A), and neighbouring units share VSS or the top node. They fill double rows. The lower row of each is turned, so that both rows use one set of diffusion tracks and one substrate tie, and neighbouring double rows share their gate tracks. A double row holds one group, which is FA, FB, or a 3·Id sink with its sense return (DP with BP, DN with BN, D3 with B3). The script orders the double rows so that the centroids of the groups coincide, which gives FA FB FA for the follower sinks and, for the 3·Id sinks, an order of nine double rows in which each group takes three. The cascodes have two double rows of their own under the PMOS rows, in the patterns FA FB FA and DP DN D3 D3 DN DP BP BN B3 B3 BN BP, so the tracks of the loop nodes run only there. C1 and C2 lie over the right end of the cascode rows, whose matching does not matter, and the averaging bars run ABBA right of the PMOS columns.
+
+Centroids of the gate areas, taken from the drawn rows:
+
+| Devices | Centroids |
+|---|---|
+| XM1, XM2, XM3 | coincide |
+| XFA, XFB | coincide |
+| XFAN0A to XFAN0D, XFBN0A to XFBN0D | coincide |
+| XFAN1, XFBN1 | coincide |
+| XDP0, XDN0, XD30 | coincide |
+| XBP0A/B, XBN0A/B, XB30A/B | coincide, stack position by stack position |
+| XBP1, XBN1, XB31 | coincide |
+| XDP1, XDN1, XD31 | 0.36 um apart along the row, since 63 fingers do not split evenly over four places |
 
 - **Every device landed at the origin.** The generators reset the box to the origin of the edit cell, so flat calls drew all devices on top of each other. Each device is now generated into its own cell and placed as an instance. `getcell` placed nothing while the box still belonged to a generated cell, so the top cell is loaded again before placing.
 - **Magic crashed in a clean environment.** Magic 8.3.629 stops with a segmentation fault at start-up when HOME is unset. `make layout` passes the build folder as HOME when none is set.
@@ -72,10 +87,29 @@ The core is drawn by `layout/tl_core.tcl` from the kit's Magic generators. M1 an
 - **54 Via1 enclosure errors (V1.c, V1.c1).** After the loop-node tracks were narrowed to 0.2 um, the metal1 strips still ended at the track edge, inside the cut's end cap. The strips now run 0.05 um past the cut.
 - **Phase margin fell by 14 deg at tt.** The first drawn core gave 54.7 deg (g1 at -20 uA) against 68.6 deg on the schematic. Its input pins carried 127 to 165 fF of wiring (INP to INN alone 76 fF), mostly from row-long metal2 tracks at 0.3 um spacing in every sink row and from adjacent trunks. The tracks and trunks of INP, INN, N3, YA and YB are now 0.2 um wide with 0.7 um to their neighbours, which leaves 67 to 87 fF. The least margin is 60.7 deg at tt and 48.7 deg at ss_cold (fa at zero input), against 52.5 deg on the schematic. A further 0.4 um of spacing removed only 15 fF, so we kept 0.7 um. The margin at ss_cold is thin, and routing the sink outputs vertically across the rows would shorten these nets further.
 - **The core's configuration failed its one row although every corner met it.** A configuration of kind analog judges a row only when every cell of its bench is drawn, and the first configuration listed the schematic blocks around the core as cells too. `signoff/tl_core.toml` now lists `tl_core` alone, and `benches/sd_dc.sp` includes the other blocks as part of the bench, so the row is judged on the extracted core with its neighbours as its circuit. The same deck in `signoff/legrms.toml` gets those blocks as cells, which replace the deck's copies.
+- **A resized core did not fit in 25,000 um2.** The first drawing of the resized netlist, with the capacitors beside the PMOS columns and one trunk lane for each net, came to 200 by 138 um (27,600 um2). The capacitors now lie over the cascode rows, and trunks whose rows lie apart share a lane, which gives 22,748 um2. The PMOS rows are raised where needed, so that the plates never reach over a bottom device.
+- **Fingers of different widths cannot share a diffusion.** Where a 1 um bottom finger met a 0.25 um cascode finger at a shared contact, the wider diffusion came 0.04 um from the narrow gate (Gat.d). The cascodes are therefore drawn in rows of their own, which also keeps the loop nodes out of the bottom rows.
+- **Fingers under 0.3 um wide broke the contact rules.** The generator widens the diffusion of such a finger at its contacts, and two of them sharing a contact gave Gat.d, CntB and M1.b errors. Each cascode of XFAN1 and XFBN1 (0.25 um) has a diffusion of its own.
+- **The 3·Id cascodes came out 1% narrow.** The generator centres a finger on the 5 nm grid, so a finger width must be a multiple of 10 nm. The first netlist gave XDP1, XDN1 and XD31 21 um in 63 fingers, which was drawn as 0.33 um fingers (20.79 um), at the edge of the 1% that LVS accepts. The netlist now gives 0.34 um fingers (21.42 um) and the divisor cascode XDV1 the same finger, so the drawing is exact.
+- **The loop devices were more than 20 um from a well tie (LU.a).** With the 10 um follower fingers between them, the tie above the followers was too far. A second tie runs across each column between the loop gate tracks and the follower drain tracks, where no strip crosses.
+- **Substrate ties need a contact every 6 um (LU.d1).** Between the VSS strips of the 12 um bottom fingers the tie ran up to 12 um without a contact. Contacts now sit at most 3 um apart, each rising to the VSS track on its own strip.
+- **Strips that nearly met broke M1.b and V1.b.** In the gate band between the two cascode double rows, VNC strips from both rows came 0.04 to 0.17 um apart. Strips of one net that come within 0.45 um are joined at the track and share one cut, and where strips of different nets come that close, their places set the order of the tracks.
+
+The extracted wiring on the loop nodes, with each net's largest couplings:
+
+| Net | Wiring | Largest couplings |
+|---|---|---|
+| INP | 63.8 fF | INN 19.0, N3 10.7, VSS 10.5 fF |
+| INN | 59.4 fF | INP 19.0, VSS 10.1, DPK 9.3 fF |
+| N3 | 53.7 fF | INP 10.7, VSS 9.5, VNC 7.6 fF |
+| YA | 38.2 fF | SA 10.8, YB 8.3, VPF 4.3 fF |
+| YB | 23.0 fF | YA 8.3, SB 3.6, VSS 2.2 fF |
+
+INP, INN and N3 carry less wiring than the 67 to 87 fF of the previous drawing, while YA and YB carry more, mostly along the longer follower and source tracks. The phase margins above were taken with the previous drawing, and `stab` has not been run again with this one.
 
 ### Source-net resistance
 
-Extraction gives capacitance only, so the legs from each follower's sense point to the loop devices were computed from the drawn geometry with the kit's typical values from its Magic extraction deck (metal2 0.088 Ohm/sq, 9 Ohm per Via1 or Via2 cut, 17 Ohm per contact). In each column the two fingers that share a source contact also share one leg:
+This estimate belongs to the previous drawing, with two fingers for each loop device, and has not been repeated for the present one. Extraction gives capacitance only, so the legs from each follower's sense point to the loop devices were computed from the drawn geometry with the kit's typical values from its Magic extraction deck (metal2 0.088 Ohm/sq, 9 Ohm per Via1 or Via2 cut, 17 Ohm per contact). In each column the two fingers that share a source contact also share one leg:
 
 | Part of the leg | Cuts or squares | Ohm |
 |---|---|---|
