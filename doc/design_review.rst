@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Rows 17 to 21 were found while the model, the noise estimate and the records were built. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Rows 17 to 21 were found while the model, the noise estimate and the records were built. Rows 22 to 25 are the review of the converter with its core drawn (held on commit c40894c), and rows 22 and 23 were answered by the resizing recorded in the design notes, section Matching and the supply range. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 3
      - The averaging node (R/2 near 0.5 MOhm with 50 to 70 fF) puts a 4 to 9 MHz pole in the common-mode loop. A 20 MHz crossover has 17 to 26 deg of margin.
      - high
-     - The resistors sit between driven gates, so they are about 230 kOhm (233 kOhm at tt in the kit's model), each bypassed by a matched 0.3 pF cap_cmim. The common-mode loop crosses over at 1.7 to 6 MHz and is compensated on D3 with a zero.
+     - The resistors sit between driven gates, so they are about 230 kOhm (233 kOhm at tt in the kit's model), each bypassed by a matched cap_cmim (0.6 pF since the loop devices grew to 84 um2). The common-mode loop crosses over at 0.5 to 2.3 MHz and is compensated on D3 with a zero.
      - ``stab`` at every corner, Iin = 0 and +/-20 uA (``pm_min_deg``, printed ``pm_cm_*``)
    * - 4
      - The error allowances of the DC transfer at 10 uA added up to -9.5% against 5%, a follower offset term was missing (about 26% of output per mV), and the sweep had no zero-input point.
@@ -117,3 +117,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - The planted fault ``output_mirror_fingers`` (12 fingers of the filter unit in place of 16) moves IOUT a quarter low against the divisor copy, and the model's fit must carry that into the square-wave row (-24.4 to -25.0% in a scratch run at tt).
      - the fault in the whole ``signoff run signoff/legrms.toml`` (``square_duty``)
+   * - 22
+     - Mismatch: in 16 fixed-seed samples of ``wake`` at tt the RMS error spread from -11.7 to +24.7% (σ 9.92%), so 3 of 16 parts met the 5% row untrimmed, and the DC error at 15 uA had σ 23.1%. The squared term is 1/k² of the loop current, so ratio errors between the common-mode and Id_core paths are multiplied by 9.
+     - high
+     - The contribution table was measured again (followers and their sinks 77% of the DC variance). Followers of 400 and 200 um2 in weak inversion over sinks of four bias units in series, loop devices of 84 um2, 3·Id sinks of 756 um2, and the master and its copies of 0.3/7 um units. The units are smaller than the 8 um2 of decision 14, because the master's node must stay fast for the common-mode loop. The pedestal is returned into VX, the escape current enters VX through mirrors, and the loops are compensated again. ROW22_FIGURES
+     - own rows ``rms_mismatch`` and ``rms_yield`` (16 samples of ``wake`` at tt); ``sd_mismatch`` (stretch, printed)
+   * - 23
+     - DC error across the supply and temperature range: 4.67% at ff_hot and 5.82% at ff, 85 C, 1.08 V, almost all zero-input offset, and 5.17% and 5.09% with IREF at 12 uA.
+     - high
+     - The offset came from the excess master at 85 mV at ff_hot, where the replica's take-back sink was in triode and held D3 84 mV above D1 (table in the design notes). The master's units now run at W/L 1/23, which keeps VX near 0.15 V there. ROW23_FIGURES
+     - own row ``sd_dc_supply`` (``sd_dc`` at 1.08 and 1.32 V at every corner); the IREF crossing in ``doc/crossings.md``
+   * - 24
+     - Preset glitch: IOUT reaches 20.4 uA at ff_cold at the start of the preset, and an EN glitch of 200 ns re-fires the preset with a dip to 1.0 uA.
+     - medium
+     - Open. Decision 15 (the replica settles before the switch closes) is later work.
+     - open
+   * - 25
+     - Ripple below 1 MHz: a 0.5 MHz sine gives 6.87% peak to peak at ff_cold against 4%, and no bench runs below 1 MHz.
+     - medium
+     - Open. Decision 16 (an output pole and the 100 kHz band) is later work.
+     - open

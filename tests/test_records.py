@@ -319,3 +319,35 @@ def test_model_warnings_are_kept_as_notes(stand_in):
     model.loop.mean_output = warned
     row = sweeps.error_point(model, StandInParameters(), sweeps.sine(40e-6), 1e6, 40e-6 / math.sqrt(2))
     assert row["status"] == "ok" and row["note"] == "iin beyond the fitted range"
+
+
+def write_samples_of(folder, bench, lines):
+    for index, text in enumerate(lines, start=1):
+        run = folder / bench / f"tt_sample_{index}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+
+
+def test_datasheet_mismatch_table(datasheet, tmp_path, monkeypatch):
+    # unequal errors of both signs, two of them outside 5%, one exactly on the edge
+    errors = [6.0, -5.0, 1.0, -7.5, 0.5]
+    write_samples_of(tmp_path, "wake", [f"rms_err_pct = {value}\nidd_ua = {130 + index}\n" for index, value in enumerate(errors)])
+    write_samples_of(tmp_path, "sd_dc", [f"err_15u_pct = {value / 2}\noffset_na = {10 * index}\n" for index, value in enumerate(errors)])
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(f"# Sheet\n\n{datasheet.SAMPLES_START} -->\nstale\n{datasheet.SAMPLES_END}\n")
+    datasheet.write_samples(tmp_path, tmp_path, "signoff run signoff/legrms.toml")
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in sheet.read_text().splitlines()
+            if line.startswith("| ") and "`" in line]
+    wake = rows[0]
+    assert wake[1:6] == ["5", "-7.5", "-1", "6", f"{np.std(errors, ddof=1):.4g}"]
+    assert wake[6] == "3 of 5"
+    assert rows[2][6] == "5 of 5"                       # halved errors all inside 5%
+    assert rows[1][6] == "" and rows[1][2:5] == ["130", "132", "134"]
+    assert "stale" not in sheet.read_text()
+
+
+def test_datasheet_mismatch_needs_every_sample(datasheet, tmp_path):
+    write_samples_of(tmp_path, "wake", ["rms_err_pct = 1\nidd_ua = 130\n", "idd_ua = 131\n"])
+    (tmp_path / "datasheet.md").write_text(f"{datasheet.SAMPLES_START} -->\n{datasheet.SAMPLES_END}\n")
+    with pytest.raises(datasheet.DatasheetError, match="tt_sample_2.*rms_err_pct"):
+        datasheet.write_samples(tmp_path, tmp_path, "signoff run signoff/legrms.toml")

@@ -21,11 +21,11 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 | Cell | Contents |
 |---|---|
-| `tl_core` | The drawn block. Loop devices M1 to M3 (W/L = 8, M3 at three times the divisor), the averaging resistors (233 kOhm at tt) with 0.3 pF bypass, flipped voltage followers A and B at the common sources with their cascoded sinks, the cascoded 3 Id sinks and the sense-current returns. |
-| `tl_drive` | Follower shunts and reference; gate drives of M1 and M2 (a common-gate sense device at 3 uA holding the pin, a source follower at 3 uA to the gate, 0.86 pF with a 5 kOhm zero); the drain hold of M3; the excess copies and pedestal returns; the overload spill path that lets an overloaded cell give a large output; power-down switches. |
-| `cm_ctrl` | Cascoded divisor input; the replica common-mode amplifier (a copy of the gate follower into a PMOS copy of M3 at 5/21, biased at 5 Id/7 taken back from the master); the excess master with its 0.5 uA pedestal; the output copy at 3/16. |
+| `tl_core` | The drawn block. Loop devices M1 to M3 (W/L = 8, 84 um2 each, the loop at three times the divisor), the averaging resistors (233 kOhm at tt) with 0.6 pF bypass, flipped voltage followers A and B in weak inversion (400 and 200 um2) at the common sources, their sinks built from strings of four bias units in series, the cascoded 3 Id sinks (756 um2 each) and the sense-current returns. |
+| `tl_drive` | Follower shunts and reference; gate drives of M1 and M2 (a common-gate sense device at 3 uA holding the pin, a source follower at 3 uA to the gate, 1.7 pF with an 8 kOhm zero); the drain hold of M3; the excess copies and pedestal returns; the overload spill path that lets an overloaded cell give a large output, returned to the master through two mirrors; power-down switches. |
+| `cm_ctrl` | Cascoded divisor input; the replica common-mode amplifier (a copy of the gate follower into a PMOS copy of M3 at 4/21, biased at 4 Id/7 taken back from the master); the excess master with its 0.25 uA pedestal, which a PMOS copy returns to the master's node; the output copy at 3/16. |
 | `sqdiv` | Wiring of `tl_core`, `tl_drive` and `cm_ctrl`. |
-| `lpf` | Common-gate stage from OUT, self-cascoded filter device with 20 pF of cap_cmim, the divisor copy at N = 16 and the output mirror, 2.25% narrower to centre the squarer's law error. |
+| `lpf` | Common-gate stage from OUT, self-cascoded filter device with 20 pF of cap_cmim, the divisor copy at N = 16 and the output mirror, 6.5% narrower to centre the squarer's law and tracking errors. |
 | `bias` | IREF diode stack, unit gate voltages (1 uA units) and cascode voltages, the PMOS reference leg, the 40 nA floor, power-down switches. |
 | `wake` | Enable buffer, supply-good detector (one PMOS diode against a half-unit sink, so IREF·R does not set the threshold), fallback delay that fires the preset if the flag never sets, start latch, preset one-shot, preset replica and switch, power-down clamps. |
 | `legrms` | Top level, wiring only. |

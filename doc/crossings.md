@@ -168,11 +168,23 @@ Found on commit 5ad1694, with what became of each:
 - **Settling of the 10 uA sine at ff, 85 C, 1.08 V (mended).** It took 25.1 us against 25 us: the output fell from the preset at the 20 uA level along a single exponential, and the filter's time constant is 6.17 us at this crossing. With the gate drive's headroom mended (design notes, section Dead state and small-signal range, attempt 6) the same run gives 20.1 us. The case is kept as the own row `settle_low_supply` (`wake` at ff_hot with 1.08 V, which keeps the corner's bcs passives: 19.0 us).
 - **Supply current at tt with IREF at 12 uA (mended).** It was 152.1 uA against 150 uA, because every bias copy scales with IREF. With the bias legs cut (design notes, section Margins) it is 141.9 uA. The case is kept as the own row `supply_iref_high`.
 - **RMS error of the 10 uA sine at ss_cold (mended).** It was 5.58% in the own row `range_rms` at a CI corner; the output trim and the gate-drive change bring it to 3.50%.
-- **sd_dc at ff, 85 C, 1.08 V (open).** The DC error was 5.47% at 10 uA and is now 5.82%, against 5%. It is almost all offset: the output at zero input is 169 nA, which is 6.8% of the 2.5 uA ideal output at 10 uA, while the gain error is +0.5%. On commit 5ad1694 the operating point at zero input put D3 90 mV above D1 and D2 at ff and 85 C against 20 mV at ss_cold, and N3 3.6 mV above INP, so the drain hold of M3 and its load work at another point than those of M1 and M2; that operating point was not taken again on the present circuit. Listed in `signoff/pending`.
+- **sd_dc at ff, 85 C, 1.08 V (mended).** The DC error was 5.47% at 10 uA and is now 5.82%, against 5%. It is almost all offset: the output at zero input is 169 nA, which is 6.8% of the 2.5 uA ideal output at 10 uA, while the gain error is +0.5%. On commit 5ad1694 the operating point at zero input put D3 90 mV above D1 and D2 at ff and 85 C against 20 mV at ss_cold, and N3 3.6 mV above INP, so the drain hold of M3 and its load work at another point than those of M1 and M2; on commit c40894c the same split (design notes, section Matching and the supply range) traced it to the excess master at 85 mV, where the take-back sink of the replica amplifier is in triode. The resized cell keeps the master higher, and the case is kept as the own row `sd_dc_supply`, which runs `sd_dc` at 1.08 and 1.32 V at every corner.
 
 Found on the present circuit:
 
-- **sd_dc with IREF at 12 uA at ss_hot and ff_hot (open).** 5.17% at ss_hot, where the 30 uA point reads -5.17% and 2.45% of the input is lost at 10 uA, and 5.09% at ff_hot, where the zero-input output is 131 nA. Both were within the row on commit 5ad1694 (2.67% and 4.60%), so the changes between the two commits (wider gate followers, cut bias legs, trimmed output mirror) cost this margin; the loss at 30 uA and ss_hot looks like the sag of the high-current pin that the design notes record for gate followers at 24 um, which we have not confirmed by an operating point. One attempt: gate followers at 8 um (XB3 at 2.67 um) gave 4.03% at ss_hot and 4.88% at ff_hot with IREF at 12 uA, but the 5 uA sine then read -61.7% at ff_hot (against -25.2%) and the 10 uA sine settled in 23.1 us there (against 20.1 us), so we kept 12 um (`signoff sim scratch/cross/cross.toml sd_dc_iref --corner ss_hot,ff_hot --at iref=12u --samples 0`, `signoff sim signoff/legrms.toml wake wake5 --corner ff_hot` on a scratch change of the two cells). Listed in `signoff/pending`.
+- **sd_dc with IREF at 12 uA at ss_hot and ff_hot (open at ss_hot).** 5.17% at ss_hot, where the 30 uA point reads -5.17% and 2.45% of the input is lost at 10 uA, and 5.09% at ff_hot, where the zero-input output is 131 nA. Both were within the row on commit 5ad1694 (2.67% and 4.60%), so the changes between the two commits (wider gate followers, cut bias legs, trimmed output mirror) cost this margin; the loss at 30 uA and ss_hot looks like the sag of the high-current pin that the design notes record for gate followers at 24 um, which we have not confirmed by an operating point. One attempt: gate followers at 8 um (XB3 at 2.67 um) gave 4.03% at ss_hot and 4.88% at ff_hot with IREF at 12 uA, but the 5 uA sine then read -61.7% at ff_hot (against -25.2%) and the 10 uA sine settled in 23.1 us there (against 20.1 us), so we kept 12 um (`signoff sim scratch/cross/cross.toml sd_dc_iref --corner ss_hot,ff_hot --at iref=12u --samples 0`, `signoff sim signoff/legrms.toml wake wake5 --corner ff_hot` on a scratch change of the two cells). On the resized cell of the design notes' section Matching and the supply range, the same crossing reads within the row at every corner but ss_hot with IREF at 12 uA, where the 30 uA point reads -5.60%. Before the last supply cut of that section (pedestal at 0.5 uA, replica at 5 Id/7, gate drives at 1.5 pF) it read 4.98% there. Listed in `signoff/pending`.
+
+IREF crossing of `sd_dc` on the resized cell, DC error in % (limit 5), schematic blocks with the schematic core (`signoff sim CONFIG sd_dc_iref --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iref=8u,12u --samples 0 --schematic`, with a scratch copy of `benches/sd_dc.sp` whose reference reads `{iref}`):
+
+| Corner | IREF 8 uA | IREF 12 uA |
+|---|---|---|
+| tt | 3.54 | 3.28 |
+| ss_cold | 3.44 | 2.84 |
+| ss_hot | 4.92 | 5.60 |
+| ff_cold | 2.20 | 1.88 |
+| ff_hot | 3.85 | 3.99 |
+
+The other IREF benches were not rerun on the resized cell.
 
 ## Not run
 

@@ -171,7 +171,7 @@ The table was taken on the first-cut circuit (fixed 1 uA pedestal, 4 uA sense cu
 
 ### Sizing attempts
 
-The matched devices were resized in scratch copies against the targets of a sigma of err_15u_pct of at most 8% (30 samples) and a sigma of the wake RMS error of at most 2.5% (16 samples), both at tt. None of them is kept, so the cells still carry the first-cut sizes and the `rms_mismatch` row stands on the pending list.
+The matched devices were resized in scratch copies against the targets of a sigma of err_15u_pct of at most 8% (30 samples) and a sigma of the wake RMS error of at most 2.5% (16 samples), both at tt. None of these five was kept. The sizing that was kept came later and is described in the next section.
 
 1. On the first-cut circuit: followers from 10u/4u units (10 and 5 units, weak inversion), follower sinks from 1u/16u units (32 and 16), a 2 pF capacitor on VPF, loop devices 13u/1.625u in four fingers (21 um2, W/L 8), 0.11 pF averaging capacitors, 3 Id sinks as three divisor units in series 63 strings wide, sense returns two units in series, the excess master and its copies from 3u/3u units and the pedestal copies from 1u/8u units. This met both targets on the fixed seeds (7.40% and 2.33%; 8.6% over 120 samples), with 46.7 deg of least margin. Its common-mode amplifier is the first cut's, which leaves the `quiet` row missed at ff_hot (-65%), so it could not be taken as it was.
 2. The same sizes on the present circuit: the excess master and its copies put about 3 pF on VX, and the common-mode loop kept 31 to 41 deg at the five corners. sd_dc read 7.9% at ff_hot. Sigmas 11.0% and 2.95%.
@@ -181,7 +181,81 @@ The matched devices were resized in scratch copies against the targets of a sigm
 
 The matched followers expose the zero-input offset at the hot corners (in attempt 1 the old follower offset of -92 uV at ff_hot had been hiding an offset of 84 nA), and on the present circuit the tracked drain hold adds its own hot offset, so every larger follower pushed sd_dc at ff_hot past 5%. Figures are scratch schematic runs (`signoff sim CONFIG sd_dc stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim CONFIG wake --corner tt --samples 16`).
 
-On the circuit of the margins section (wide gate followers, trimmed output mirror), the whole `signoff run signoff/legrms.toml` gives a sigma of 23.1% for err_15u_pct (30 samples) and 9.92% for the wake RMS error (16 samples), both at tt with the extracted core. The 16 wake samples run from -11.7% to +24.7% with a mean of +8.2%, against +1.5% for the nominal, and 3 of them are within 5% (the first cut had 7 of 16). The spread is lopsided because a positive zero-input offset adds to the output while a negative one is clipped by the output copy, and the offsets were made positive at every corner to remove the dead zone. So centring the nominal does not centre the population. Since the sizing attempts above resized the first-cut devices, the table's shares have not been measured again on this circuit.
+On the circuit of the margins section (wide gate followers, trimmed output mirror), the whole `signoff run signoff/legrms.toml` gives a sigma of 23.1% for err_15u_pct (30 samples) and 9.92% for the wake RMS error (16 samples), both at tt with the extracted core. The 16 wake samples run from -11.7% to +24.7% with a mean of +8.2%, against +1.5% for the nominal, and 3 of them are within 5% (the first cut had 7 of 16). The spread is lopsided because a positive zero-input offset adds to the output while a negative one is clipped by the output copy, and the offsets were made positive at every corner to remove the dead zone. So centring the nominal does not centre the population. Since the sizing attempts above resized the first-cut devices, the table's shares were measured again on this circuit before the resizing of the next section.
+
+## Matching and the supply range
+
+The converter of commit c40894c met every locked row, but untrimmed only 3 of 16 samples read the 1 MHz sine within 5%, and the DC error at ff, 85 C, 1.08 V read 5.82%. We measured where the spread and the hot offset came from, then resized the squarer/divider and compensated its loops again.
+
+### Contributions on the converter before the resizing
+
+The method is that of the previous section (`mm_ok=0` on every kit device outside the group, schematic runs at tt with the fixed seeds, 30 samples of `sd_dc` and 16 of `wake`), on the cells of commit c40894c:
+
+| Group | Devices | σ of err_15u_pct | σ of offset_na | σ of rms_err_pct | Share, sd_dc / wake |
+|---|---|---|---|---|---|
+| Every device | | 31.4% | 1150 nA | 9.92% (extracted core) | |
+| Follower sinks | XFAN0/1, XFBN0/1 | 23.3% | 857 nA | 6.36% | 53.7% / 46.7% |
+| Followers | XFA, XFB | 15.3% | 509 nA | 5.02% | 23.1% / 29.1% |
+| Output copy and its master | XMX, XOC0/1, XOP0/1, XPD, XPR0/1 | 10.0% | 70.2 nA | 3.28% | 9.9% / 12.4% |
+| Loop devices | XM1 to XM3 | 9.08% | 377 nA | 3.19% | 8.1% / 11.7% |
+| 3·Id sinks and divisor input | XDP0/1, XDN0/1, XD30/1, XDV0/1 | 6.18% | 205 nA | not run | 3.8% |
+| Excess copies and pedestal returns | XEP0/1, XEN0/1, XPP0/1, XPN0/1 | 3.14% | 34.8 nA | not run | 1.0% |
+| Sense devices, returns and loads | XBP0/1, XBN0/1, XB30/1, XC1S to XC3S, XCR0, XCR1, XCRP, XL1 to XL3 | 2.03% | 66.6 nA | not run | 0.4% |
+| Common-mode replica amplifier | XB3, XB3N, XMIA, XMIB, XPS0 | 0.04% | 2.3 nA | not run | under 0.01% |
+| Escape path | XOFN, XOFD, XOFS, XOFP, XOFM | 0.002% | 0.09 nA | not run | under 0.01% |
+| Gate drives, follower shunts and reference | XB1, XB1N, XB2, XB2N, XSA, XSB, XFR, XFRN0/1, XRPF | 0.17% | 9.3 nA | not run | under 0.01% |
+| lpf | every kit device of lpf | 0.02% | 0.17 nA | not run | under 0.01% |
+| Everything else | bias, wake, resistors and capacitors, the rest of tl_drive and cm_ctrl | 0.15% | 0.20 nA | not run | under 0.01% |
+
+- The group variances of err_15u_pct add up to 102% of the every-device variance (31.4% with every device varying, mean -0.09% against +1.96% nominal).
+- Wake runs were made for the four largest groups only, which hold 94.8% of the summed sd_dc variance. Their shares are over those four, and they add up to 88% of the every-device wake variance, which comes from the extracted core.
+- The offset is clipped at zero in 18 of the 30 every-device samples, so the offset sigmas are those of a one-sided distribution.
+
+The ranking is that of the first cut: the followers and their sinks give 77% of the sd_dc variance, then the output copy and the loop devices.
+
+### Sources of the hot zero-input offset
+
+At zero input the common-mode loop sets M3 to the 3·Id sink less its sense return, and each input pin needs the excess copy to take whatever its own branch leaves over. Any difference between the INP side and the N3 side becomes excess, and the output copy turns it into output. We probed every drain current of the blocks with 0 V sources in a scratch copy of the schematic cells (`op` at Iin = 0, Id = 10 uA, the `sd_dc` bench's circuit) and split the offset at the output, in full-scale units (16·I(OUT)):
+
+| Source | ff_hot, 1.32 V | ff, 85 C, 1.08 V | ff_hot, resized cell | ff, 85 C, 1.08 V, resized cell |
+|---|---|---|---|---|
+| 3·Id sinks, N3 above INP by 2.8 and 3.5 mV (the drain hold) | 38.9 nA | 61.1 nA | 18.6 nA | 29.6 nA |
+| Sense loads, D3 above D1 by 84 and 83 mV | 25.1 nA | 21.4 nA | 10.0 nA | 8.5 nA |
+| Loop devices, M1 against M3 | 9.9 nA | 18.3 nA | 24.5 nA | 26.7 nA |
+| Sense returns | 2.1 nA | 3.4 nA | 1.1 nA | 1.7 nA |
+| Leakage at the pins (power-down clamp 5.2 nA, escape path 2.1 nA) | -7.3 nA | -7.0 nA | -7.2 nA | -6.9 nA |
+| Output copy ratio against the pedestal copy ratio | 41.1 nA | 48.8 nA | 13.1 nA | 15.9 nA |
+| Sum, against the measured offset | 110 nA (107.5) | 146 nA (143.6) | 60 nA (57.9) | 76 nA (73.4) |
+
+The common cause was the master node. At ff_hot the excess master (16 fingers of 0.5/1 um at 0.45 uA) sat at VX = 85 mV. The 5 Id/7 take-back sink XPS0 was then in triode and carried 4.8 uA instead of 7.1 uA, so the replica amplifier held D3 84 mV above D1. The drain hold moved N3 with D3 through the sense device's DIBL, and the 3·Id sink and sense load on the N3 side gave their current to the output. The master diode at 85 mV of VDS also read its copies 2.5% high against the pedestal copies. Leakage of the escape path and of the power-down clamps takes current away from the pins, so it lowers the offset. The other corners had VX between 0.19 and 0.29 V and D3 within 15 mV of D1.
+
+### Resizing
+
+We resized along decision 14 of the architecture, with schematic runs of every change at the five corners (`signoff sim CONFIG sd_dc stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`) and mismatch at tt (`--samples 30` for `sd_dc`, `--samples 16` for `wake`). Each step and its failure:
+
+1. Followers of 10 by 4 um units (10 and 5, weak inversion), follower sinks of 1/16 um devices (32 and 16), 3·Id sinks and the divisor diode of 1/12 um devices (63 and 21), sense returns of 1/8 um devices, and the master and its copies of 0.8/10 um units (8 um2), with the loop devices at 21 um2. The hot offset was gone (sd_dc 0.4 to 3.6% over the corners and both supplies, 42 nA at ff_hot), and the sigma of err_15u_pct fell from 23.1 to 10.2%. The loop devices now gave the largest share (5.7%), so they went to 84 um2 (26/3.25 um in eight fingers), which left 6.3%.
+2. The common-mode loop then had 9 to 15 deg at tt, and the follower loops 27 to 41 deg. Putting the old master units back restored the common-mode loop to 37 deg, and the old followers restored the follower loops. The 8 um2 units put about 3.5 pF on VX, whose pole (the master's gm at 0.45 uA against that capacitance) fell to about 0.4 MHz at zero input. A lead zero at D3 (80 kOhm) gave 44 deg at zero input but 21 deg at +/-20 uA. Units of 0.5/4 um (2 um2) gave 29 to 38 deg and a σ of err_15u_pct of 2.8% for the master, copies and pedestal group, where the 8 um2 units gave 1.2% and the old units 10%. We took units of the same area at a lower W/L, 0.3/7 um (W/L 1/23), for the master, the excess copies and the output copy, which keeps VX up at ff_hot. Their group sigma was not measured on its own. This is smaller than the 8 um2 of decision 14, because the common-mode loop must be faster at 1 MHz than the VX pole of 8 um2 units allows.
+3. The 1/16 and 1/8 um sink devices carried 48% and 24% more than their 1/4 um reference unit at ss_cold, because the long devices have the lower threshold. The sense returns then took more than the sense loads gave on all three sides, which moved Id_core and the gain by -2.5% at ss_cold. Every sink that copies a bias unit is now a string of the unit itself in series (four units for the follower sinks, two for the sense returns), and the 3·Id sinks and the divisor diode, which only need to match each other, keep their 1/12 um device with equal cascode fingers.
+4. With the master's take-back saturated, the pedestal (a fixed part of the replica's current) still moved D3 against D1 as the divisor changed: D3 sat 30 mV above D1 at Id = 10 uA and 9 mV below it at 2 uA, and at ff_hot the offset at Id = 2 uA went negative (a dead zone, -17% at Iin = 2 uA). A PMOS copy of the pedestal diode (XPX) now returns the pedestal into VX, so the replica carries exactly its take-back at zero input at every divisor. The offset at Id = 2 uA is then positive at every corner.
+5. At ss_cold and 1.32 V, sd_dc read 166%: from -24 uA on, the output jumped to 42 uA. The higher VX of the new units (0.55 to 0.58 V at 30 uA, hot) lay above the pins, and the escape devices, whose drains were on VX, conducted backwards from the master into the pins. The escape current now enters VX through an NMOS and a PMOS mirror (XSPN to XSPX), so the escape devices see only a diode voltage below the pins.
+6. Larger YA and YB capacitors (5.8 and 2.9 pF) with a 6 kOhm zero, a common-mode capacitor of 2.4 pF and averaging capacitors of 0.6 pF gave 52 deg at tt. At ss_cold the follower loops then crossed 0 dB a second time near 50 MHz (-44 deg), because the zero left too much gain above it. 1 pF directly on YA (0.5 pF on YB) removed the second crossing. The operating point at +/-20 uA failed at ss_cold in two of these intermediate cells and converges in the final one. Still, ss_cold kept 26 to 38 deg on the common-mode and follower loops at +/-20 uA, where their crossovers met near 2.5 MHz. The cause was VPF: the 400 um2 followers couple SA into their gate, which the 2 uA replica (1/gm about 20 kOhm) does not hold above 3 MHz. A 2.4 pF capacitor on VPF gives 53 to 57 deg there, with the followers at 3 to 13 MHz and the common-mode loop below them.
+7. The gate drives had 42 deg at ff_hot and +20 uA with the 84 um2 gate (schematic), and 1.5 pF with a 7 kOhm zero still left 47.7 deg on the extracted core. XK1 and XK2 at 1.7 pF with an 8 kOhm zero leave 51 deg as the least margin of every loop on the extracted core (the common-mode loop at ff_cold and zero input).
+8. The resized cell drew 140.7 uA at tt. The follower reference at 1 uA (through 100 kOhm) and the followers at 6 uA each cut about 2 uA, but both lowered SA, and sd_dc at ss_hot and 30 uA, where the high-current pin runs out of headroom, read 7.3% and 6.0%. A follower replica of four fingers mended the second, but followers at 6 uA shorten the follower-sink rows of the drawn core, and the cascode rows above them were then more than 20 um from a substrate tie (LU.b). We kept the followers at 8 uA, cut the pedestal to 0.25 uA and the replica to 4 Id/7, and the cell draws 134.8 uA at tt on the extracted core.
+9. The power-down current rose to 134 nA at ff_hot, because the escape mirror's NMOS copy stood off with the full supply across it (1 um long, 4 um wide). Its devices are now 0.13 um long and 1 um wide, and the IP draws 87.3 nA at ff_hot (schematic run), against 78.4 nA before.
+
+Two slips were mended on the way. The comment of XPP1 named the old pedestal, and the sense reference XCR1 ran at 1 uA per um while the sense devices run at 0.75 uA per um. XCR1 is now 1.33 um wide, and XCR0 1.3 um wide to hold the pins near their level. Lower pins raised the DC error at ff_hot by 0.6 points and higher ones at ss_hot and 1.08 V by 1 point.
+
+The resized loop reads high at tt and ff_hot (gain_pct of `sd_dc` +2.5 to +3.5%) and low at ss_hot, so the output mirror is now 6.5% narrower than the divisor copy, against 2.25% before. The common-mode loop crosses over at 0.5 to 2.3 MHz over the corners and the input range, against 2 to 6 MHz before, and its tracking error adds to the reading at 1 MHz.
+
+### The 3 MHz stretch row
+
+The 3 MHz sine reads -2 to -22% on the resized cell (schematic run at the five corners), against -0.8 to +2.6% before, so the stretch row is missed. A faster common-mode loop (XCC at 1.2 pF) read +3.7 to -29.6% and lost about 10 deg of margin, so the common-mode crossover is not the whole cause. The gate drives cross over at 4 to 16 MHz with the 84 um2 gates, against 13 to 21 MHz at ss_cold before, which may be part of it. We have not analysed it further.
+
+### The 5 uA sine at ff_hot
+
+The 5 uA sine reads -21.7% at ff_hot and within 2% at the other corners (`signoff sim signoff/legrms.toml wake5`, schematic run). A DC sweep at the divisor it settles to (Id = 1.77 uA, Iin to +/-5 uA, a scratch deck of the `sd_dc` circuit) reads 21% low at 5 uA and 13% low at 3 uA at ff_hot, while tt reads 10% high at 5 uA, which is the law error at this divisor. At zero input the drive nodes D1 and D2 sit at 1.10 V on the 1.32 V supply, and at 5 uA the node of the starved device reaches 1.19 V, so its sense load keeps 0.13 V and leaves saturation. The missing sense current comes out of the pin as loop current and the output reads low.
+
+This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-follower VGS above that, so VDD - D1 = (VDD - SA) + VGS(XB1) - VSG(M1). At ff_hot and a loop current near 5 uA the loop VSG and the follower VGS are both near 0.2 V, which leaves only the 0.1 V of the follower reference for the sense load. The load needs about 0.2 V, so the gate follower would need a VGS about 0.1 V below the loop VSG at ff_hot. At ss_hot, 1.08 V and 30 uA the same follower must put D2 above the pin from a gate at 0.11 V, which needs its VGS near 0.34 V. The follower's VGS changes by about 0.1 V from ss_hot to ff_hot at one current, less than the 0.2 V that the two ends need, so no size of the gate follower serves both. Six attempts are recorded in the section Dead state and small-signal range, and the resized cell of this section is the seventh. A level shift that follows the process, or a separate supply for the sense loads, would be a change of the architecture, so the row stands as out of reach on the pending list.
 
 ## Model, noise and records
 
