@@ -120,12 +120,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 22
      - Mismatch: in 16 fixed-seed samples of ``wake`` at tt the RMS error spread from -11.7 to +24.7% (σ 9.92%), so 3 of 16 parts met the 5% row untrimmed, and the DC error at 15 uA had σ 23.1%. The squared term is 1/k² of the loop current, so ratio errors between the common-mode and Id_core paths are multiplied by 9.
      - high
-     - The contribution table was measured again (followers and their sinks 77% of the DC variance). Followers of 400 and 200 um2 in weak inversion over sinks of four bias units in series, loop devices of 84 um2, 3·Id sinks of 756 um2, and the master and its copies of 0.3/7 um units. The units are smaller than the 8 um2 of decision 14, because the master's node must stay fast for the common-mode loop. The pedestal is returned into VX, the escape current enters VX through mirrors, and the loops are compensated again. ROW22_FIGURES
+     - The contribution table was measured again (followers and their sinks 77% of the DC variance). Followers of 400 and 200 um2 in weak inversion over sinks of four bias units in series, loop devices of 84 um2, 3·Id sinks of 756 um2, and the master and its copies of 0.3/7 um units. The units are smaller than the 8 um2 of decision 14, because the master's node must stay fast for the common-mode loop. The pedestal is returned into VX, the escape current enters VX through mirrors, and the loops are compensated again. In the whole ``make signoff`` on commit a4e19da (extracted core) the 16 samples read -3.32 to +1.72% with σ 1.46%, all 16 within 5%. The DC error at 15 uA has σ 5.92% (stretch target 2%, missed).
      - own rows ``rms_mismatch`` and ``rms_yield`` (16 samples of ``wake`` at tt); ``sd_mismatch`` (stretch, printed)
    * - 23
      - DC error across the supply and temperature range: 4.67% at ff_hot and 5.82% at ff, 85 C, 1.08 V, almost all zero-input offset, and 5.17% and 5.09% with IREF at 12 uA.
      - high
-     - The offset came from the excess master at 85 mV at ff_hot, where the replica's take-back sink was in triode and held D3 84 mV above D1 (table in the design notes). The master's units now run at W/L 1/23, which keeps VX near 0.15 V there. ROW23_FIGURES
+     - The offset came from the excess master at 85 mV at ff_hot, where the replica's take-back sink was in triode and held D3 84 mV above D1 (table in the design notes). The master's units now run at W/L 1/23, which keeps VX near 0.15 V there. ``sd_dc`` reads 2.01 to 3.92% at the five corners and 1.78 to 4.73% at both supply ends (same run). With IREF at 12 uA ss_hot still reads 5.60%, listed as open (``doc/crossings.md``).
      - own row ``sd_dc_supply`` (``sd_dc`` at 1.08 and 1.32 V at every corner); the IREF crossing in ``doc/crossings.md``
    * - 24
      - Preset glitch: IOUT reaches 20.4 uA at ff_cold at the start of the preset, and an EN glitch of 200 ns re-fires the preset with a dip to 1.0 uA.

@@ -42,57 +42,60 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 ## Results
 
-All figures below come from one run of `make signoff` (`signoff run signoff/legrms.toml`, then `signoff run signoff/tl_core.toml`) on commit 378b432, at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit. `.ci/run` repeats the same run.
+All figures below come from one run of `make signoff` (`signoff run signoff/legrms.toml`) on commit a4e19da, at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit. That run was stopped during its planted faults, after every row had been judged. `.ci/run` repeats the whole run.
 
 Rows of the specification:
 
 | Row | Limit | Worst (corner) | Range over corners | View | Bench |
 |---|---|---|---|---|---|
-| DC error of sqdiv, 10 to 30 uA, Id = 10 uA | at most 5% | 4.67% (ff_hot) | 1.25 to 4.67% | schematic, core extracted | `sd_dc` |
-| RMS error at tt, 1 MHz sine of 20 uA peak | within 5% | +1.53% (tt) | | schematic, core extracted | `wake` |
-| RMS error, 1 MHz sine of 20 uA peak | within 5% | +1.53% (tt) | +0.90 to +1.53% | schematic, core extracted | `wake` |
-| Settling to 2% after enable | at most 25 us | 6.34 us (ss_hot) | 5.32 to 6.34 us | schematic, core extracted | `wake` |
-| Ripple, peak to peak over mean | at most 4% | 2.76% (ff_cold) | 1.42 to 2.76% | schematic, core extracted | `wake` |
-| Supply current with the sine | at most 150 uA, tt | 134.7 uA (tt) | | schematic, core extracted | `wake` |
-| Power-down current | at most 100 nA, ff_hot | 78.4 nA (ff_hot) | | schematic, core extracted | `pd` |
+| DC error of sqdiv, 10 to 30 uA, Id = 10 uA | at most 5% | 3.92% (ff_hot) | 2.01 to 3.92% | schematic, core extracted | `sd_dc` |
+| RMS error at tt, 1 MHz sine of 20 uA peak | within 5% | -0.11% (tt) | | schematic, core extracted | `wake` |
+| RMS error, 1 MHz sine of 20 uA peak | within 5% | -0.98% (ff_cold) | -0.98 to -0.11% | schematic, core extracted | `wake` |
+| Settling to 2% after enable | at most 25 us | 6.86 us (ss_cold) | 5.43 to 6.86 us | schematic, core extracted | `wake` |
+| Ripple, peak to peak over mean | at most 4% | 2.71% (ff_cold) | 1.06 to 2.71% | schematic, core extracted | `wake` |
+| Supply current with the sine | at most 150 uA, tt | 134.8 uA (tt) | | schematic, core extracted | `wake` |
+| Power-down current | at most 100 nA, ff_hot | 86.4 nA (ff_hot) | | schematic, core extracted | `pd` |
 | Divisor floor current | at most 70.7 nA | 46.7 nA (ff_cold) | 40.5 to 46.7 nA | schematic | `floor` |
 | Filter time constant | at least 4 us | 4.45 us (ff_cold) | 4.45 to 6.97 us | schematic | `lpf` |
-| Least phase margin, every loop | at least 45 deg | 57.8 deg (ss_cold) | 57.8 to 60.6 deg | schematic, core extracted | `stab` |
-| Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 7.27 us (ss_cold) | 6.30 to 7.27 us | schematic, core extracted | `start` |
-| RMS error at 3 MHz (stretch) | within 5% | +2.64% (tt) | -0.83 to +2.64% | schematic, core extracted | `wake3m` |
-| Mismatch sigma of the DC error at 15 uA (stretch) | at most 2% | 23.1% at tt (30 samples), missed | | schematic, core extracted | `sd_dc` |
-| Square-wave duty error, 15 uA unipolar, 50 to 90% | at most 5% | 0.86% (tt) | 0.40 to 0.86% | model | `model` |
-| Model against transistors, RMS output of the 20 uA sine | at most 2% | 1.73% (ss_hot) | 1.29 to 1.73% | model | `model` |
+| Least phase margin, every loop | at least 45 deg | 51.0 deg (ff_cold) | 51.0 to 60.4 deg | schematic, core extracted | `stab` |
+| Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 6.92 us (ss_hot) | 6.34 to 6.92 us | schematic, core extracted | `start` |
+| RMS error at 3 MHz (stretch) | within 5% | -42.8% (ss_cold), missed | -42.8 to -2.37% | schematic, core extracted | `wake3m` |
+| Mismatch sigma of the DC error at 15 uA (stretch) | at most 2% | 5.92% at tt (30 samples), missed | | schematic, core extracted | `sd_dc` |
+| Square-wave duty error, 15 uA unipolar, 50 to 90% | at most 5% | 4.07% (ff_hot); no value at ss_cold | 3.45 to 4.07% | model | `model` |
+| Model against transistors, RMS output of the 20 uA sine | at most 2% | 3.50% (ff_hot), missed; no value at ss_cold | 3.10 to 3.50% | model | `model` |
 
 Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 
 | Row | Limit | Worst (corner) | Range over corners | View | Bench |
 |---|---|---|---|---|---|
-| Settling of a sine that starts 35 us after enable | at most 25 us | 15.3 us (ff_hot) | 11.3 to 15.3 us | schematic, core extracted | `quiet` |
-| RMS error of that sine | within 5% | +1.53% (tt) | +0.90 to +1.53% | schematic, core extracted | `quiet` |
-| RMS error, 10 and 30 uA peak | within 5% | +4.49% (ss_hot, 10 uA) | -1.96 to +4.49% | schematic, core extracted | `wake` |
-| RMS error, 5 uA peak | within 5% | -25.2% (ff_hot), missed | -25.2 to +4.91% | schematic, core extracted | `wake5` |
-| Settling, 10 and 30 uA peak | at most 25 us | 21.1 us (ss_hot, 10 uA) | 9.8 to 21.1 us | schematic, core extracted | `wake` |
-| Mismatch sigma of the RMS error, 16 samples at tt | at most 2.5% | 9.92%, missed | | schematic, core extracted | `wake` |
-| Power-down current at every corner | at most 100 nA | 78.4 nA (ff_hot) | 0.87 to 78.4 nA | schematic, core extracted | `pd` |
+| Settling of a sine that starts 35 us after enable | at most 25 us | 12.4 us (ff_hot) | 7.8 to 12.4 us | schematic, core extracted | `quiet` |
+| RMS error of that sine | within 5% | -0.98% (ff_cold) | -0.98 to -0.11% | schematic, core extracted | `quiet` |
+| RMS error, 10 and 30 uA peak | within 5% | -3.70% (ss_hot, 30 uA) | -3.70 to +1.85% | schematic, core extracted | `wake` |
+| RMS error, 5 uA peak | within 5% | -37.0% (ff_hot), missed, out of reach | -37.0 to +0.70% | schematic, core extracted | `wake5` |
+| Settling, 10 and 30 uA peak | at most 25 us | 19.2 us (ss_hot, 10 uA) | 7.3 to 19.2 us | schematic, core extracted | `wake` |
+| Mismatch sigma of the RMS error, 16 samples at tt | at most 2.5% | 1.46% | | schematic, core extracted | `wake` |
+| Share of those 16 samples within 5% | at least 0.93 | 1.00 (16 of 16) | | schematic, core extracted | `wake` |
+| DC error of sqdiv at 1.08 and 1.32 V, every corner | at most 5% | 4.73% (ss_hot, 1.32 V) | 1.78 to 4.73% | schematic, core extracted | `sd_dc` |
+| Power-down current at every corner | at most 100 nA | 86.4 nA (ff_hot) | 0.89 to 86.4 nA | schematic, core extracted | `pd` |
 | Supply-good threshold, IREF 8 to 12 uA | at most 0.98 V | 0.946 V (ss_hot, 12 uA) | 0.70 to 0.95 V | schematic | `good` |
-| Supply current with IREF at 12 uA (\*) | at most 150 uA, tt | 141.9 uA (tt) | | schematic, core extracted | `wake` |
-| Settling of the 10 uA sine at ff_hot and 1.08 V (\*) | at most 25 us | 19.0 us (ff_hot) | | schematic, core extracted | `wake` |
+| Supply current with IREF at 12 uA (\*) | at most 150 uA, tt | 142.0 uA (tt) | | schematic, core extracted | `wake` |
+| Settling of the 10 uA sine at ff_hot and 1.08 V (\*) | at most 25 us | 17.2 us (ff_hot) | | schematic, core extracted | `wake` |
 
 (\*) Rows kept from the crossing runs.
 
-The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing. Its two planted faults are caught: `tests/cases/faults/spill_to_ground.patch` (the spill path returned to VSS instead of the excess master) by the `quiet` settling row, and `tests/cases/faults/output_mirror_fingers.patch` (the output mirror drawn with 12 fingers instead of 16) by the model's square-wave row.
+The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing. Its two planted faults are `tests/cases/faults/spill_to_ground.patch` (the spill path returned to VSS instead of the excess master), judged by the `quiet` settling row, and `tests/cases/faults/output_mirror_fingers.patch` (the output mirror drawn with 12 fingers instead of 16), judged by the model's square-wave row. The run above was stopped before their verdict, which `.ci/run` gives.
 
-Mismatch. In 16 samples at tt the RMS error spreads from -11.7% to +24.7% (mean +8.2%), and 3 of the 16 are within 5%; the supply current spreads from 123.7 to 157.4 uA, one sample over 150 uA. The spread is not centred on the nominal +1.5%: a positive offset raises the output, while a negative one is clipped by the output copy. A table of contributions by device group (design notes, section Mismatch by device group) shows that the followers and their sinks dominate, through the offset they put between the common sources, and not the loop devices. Five recorded sizing attempts did not reach 2.5% on a circuit that also meets every locked row.
+Mismatch. In 16 samples at tt the RMS error spreads from -3.32% to +1.72% (mean -0.20%), and every sample is within 5%. The followers run in weak inversion over sinks built from strings of bias units, and the loop devices, the 3·Id sinks and the output copies were enlarged, after a table of contributions by device group (design notes, section Matching and the supply range).
 
 Margins at tt, same run:
 
 | Figure | tt | Target |
 |---|---|---|
-| Supply current with the 1 MHz sine | 134.7 uA | at most 135 uA |
-| RMS error over the corners | +0.90 to +1.53% | within 2.5% |
+| Supply current with the 1 MHz sine | 134.8 uA | at most 135 uA |
+| RMS error over the corners | -0.98 to -0.11% | within 2.5% |
+| Least phase margin | 51.0 deg (ff_cold) | at least 50 deg |
 | Filter time constant | 5.55 us | |
-| Settling to 2% | 6.3 us | |
+| Settling to 2% | 6.8 us | |
 
 ## Drawn core
 
@@ -107,14 +110,14 @@ Every size and finger count is in the SIZES table at the top of the script, in t
 - Each averaging resistor is six series bars, placed ABBA right of the PMOS columns. C1 and C2 lie over the cascode rows.
 - Ports are labelled on metal3 trunks along the left edge.
 
-`signoff run signoff/tl_core.toml` (same run) checks the core alone, with `tl_drive`, `cm_ctrl`, `lpf` and `bias` as the bench's schematics. Its verdict is `SIGNOFF PASS`:
+`signoff run signoff/tl_core.toml` (run on commit a4e19da's cells and drawing) checks the core alone, with `tl_drive`, `cm_ctrl`, `lpf` and `bias` as the bench's schematics. Its verdict is `SIGNOFF PASS`:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | 34 devices and 14 ports match |
 | Extraction, capacitance only | 2,369 fF of wiring, 22,748 um2 (176.2 by 129.1 um) |
-| sd_dc error on the extracted core (limit 5%) | 1.84% (ff_cold) to 3.71% (ff_hot) |
+| sd_dc error on the extracted core (limit 5%) | 2.01% (ff_cold) to 3.92% (ff_hot) |
 | Planted layout fault (M3 drawn 3.45 um long) | caught by LVS |
 
 Wire resistance is not extracted. The source legs were estimated at 4.4 Ohm for each column of the previous drawing (design notes, section Source-net resistance), and they have not been estimated again for this one.
@@ -129,11 +132,11 @@ The `model` bench fits the loop model at each corner from its own runs of the bl
 
 `signoff/pending` is the one list of what is not met or not built; CI prints it. Today it holds:
 
-- the 5 uA sine at ff_hot (-25.2%; six recorded attempts, design notes, section Dead state and small-signal range);
-- the mismatch sigma of the RMS error (9.92% against 2.5%; five recorded attempts);
-- two misses found at the crossing runs outside CI (`doc/crossings.md`): the sd_dc error at ff, 85 C, 1.08 V (5.82%) and with IREF at 12 uA at ss_hot and ff_hot (5.17% and 5.09%).
+- the 5 uA sine, out of reach at ff_hot (-37.0%; seven recorded attempts and the analysis in the design notes, section The 5 uA sine at ff_hot), and missed at ff_cold on the extracted core (-6.8%), which is not analysed;
+- the two model rows, which have no value at ss_cold because the model bench's closed-loop noise deck finds no operating point there, and the model's agreement with the transistors (3.10 to 3.50% against 2%);
+- the DC error with IREF at 12 uA at ss_hot (5.60%), a crossing run outside CI (`doc/crossings.md`).
 
-Not on that list, because no row limits it: IOUT overshoots for about 0.5 us at the start of the preset (20.4 uA at ff_cold), described in the datasheet and the design notes.
+Not on that list, because no row limits it: IOUT overshoots for about 0.5 us at the start of the preset (20.4 uA at ff_cold on the earlier cell), described in the datasheet and the design notes.
 
 ## Use
 

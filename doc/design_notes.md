@@ -105,7 +105,7 @@ The extracted wiring on the loop nodes, with each net's largest couplings:
 | YA | 38.2 fF | SA 10.8, YB 8.3, VPF 4.3 fF |
 | YB | 23.0 fF | YA 8.3, SB 3.6, VSS 2.2 fF |
 
-INP, INN and N3 carry less wiring than the 67 to 87 fF of the previous drawing, while YA and YB carry more, mostly along the longer follower and source tracks. The phase margins above were taken with the previous drawing, and `stab` has not been run again with this one.
+INP, INN and N3 carry less wiring than the 67 to 87 fF of the previous drawing, while YA and YB carry more, mostly along the longer follower and source tracks. The phase margins above were taken with the previous drawing. On this drawing `stab` gives 51.0 to 60.4 deg of least margin over the corners (`make signoff` on commit a4e19da).
 
 ### Source-net resistance
 
@@ -247,13 +247,15 @@ Two slips were mended on the way. The comment of XPP1 named the old pedestal, an
 
 The resized loop reads high at tt and ff_hot (gain_pct of `sd_dc` +2.5 to +3.5%) and low at ss_hot, so the output mirror is now 6.5% narrower than the divisor copy, against 2.25% before. The common-mode loop crosses over at 0.5 to 2.3 MHz over the corners and the input range, against 2 to 6 MHz before, and its tracking error adds to the reading at 1 MHz.
 
+In the whole `make signoff` on commit a4e19da (schematic blocks, extracted core) the 16 samples of `wake` at tt read -3.32 to +1.72% with a sigma of 1.46%, and all 16 are within 5%. The sigma of the DC error at 15 uA is 5.92% over 30 samples, so the stretch row (2%) is still missed. `sd_dc` reads 2.01 to 3.92% at the five corners and 1.78 to 4.73% at 1.08 and 1.32 V. The model now reads 3.1 to 3.5% below the transistors (limit 2%), because the resized squarer lags more under the 1 MHz sine, and the model bench stops at ss_cold in its closed-loop noise cross-check, whose operating point ngspice finds only through its transient fallback. Three settings of the solver and a nodeset on the divisor did not change that. Both are on the pending list.
+
 ### The 3 MHz stretch row
 
 The 3 MHz sine reads -2 to -22% on the resized cell (schematic run at the five corners), against -0.8 to +2.6% before, so the stretch row is missed. A faster common-mode loop (XCC at 1.2 pF) read +3.7 to -29.6% and lost about 10 deg of margin, so the common-mode crossover is not the whole cause. The gate drives cross over at 4 to 16 MHz with the 84 um2 gates, against 13 to 21 MHz at ss_cold before, which may be part of it. We have not analysed it further.
 
 ### The 5 uA sine at ff_hot
 
-The 5 uA sine reads -21.7% at ff_hot and within 2% at the other corners (`signoff sim signoff/legrms.toml wake5`, schematic run). A DC sweep at the divisor it settles to (Id = 1.77 uA, Iin to +/-5 uA, a scratch deck of the `sd_dc` circuit) reads 21% low at 5 uA and 13% low at 3 uA at ff_hot, while tt reads 10% high at 5 uA, which is the law error at this divisor. At zero input the drive nodes D1 and D2 sit at 1.10 V on the 1.32 V supply, and at 5 uA the node of the starved device reaches 1.19 V, so its sense load keeps 0.13 V and leaves saturation. The missing sense current comes out of the pin as loop current and the output reads low.
+The 5 uA sine reads -21.7% at ff_hot and within 2% at the other corners with every block as its schematic (`signoff sim signoff/legrms.toml wake5 --schematic`). With the extracted core it reads -37.0% at ff_hot and -6.8% at ff_cold, and -3.1 to +0.7% at the other corners (`make signoff` on commit a4e19da). The ff_cold miss came with the extracted core, and a cell without the last supply cut read -5.6% there as well; it is not analysed. A DC sweep at the divisor it settles to (Id = 1.77 uA, Iin to +/-5 uA, a scratch deck of the `sd_dc` circuit) reads 21% low at 5 uA and 13% low at 3 uA at ff_hot, while tt reads 10% high at 5 uA, which is the law error at this divisor. At zero input the drive nodes D1 and D2 sit at 1.10 V on the 1.32 V supply, and at 5 uA the node of the starved device reaches 1.19 V, so its sense load keeps 0.13 V and leaves saturation. The missing sense current comes out of the pin as loop current and the output reads low.
 
 This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-follower VGS above that, so VDD - D1 = (VDD - SA) + VGS(XB1) - VSG(M1). At ff_hot and a loop current near 5 uA the loop VSG and the follower VGS are both near 0.2 V, which leaves only the 0.1 V of the follower reference for the sense load. The load needs about 0.2 V, so the gate follower would need a VGS about 0.1 V below the loop VSG at ff_hot. At ss_hot, 1.08 V and 30 uA the same follower must put D2 above the pin from a gate at 0.11 V, which needs its VGS near 0.34 V. The follower's VGS changes by about 0.1 V from ss_hot to ff_hot at one current, less than the 0.2 V that the two ends need, so no size of the gate follower serves both. Six attempts are recorded in the section Dead state and small-signal range, and the resized cell of this section is the seventh. A level shift that follows the process, or a separate supply for the sense loads, would be a change of the architecture, so the row stands as out of reach on the pending list.
 
