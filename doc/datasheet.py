@@ -265,15 +265,17 @@ def write_table(out, entries, source, run):
                      f"{short} at {corners_text([entry['corner'] for entry in group])}" if group else "not in this run"]
             lines.append("| " + " | ".join(cells) + " |")
     lines += ["", TABLE_END]
+    replace_block(out / "datasheet.md", TABLE_START, TABLE_END, lines)
+    print(f"datasheet: the table of rows in {out / 'datasheet.md'}")
 
-    # The table replaces the marked block of the datasheet and nothing else.
-    path = out / "datasheet.md"
+
+def replace_block(path, first, last, lines):
+    """The generated lines replace the marked block of the datasheet and nothing else."""
     text = path.read_text()
-    start, end = text.find(TABLE_START), text.find(TABLE_END)
+    start, end = text.find(first), text.find(last)
     if start < 0 or end < start:
-        raise DatasheetError(f"{path} has no block from '{TABLE_START}' to '{TABLE_END}'")
-    path.write_text(text[:start] + "\n".join(lines) + text[end + len(TABLE_END):])
-    print(f"datasheet: the table of rows in {path}")
+        raise DatasheetError(f"{path} has no block from '{first}' to '{last}'")
+    path.write_text(text[:start] + "\n".join(lines) + text[end + len(last):])
 
 
 # MISMATCH
@@ -307,13 +309,8 @@ def write_samples(out, folder, run):
                  number_text(found.max()), number_text(found.std(ddof=1)), inside]
         lines.append("| " + " | ".join(cells) + " |")
     lines += ["", SAMPLES_END]
-    path = out / "datasheet.md"
-    text = path.read_text()
-    start, end = text.find(SAMPLES_START), text.find(SAMPLES_END)
-    if start < 0 or end < start:
-        raise DatasheetError(f"{path} has no block from '{SAMPLES_START}' to '{SAMPLES_END}'")
-    path.write_text(text[:start] + "\n".join(lines) + text[end + len(SAMPLES_END):])
-    print(f"datasheet: the mismatch table in {path}")
+    replace_block(out / "datasheet.md", SAMPLES_START, SAMPLES_END, lines)
+    print(f"datasheet: the mismatch table in {out / 'datasheet.md'}")
 
 
 def main(argv=None):
