@@ -332,37 +332,80 @@ def point_deck(corner, header, netlist, sqdiv, current, compensation):
     return "\n".join(lines)
 
 
-def closed_deck(corner, header, netlist, sqdiv, filt):
-    """The converter's loop closed as on the chip, at DC inputs of the sine's mean square."""
-    lines = _preamble(f"noise, closed loop at a DC input of the sine's RMS, {corner}", header, netlist, sqdiv) + [
+SETTLE_STEP_A = 0.5e-6
+
+
+def _closed_circuit(title, header, netlist, sqdiv):
+    return _preamble(title, header, netlist, sqdiv) + [
         # noise fails to find its operating point if the input source has no AC value
-        f"ISIG INN INP dc {COMPARED_A:.6e} ac 1",
+        "ISIG INN INP dc 0 ac 1",
         "XBIAS VDD 0 IREF ENA ENB VNB VNC VPB VPC ID bias",
         "XSD VDD 0 INP INN ID SQO VNB VNC VPB VPC ENA ENB sqdiv",
         "VSQ OUT SQO 0",
         "VLID LID ID 0",
         "XLPF VDD 0 OUT LID IOUT FILT VNB VNC VPB VPC ENA ENB lpf",
-        f".nodeset v(filt)={filt:.6f}",
+    ]
+
+
+def settle_deck(corner, header, netlist, sqdiv):
+    """The closed loop swept from zero input to the sine's RMS in both signs, to seed its operating points.
+
+    At ss_cold neither gmin nor source stepping finds the operating point at the full input, while the
+    sweep from zero input follows it without trouble.
+    """
+    lines = _closed_circuit(f"noise, closed loop swept to the sine's RMS, {corner}", header, netlist, sqdiv) + [
+        "",
+        ".control",
+        "set num_threads=1",
+        "option sparse",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+    ]
+    for sign in ("p", "n"):
+        end = (1 if sign == "p" else -1) * COMPARED_A
+        lines += [f"dc ISIG 0 {end:.6e} {math.copysign(SETTLE_STEP_A, end):.6e}", f"wrdata settle_{sign}.dat all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settled_nodes(path):
+    """Node voltages at the last point of a settle sweep, without branch currents or device-internal nodes."""
+    try:
+        rows = path.read_text().split("\n")
+        names, last = rows[0].split(), [row for row in rows if row.strip()][-1].split()
+        found = {name: float(value) for name, value in zip(names, last)
+                 if name != "i-sweep" and "#" not in name and not name.startswith("i(")}
+    except (OSError, IndexError, ValueError) as error:
+        raise NoiseError(f"{path}: no settled operating point ({error})") from None
+    if len(names) != len(last) or "filt" not in found:
+        raise NoiseError(f"{path}: the last row does not match the header")
+    return found
+
+
+def closed_deck(corner, header, netlist, sqdiv, sign, nodes):
+    """The converter's loop closed as on the chip, at a DC input of the sine's RMS, from the settled nodes."""
+    current = (1 if sign == "p" else -1) * COMPARED_A
+    lines = _closed_circuit(f"noise, closed loop at a DC input of the sine's RMS, {corner}", header, netlist, sqdiv)
+    lines += [f".nodeset v({name})={value:.9g}" for name, value in nodes.items()]
+    lines += [
         "",
         ".control",
         "set num_threads=1",
         "option sparse",
         "set filetype=binary",
+        f"alter @isig[dc]={current:.6e}",
+        "op",
+        f"let op_{sign}_iout = i(viout)",
+        f"let op_{sign}_copy = i(vlid)",
+        f"print op_{sign}_iout op_{sign}_copy",
+        f"noise v(sout) ISIG {SWEEP} 1",
+        "setplot noise1",
+        f"write closed_{sign}.raw",
+        ".endc",
+        ".end",
+        "",
     ]
-    for index, sign in enumerate(("p", "n")):
-        lines += [
-            "",
-            f"* INPUT {'+' if sign == 'p' else '-'}{COMPARED_A * 1e6:.3f} uA",
-            f"alter @isig[dc]={(1 if sign == 'p' else -1) * COMPARED_A:.6e}",
-            "op",
-            f"let op_{sign}_iout = i(viout)",
-            f"let op_{sign}_copy = i(vlid)",
-            f"print op_{sign}_iout op_{sign}_copy",
-            f"noise v(sout) ISIG {SWEEP} 1",
-            f"setplot noise{2 * index + 1}",
-            f"write closed_{sign}.raw",
-        ]
-    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -625,17 +668,22 @@ def estimate(header, netlist, folder, corner):
         if not math.isclose(currents[k], sign * COMPARED_A, rel_tol=1e-6):
             raise NoiseError(f"the phase grid has no point at {sign * COMPARED_A * 1e6:.2f} uA")
         compared[sign] = points[k]
-    closed = _fresh(folder / "closed")
-    simulate([closed], [closed_deck(corner, header, netlist, sqdiv, compared[1]["op"]["op_filt"])])
-    printed = read_printed(closed / "noise.log", ["op_p_iout", "op_n_iout"])
+    settle = _fresh(folder / "settle")
+    simulate([settle], [settle_deck(corner, header, netlist, sqdiv)])
+    closed = {sign: _fresh(folder / f"closed_{sign}") for sign in ("p", "n")}
+    simulate(list(closed.values()), [closed_deck(corner, header, netlist, sqdiv, sign, settled_nodes(settle / f"settle_{sign}.dat"))
+                                     for sign in closed])
+    printed = {}
+    for sign, where in closed.items():
+        printed.update(read_printed(where / "noise.log", [f"op_{sign}_iout"]))
     direct = []
     estimated = []
     for sign, data in compared.items():
-        path = closed / f"closed_{'p' if sign > 0 else 'n'}.raw"
+        path = closed["p" if sign > 0 else "n"] / f"closed_{'p' if sign > 0 else 'n'}.raw"
         f_closed, closed_devices, _ = read_raw(path)
         _discard(path)
         if f_closed.shape != frequency.shape or not np.allclose(f_closed, frequency, rtol=1e-6):
-            raise NoiseError(f"{closed} has a frequency sweep unlike the others")
+            raise NoiseError(f"{path} has a frequency sweep unlike the others")
         direct.append(integrate(frequency, own_total(closed_devices), low, high))
         at_point = combine(data["output"], data["divisor"], data["loop_gain"], data["divisor_to_output"])
         estimated.append(integrate(frequency, own_total(at_point), low, high))

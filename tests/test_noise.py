@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.noise import (NoiseError, closed_loop, combine, corner_frequency, divisor_path, integrate,
-                         phase_points, read_raw, read_table)
+                         phase_points, read_raw, read_table, settled_nodes)
 
 FREQUENCY = np.logspace(1, 7, 121)
 POLE_HZ = 28e3
@@ -189,3 +189,19 @@ def test_phase_grid_averages_the_sine():
     assert np.dot(weights, currents ** 2) == pytest.approx((20e-6) ** 2 / 2, rel=1e-12)
     assert np.dot(weights, currents ** 4) == pytest.approx(3 * (20e-6) ** 4 / 8, rel=1e-12)
     assert np.any(np.isclose(currents, 20e-6 / math.sqrt(2), rtol=1e-9))
+
+
+def test_settled_nodes_take_the_last_point(tmp_path):
+    path = tmp_path / "settle_p.dat"
+    path.write_text(" i-sweep         filt            id              n.xsd.xm1.nsg13_lv_pmos#GP vdd#branch \n"
+                    " 0.0             0.75            0.40            0.1             -1e-4 \n"
+                    " 1.4e-05         0.76            0.41            0.2             -2e-4 \n")
+    assert settled_nodes(path) == {"filt": 0.76, "id": 0.41}
+
+
+@pytest.mark.parametrize("text", ["", " i-sweep filt\n 0.0\n", " i-sweep id\n 0.0 0.4\n"])
+def test_settled_nodes_refuse_a_broken_sweep(tmp_path, text):
+    path = tmp_path / "settle_n.dat"
+    path.write_text(text)
+    with pytest.raises(NoiseError):
+        settled_nodes(path)

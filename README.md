@@ -61,8 +61,10 @@ Rows of the specification:
 | Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 6.92 us (ss_hot) | 6.34 to 6.92 us | schematic, core extracted | `start` |
 | RMS error at 3 MHz (stretch) | within 5% | -42.8% (ss_cold), missed | -42.8 to -2.37% | schematic, core extracted | `wake3m` |
 | Mismatch sigma of the DC error at 15 uA (stretch) | at most 2% | 5.92% at tt (30 samples), missed | | schematic, core extracted | `sd_dc` |
-| Square-wave duty error, 15 uA unipolar, 50 to 90% | at most 5% | 4.07% (ff_hot); no value at ss_cold | 3.45 to 4.07% | model | `model` |
-| Model against transistors, RMS output of the 20 uA sine | at most 2% | 3.50% (ff_hot), missed; no value at ss_cold | 3.10 to 3.50% | model | `model` |
+| Square-wave duty error, 15 uA unipolar, 50 to 90% | at most 5% | 4.07% (ff_hot) | 3.45 to 4.07% (\*\*) | model | `model` |
+| Model against transistors, RMS output of the 20 uA sine | at most 2% | 3.50% (ff_hot), missed | 2.89 to 3.50% (\*\*) | model | `model` |
+
+(\*\*) In that run the model bench stopped at ss_cold, because its closed-loop noise deck found its operating point only through ngspice's transient fallback. The deck now starts from a sweep of the closed loop from zero input, and `signoff sim signoff/legrms.toml model --corner ss_cold` gives 3.62% and 2.89% there.
 
 Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 
@@ -133,7 +135,7 @@ The `model` bench fits the loop model at each corner from its own runs of the bl
 `signoff/pending` is the one list of what is not met or not built; CI prints it. Today it holds:
 
 - the 5 uA sine, out of reach at ff_hot (-37.0%; seven recorded attempts and the analysis in the design notes, section The 5 uA sine at ff_hot), and missed at ff_cold on the extracted core (-6.8%), which is not analysed;
-- the two model rows, which have no value at ss_cold because the model bench's closed-loop noise deck finds no operating point there, and the model's agreement with the transistors (3.10 to 3.50% against 2%);
+- the model's agreement with the transistors (2.89 to 3.50% against 2%), since the model's squarer has no dynamic term and the resized squarer lags more under the 1 MHz sine;
 - the DC error with IREF at 12 uA at ss_hot (5.60%), a crossing run outside CI (`doc/crossings.md`).
 
 Not on that list, because no row limits it: IOUT overshoots for about 0.5 us at the start of the preset (20.4 uA at ff_cold on the earlier cell), described in the datasheet and the design notes.

@@ -71,7 +71,7 @@ The table below holds every row of the specification and of the project's own ro
 
 <!-- end of the generated table -->
 
-Three rows are missed or have no value. The 5 uA sine reads -37.0% at ff_hot and -6.8% at ff_cold, and stands on the project's list of open items as out of reach at ff_hot with its analysis. The model bench stops at ss_cold, because its closed-loop noise cross-check finds no operating point there, so the two model rows have no value at ss_cold, and the model reads 3.1 to 3.5% below the transistors at the other corners against 2%. The stretch rows read 5.9% for the mismatch sigma of the DC error at 15 uA (target 2%) and -2.4 to -42.8% for the 3 MHz sine. Both model rows and the 5 uA row are on the list of open items.
+Two rows are missed. The 5 uA sine reads -37.0% at ff_hot and -6.8% at ff_cold, and stands on the project's list of open items as out of reach at ff_hot with its analysis. The model reads 2.9 to 3.5% below the transistors against 2%. In the run of the table the model bench stopped at ss_cold, because its closed-loop noise cross-check found its operating point only through ngspice's transient fallback, so the model rows have no value there. The deck now starts from a sweep of the closed loop from zero input, and `signoff sim signoff/legrms.toml model --corner ss_cold` gives 3.62% for the square wave and 2.89% for the agreement. The stretch rows read 5.9% for the mismatch sigma of the DC error at 15 uA (target 2%) and -2.4 to -42.8% for the 3 MHz sine. The agreement row and the 5 uA row are on the list of open items.
 
 ## DC transfer
 
@@ -109,7 +109,7 @@ Note that IOUT overshoots at the start of the preset, for about 0.5 us, to about
 
 ## Square wave and the model
 
-The model integrates the loop equation with the squarer's measured transfer, the lpf's time constant and gains and the floor current, all fitted by the `model` bench from block runs at the corner it runs at (`make signoff`, same run). For a unipolar 15 uA, 1 MHz square wave at 50 to 90% duty its output is within 3.45 to 4.07% of 7.5 uA times the square root of the duty (limit 5%) at tt, ss_hot, ff_cold and ff_hot. It reads 3.10 to 3.50% below the bench's own transistor run of the top on the 1 MHz sine (limit 2%, missed). The model's squarer is its DC transfer, and the resized cell's squarer reads further above that transfer under the 1 MHz sine than the earlier cell did. At ss_cold the bench stops in its closed-loop noise cross-check, which finds no operating point by gmin or source stepping, so no model figure exists there.
+The model integrates the loop equation with the squarer's measured transfer, the lpf's time constant and gains and the floor current, all fitted by the `model` bench from block runs at the corner it runs at (`make signoff`, same run). For a unipolar 15 uA, 1 MHz square wave at 50 to 90% duty its output is within 3.45 to 4.07% of 7.5 uA times the square root of the duty (limit 5%) at tt, ss_hot, ff_cold and ff_hot. It reads 3.10 to 3.50% below the bench's own transistor run of the top on the 1 MHz sine (limit 2%, missed). The model's squarer is its DC transfer, and the resized cell's squarer reads further above that transfer under the 1 MHz sine than the earlier cell did. At ss_cold the bench of that run stopped in its closed-loop noise cross-check. With the cross-check seeded from a sweep, the bench gives 3.62% and 2.89% at ss_cold (`signoff sim signoff/legrms.toml model --corner ss_cold`).
 
 ## Mismatch
 
@@ -145,9 +145,9 @@ The figures of this section are an estimate from `.noise`, since ngspice's devic
 | Corner | RMS noise of IOUT | Jitter of the reading | From 10 Hz | Density at 1 kHz | Loop corner |
 |---|---|---|---|---|---|
 | tt | 4.69 nA | 0.066% | 4.90 nA | 31.7 pA/√Hz | 88 kHz |
-| ss_cold | no value | | | | |
+| ss_cold | 5.04 nA (\*) | | | | |
 | ss_hot | 4.38 nA | 0.062% | 4.61 nA | 31.7 pA/√Hz | 67 kHz |
 | ff_cold | 4.89 nA | 0.069% | 5.09 nA | 31.4 pA/√Hz | 113 kHz |
 | ff_hot | 4.47 nA | 0.063% | 4.70 nA | 31.8 pA/√Hz | 79 kHz |
 
-These are from the `model` bench of `make signoff` (same run), which stops at ss_cold before its noise figures. The jitter is the RMS noise over the nominal 7.07 uA. The larger matched devices of the present circuit carry less flicker noise, and the estimate is about a third of the earlier cell's 12.6 to 13.3 nA. The share of each device was not broken down again. The 2 MHz carrier folds noise down as well, and the phase average leaves that out.
+These are from the `model` bench of `make signoff` (same run), which stopped at ss_cold before its noise figures. (\*) The ss_cold figure is from `signoff sim signoff/legrms.toml model --corner ss_cold` after the fix of the closed-loop deck. The jitter is the RMS noise over the nominal 7.07 uA. The larger matched devices of the present circuit carry less flicker noise, and the estimate is about a third of the earlier cell's 12.6 to 13.3 nA. The share of each device was not broken down again. The 2 MHz carrier folds noise down as well, and the phase average leaves that out.

@@ -247,7 +247,7 @@ Two slips were mended on the way. The comment of XPP1 named the old pedestal, an
 
 The resized loop reads high at tt and ff_hot (gain_pct of `sd_dc` +2.5 to +3.5%) and low at ss_hot, so the output mirror is now 6.5% narrower than the divisor copy, against 2.25% before. The common-mode loop crosses over at 0.5 to 2.3 MHz over the corners and the input range, against 2 to 6 MHz before, and its tracking error adds to the reading at 1 MHz.
 
-In the whole `make signoff` on commit a4e19da (schematic blocks, extracted core) the 16 samples of `wake` at tt read -3.32 to +1.72% with a sigma of 1.46%, and all 16 are within 5%. The sigma of the DC error at 15 uA is 5.92% over 30 samples, so the stretch row (2%) is still missed. `sd_dc` reads 2.01 to 3.92% at the five corners and 1.78 to 4.73% at 1.08 and 1.32 V. The model now reads 3.1 to 3.5% below the transistors (limit 2%), because the resized squarer lags more under the 1 MHz sine, and the model bench stops at ss_cold in its closed-loop noise cross-check, whose operating point ngspice finds only through its transient fallback. Three settings of the solver and a nodeset on the divisor did not change that. Both are on the pending list.
+In the whole `make signoff` on commit a4e19da (schematic blocks, extracted core) the 16 samples of `wake` at tt read -3.32 to +1.72% with a sigma of 1.46%, and all 16 are within 5%. The sigma of the DC error at 15 uA is 5.92% over 30 samples, so the stretch row (2%) is still missed. `sd_dc` reads 2.01 to 3.92% at the five corners and 1.78 to 4.73% at 1.08 and 1.32 V. The model now reads 3.1 to 3.5% below the transistors (limit 2%), because the resized squarer lags more under the 1 MHz sine, and the model bench stopped at ss_cold in its closed-loop noise cross-check, whose operating point ngspice found only through its transient fallback. Five settings of the solver (iteration limits, more gmin and source steps, rshunt, a looser reltol) and a nodeset on the divisor did not change that, while a DC sweep of the closed loop from zero input converged at every step. The deck now runs that sweep first and seeds the operating point at full input with every node voltage of the sweep's last point. The model bench then gives 3.62% for the square wave and 2.89% for the agreement at ss_cold. The agreement row stays on the pending list.
 
 ### The 3 MHz stretch row
 
