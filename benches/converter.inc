@@ -21,11 +21,14 @@ XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u
 XDUT VDD 0 INP INN IREF EN IOUT legrms
 
 .csparam tstop={tstop}
+.csparam tmax={1/(200*fsig)}
 
 .control
 set num_threads=1
 save i(viout) i(vsig) v(en) v(vdd) i(vdd)
-tran 2n $&tstop 0 2n
+* 200 steps a period of the sine at most: a 2 ns limit took 2.6 times as long at 1 MHz
+* and moved no figure of wake at tt by more than 0.01 points
+tran 2n $&tstop 0 $&tmax
 let iout = i(viout)
 let isig = i(vsig)
 let en = v(en)

@@ -21,7 +21,7 @@ XDUT VDD 0 INP INN IREF VDD IOUT legrms
 .control
 set num_threads=1
 save i(viout) i(vsig) v(vdd) i(vdd)
-tran 2n 50u 0 2n
+tran 2n 50u 0 5n
 let iout = i(viout)
 let isig = i(vsig)
 let idd = -i(vdd)

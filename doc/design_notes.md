@@ -266,3 +266,17 @@ This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-
 - **.noise gave no per-device figures** until `pts_per_summary = 1` was set, and the closed-loop noise deck found no operating point until its input source had an AC value. ngspice's notes on stderr landed inside printed numbers at ss_hot, so the two streams are now written to separate files.
 - **The averaging resistors are not 200 kOhm.** The netlist comment said 200 kOhm (144 squares at the nominal sheet resistance), while the kit's model gives 233 kOhm at tt and 153 to 325 kOhm over the corners at this size. Only the comment was wrong; the corner where the resistor matters (the common-mode loop pole) is covered by `stab` with the kit's values.
 - **IOUT overshoots at the start of the preset.** The records' wake-up runs show IOUT at 20.4 uA (2.9 times the nominal) at ff_cold and about 10 uA at the other corners, for about 0.5 us, about 1.7 us after EN. A scratch run at ff_cold with the preset nodes saved shows the cause. When PULSE rises, the replica gate RG starts from VDD, where its pull-up held it, and slews down through the replica follower, while the 15 uA cascoded sink already pulls RD and, through the closed switch, the 20 pF filter node. FILT falls from 1.08 V to 0.84 V before the replica takes its current, and the filter gate follows it, so every lpf copy runs high. FILT is back at the replica's 1.05 V within 1 us, and the preset still ends at the nominal output. No row limits the overshoot, and the settling rows include it. The fix we intend is to start the replica before the switch closes (PULSE ahead of PB by about 0.5 us), so that RD settles on its own small node. It is not made in this circuit, and it is listed in the datasheet as a property of the present cell.
+
+## Sign-off run time
+
+- **CI ran for 90 minutes.** `.ci/run` on a clean clone of commit bb8c184 took 5409 s, against 60 minutes on 8 cores. Every converter bench held its step to 2 ns, so 50 us took 25,200 steps, and the 33 runs of `wake` (corners, amplitudes, crossings and 16 mismatch samples) alone took about half of the 7.4 hours of simulation. The converter benches now limit the step to 200 a period of the sine (5 ns at 1 MHz, 1.67 ns at 3 MHz), and `start` to 5 ns. The table below compares the decks of the last sign-off run with copies limited to 5 ns (scratch runs at the same corner). At 3 MHz a 5 ns step is 67 points a period and moved the RMS error by 0.29 points, which is why the limit follows the period. The 2 ns times come from the sign-off run, which had eight runs at a time, and the 5 ns runs had two to five.
+- **The spill fault left `quiet` at tt.** With the spill devices returned to VSS (`tests/cases/faults/spill_to_ground.patch`) the resized cell still climbs out of the floor at tt (14.4 us against 9.4 us), ss_cold (8.8 us) and ss_hot (14.4 us). At ff_cold and ff_hot it stays dead, and `quiet` reads -97.0% and -95.7% with no settling time, so the fault is still caught there (`signoff sim signoff/legrms.toml quiet --corner C` on a patched scratch copy, 5 ns step).
+
+| Run | Time, 5 ns (2 ns) | RMS error, 5 ns (2 ns) | Ripple, 5 ns (2 ns) | Settling, 5 ns (2 ns) |
+|---|---|---|---|---|
+| `wake` at tt | 156 s (400 s) | -0.108% (-0.110%) | 1.752% (1.756%) | 6.832 us (6.832 us) |
+| `wake` at ff_hot | 148 s (393 s) | -0.217% (-0.221%) | 1.881% (1.886%) | 6.420 us (6.419 us) |
+| `quiet` at tt | 206 s (732 s) | -0.108% (-0.110%) | 1.752% (1.756%) | 9.403 us (9.403 us) |
+| `start` at tt | 163 s (525 s) | -0.108% (-0.110%) | 1.752% (1.756%) | 6.402 us (6.402 us) |
+| `wake5` at ff_hot | 297 s (712 s) | -37.021% (-37.020%) | 1.102% (1.102%) | 74.35 us (74.35 us) |
+| `wake3m` at tt | 215 s (465 s) | -19.69% (-19.98%) | 7.09% (7.06%) | 44.86 us (44.85 us) |
