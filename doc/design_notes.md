@@ -255,7 +255,7 @@ The 3 MHz sine reads -2 to -22% on the resized cell (schematic run at the five c
 
 ### The 5 uA sine at ff_hot
 
-The 5 uA sine reads -21.7% at ff_hot and within 2% at the other corners with every block as its schematic (`signoff sim signoff/legrms.toml wake5 --schematic`). With the extracted core it reads -37.0% at ff_hot and -6.8% at ff_cold, and -3.1 to +0.7% at the other corners (`make signoff` on commit a4e19da). The ff_cold miss came with the extracted core, and a cell without the last supply cut read -5.6% there as well; it is not analysed. A DC sweep at the divisor it settles to (Id = 1.77 uA, Iin to +/-5 uA, a scratch deck of the `sd_dc` circuit) reads 21% low at 5 uA and 13% low at 3 uA at ff_hot, while tt reads 10% high at 5 uA, which is the law error at this divisor. At zero input the drive nodes D1 and D2 sit at 1.10 V on the 1.32 V supply, and at 5 uA the node of the starved device reaches 1.19 V, so its sense load keeps 0.13 V and leaves saturation. The missing sense current comes out of the pin as loop current and the output reads low.
+The 5 uA sine reads -21.7% at ff_hot and within 2% at the other corners with every block as its schematic (`signoff sim signoff/legrms.toml wake5 --schematic`). With the extracted core it reads -37.0% at ff_hot and -6.8% at ff_cold, and -3.1 to +0.7% at the other corners (`make signoff` on commit a4e19da). At ff_cold the present cell reads -7.0% with every block as its schematic as well (`signoff sim signoff/legrms.toml wake5 --corner ff_cold --schematic`, 5 ns step), so the extracted core is not the cause, and a 250 kHz sine reads -7.0% on the extracted core too (scratch copy of the same deck), so the squarer's lag is not either. The cause is the squarer's law at the small divisor. At ff_cold the model bench fits a scale of 0.59 at Id = 1 uA and 0.96 at 2 uA, with offsets of +163 and +97 nA, against 1.04 at 7.07 uA (`make signoff` on commit a4e19da), and the loop settles at Id = 1.64 uA. This is the small-signal range problem of ff_hot below in a milder form. A DC sweep at the divisor it settles to (Id = 1.77 uA, Iin to +/-5 uA, a scratch deck of the `sd_dc` circuit) reads 21% low at 5 uA and 13% low at 3 uA at ff_hot, while tt reads 10% high at 5 uA, which is the law error at this divisor. At zero input the drive nodes D1 and D2 sit at 1.10 V on the 1.32 V supply, and at 5 uA the node of the starved device reaches 1.19 V, so its sense load keeps 0.13 V and leaves saturation. The missing sense current comes out of the pin as loop current and the output reads low.
 
 This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-follower VGS above that, so VDD - D1 = (VDD - SA) + VGS(XB1) - VSG(M1). At ff_hot and a loop current near 5 uA the loop VSG and the follower VGS are both near 0.2 V, which leaves only the 0.1 V of the follower reference for the sense load. The load needs about 0.2 V, so the gate follower would need a VGS about 0.1 V below the loop VSG at ff_hot. At ss_hot, 1.08 V and 30 uA the same follower must put D2 above the pin from a gate at 0.11 V, which needs its VGS near 0.34 V. The follower's VGS changes by about 0.1 V from ss_hot to ff_hot at one current, less than the 0.2 V that the two ends need, so no size of the gate follower serves both. Six attempts are recorded in the section Dead state and small-signal range, and the resized cell of this section is the seventh. A level shift that follows the process, or a separate supply for the sense loads, would be a change of the architecture, so the row stands as out of reach on the pending list.
 
