@@ -92,6 +92,11 @@ def fit_figures(parameters):
     for label, scale, offset in zip(fit.DIVISORS, parameters.scale, parameters.offset):
         figures[f"fit_scale_{label}"] = scale
         figures[f"fit_offset_{label}_na"] = 1e9 * offset
+    figures["fit_lag_time_ns"] = 1e9 * parameters.lag_time
+    figures["fit_lag_span"] = parameters.lag_span
+    for label, frequency, excess in zip(fit.LAG_FREQUENCIES, parameters.lag_frequencies, parameters.lag_excess):
+        figures[f"fit_lag_excess_{label}_pct"] = 100 * excess
+        figures[f"model_lag_excess_{label}_pct"] = 100 * fit.lag_excess(parameters, frequency)
     return figures
 
 

@@ -1,10 +1,13 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from measure import MeasureError, read
 from measure.figures import average, tail
 
+from . import loop
 from .parameters import ModelError, Parameters
 from .spice import Run, header_lines, run_all
 
@@ -30,6 +33,16 @@ AC_SWEEP = "dec 50 100 100meg"
 # FLOOR RUN
 FLOOR_WINDOW = (3e-6, 4e-6)
 
+# LAG RUNS
+LAG_FREQUENCIES = {"500k": 0.5e6, "1m": 1e6}
+LAG_PEAK = 20e-6
+LAG_DIVISOR = 7.07e-6
+LAG_PERIODS = 3             # the last one is measured
+LAG_STEP = 2e-9
+LAG_START = (50e-9, 1.0)    # tau_q and k
+LAG_BOUNDS = ((5e-9, 1e-6), (0.05, 20.0))
+LAG_MISS = 0.01             # largest miss of a measured excess that the fit may leave
+
 SUPPLIES = [
     "VDD VDD 0 {vdd}",
     "VREF REFS 0 {vdd}",
@@ -43,11 +56,9 @@ def _number(value):
 
 # DECKS
 
-def squarer_deck(header, netlist, divisor):
-    step = RATIO_STEP * divisor
-    stop = RATIO_LIMIT * divisor
-    lines = [
-        f"* sqdiv DC transfer at Id = {_number(divisor)}",
+def _squarer_circuit(header, netlist, divisor, title, source):
+    return [
+        title,
         *header_lines(header, netlist, SQDIV),
         "",
         *SUPPLIES,
@@ -60,7 +71,7 @@ def squarer_deck(header, netlist, divisor):
         "XFLD FLR FLR 0 0 sg13_lv_nmos w=7u l=4u ng=7",
         "XIDD IDL IDL 0 0 sg13_lv_nmos w=7u l=4u ng=7",
         "",
-        "ISIG INN INP 0",
+        f"ISIG INN INP {source}",
         "RSRC INN INP 100k",
         "VOUTM OUTL OUT 0",
         "VIOUT IOUT IOD 0",
@@ -70,6 +81,14 @@ def squarer_deck(header, netlist, divisor):
         "XSQ VDD 0 INP INN ID OUT VNB VNC VPB VPC ENA ENB sqdiv",
         "XLPF VDD 0 OUTL IDL IOUT FILT VNB VNC VPB VPC ENA ENB lpf",
         "",
+    ]
+
+
+def squarer_deck(header, netlist, divisor):
+    step = RATIO_STEP * divisor
+    stop = RATIO_LIMIT * divisor
+    lines = [
+        *_squarer_circuit(header, netlist, divisor, f"* sqdiv DC transfer at Id = {_number(divisor)}", "0"),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -82,6 +101,26 @@ def squarer_deck(header, netlist, divisor):
         f"dc ISIG 0 {_number(-stop)} {_number(-step)}",
         f"let iout = {SCALE}*i(voutm)",
         "wrdata negative.dat iout",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def lag_deck(header, netlist, frequency):
+    title = f"* sqdiv output under a {_number(LAG_PEAK)} A sine at {_number(frequency)} Hz, Id held"
+    source = f"SIN(0 {_number(LAG_PEAK)} {_number(frequency)} 0 0 0)"
+    lines = [
+        *_squarer_circuit(header, netlist, LAG_DIVISOR, title, source),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save i(voutm)",
+        f"tran {_number(LAG_STEP)} {_number(LAG_PERIODS / frequency)} 0 {_number(LAG_STEP)}",
+        f"let iout = {SCALE}*i(voutm)",
+        "wrdata wave.dat iout",
         ".endc",
         ".end",
         "",
@@ -265,6 +304,60 @@ def fit_floor(folder):
     return floor
 
 
+def lag_sine(phase):
+    return LAG_PEAK * np.sin(2 * np.pi * phase)
+
+
+def measured_excess(folder, parameters, frequency):
+    """Mean of F = 16 I(OUT) over the last period of a lag run, against the DC transfer's mean, less one."""
+    path = Path(folder) / "wave.dat"
+    columns = _columns(path, ["time", "iout"])
+    time = _rising(columns["time"], "time", path)
+    stop = LAG_PERIODS / frequency
+    if time[-1] < stop * (1 - 1e-6):
+        raise ModelError(f"{path}: the run ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    mean = average(*tail(time, columns["iout"], stop - 1 / frequency))
+    phase = np.arange(loop.STEPS) / loop.STEPS
+    return mean / float(np.mean(loop.squarer(parameters, lag_sine(phase), LAG_DIVISOR))) - 1
+
+
+def lag_excess(parameters, frequency):
+    """Excess of the model's squarer mean over its DC transfer's under the lag runs' sine."""
+    _, output, transfer = loop.squarer_response(parameters, lag_sine, frequency, LAG_DIVISOR)
+    return float(np.mean(output[:-1]) / np.mean(transfer[:-1]) - 1)
+
+
+def fit_lag(folder, parameters):
+    """tau_q and k of the lag term, so that the model's squarer meets the measured excess at every frequency.
+
+    Returns parameters with the lag filled in.
+    """
+    folder = Path(folder)
+    excess = [measured_excess(folder / f"lag_{label}", parameters, frequency)
+              for label, frequency in LAG_FREQUENCIES.items()]
+    if min(excess) <= 0:
+        found = ", ".join(f"{100 * value:+.2f}" for value in excess)
+        raise ModelError(f"{folder}: the squarer's mean is not above its DC transfer's ({found}%), "
+                         "and the lag term can only raise it")
+    table = loop.tables(parameters)
+
+    def misses(values):
+        trial = dataclasses.replace(table, lag_time=np.exp(values[0]), lag_span=np.exp(values[1]),
+                                    lag_top=max(LAG_FREQUENCIES.values()))
+        return [lag_excess(trial, frequency) - measured for frequency, measured in zip(LAG_FREQUENCIES.values(), excess)]
+
+    bounds = np.log(np.array(LAG_BOUNDS).T)
+    result = least_squares(misses, np.log(LAG_START), bounds=bounds, x_scale=1.0, diff_step=1e-4)
+    if not result.success or not np.all(np.isfinite(result.x)):
+        raise ModelError(f"{folder}: the squarer lag has no fit ({result.message})")
+    if np.max(np.abs(result.fun)) > LAG_MISS:
+        found = ", ".join(f"{100 * value:+.2f}" for value in excess)
+        raise ModelError(f"{folder}: the squarer lag misses the measured excess ({found}%) by up to "
+                         f"{100 * np.max(np.abs(result.fun)):.2f} points")
+    return dataclasses.replace(parameters, lag_time=float(np.exp(result.x[0])), lag_span=float(np.exp(result.x[1])),
+                               lag_frequencies=list(LAG_FREQUENCIES.values()), lag_excess=[float(value) for value in excess])
+
+
 # CORNER
 
 def corner_name(header):
@@ -281,6 +374,8 @@ def decks(header, netlist, folder):
             for label, divisor in DIVISORS.items()}
     runs["lpf"] = Run(folder / "lpf", "lpf", filter_deck(header, netlist))
     runs["floor"] = Run(folder / "floor", "floor", floor_deck(header, netlist))
+    for label, frequency in LAG_FREQUENCIES.items():
+        runs[f"lag_{label}"] = Run(folder / f"lag_{label}", "lag", lag_deck(header, netlist, frequency))
     return runs
 
 
@@ -306,7 +401,7 @@ def fit_folder(corner, folder):
         scales.append(scale)
         offsets.append(offset)
     gain_currents, output_gain, divisor_gain, constants = fit_filter(folder / "lpf")
-    return Parameters(
+    static = Parameters(
         corner=corner,
         divisors=list(DIVISORS.values()),
         ratios=ratio_grid().tolist(),
@@ -320,3 +415,4 @@ def fit_folder(corner, folder):
         divisor_gain=divisor_gain.tolist(),
         floor=fit_floor(folder / "floor"),
     )
+    return fit_lag(folder, static)

@@ -7,11 +7,12 @@ from scipy.optimize import brentq
 from .parameters import ModelError, RangeWarning
 
 STEPS = 1000                # RK4 steps a period
-TOLERANCE = 1e-7            # relative, on the filter current after one period
+TOLERANCE = 1e-7            # on every state after one period, relative to the filter current
 ITERATIONS = 30
 EDGE_SPAN = 10              # grid steps over which the transfer's end slope is taken
 FORMS = ("transfer", "law")
 MINIMUM_DIVISOR = 1e-15     # stands in for Id = 0 when a fit has no floor
+LAG_LIMIT = 3.0             # shortfall in spans K past which the squarer's rise goes on linearly
 
 
 @dataclasses.dataclass
@@ -31,6 +32,9 @@ class Tables:
     output_gain: np.ndarray
     divisor_gain: np.ndarray
     floor: float
+    lag_time: float             # None without a lag term
+    lag_span: float
+    lag_top: float              # highest frequency of the lag runs
 
 
 def tables(parameters):
@@ -61,6 +65,9 @@ def tables(parameters):
         output_gain=np.array(parameters.output_gain),
         divisor_gain=np.array(parameters.divisor_gain),
         floor=float(parameters.floor),
+        lag_time=parameters.lag_time,
+        lag_span=parameters.lag_span,
+        lag_top=max(parameters.lag_frequencies) if parameters.lag_frequencies else None,
     )
     return made
 
@@ -143,17 +150,60 @@ def time_constant(parameters, filter_current):
     return np.exp(np.interp(current, table.log_filter_currents, table.log_time_constants))
 
 
-def slope(parameters, iin, filter_current, form="transfer"):
-    """Loop equation, dIf/dt = (F(Iin, Id(If)) - If) / tau(If), in A/s.
+def lag(parameters, target, squarer_output, divisor):
+    """Squarer output rate, dF/dt = K/tau_q * (exp((F_dc - F)/K) - 1) with K = k * Id, in A/s.
+
+    F_dc is the DC transfer (or law) at the instantaneous Iin and Id, F the output. A shortfall
+    drives F up exponentially, while an excess pulls it down at K/tau_q at most, so F stays above
+    F_dc where F_dc falls quickly and its mean rises with frequency. Past LAG_LIMIT spans of
+    shortfall the rise goes on linearly with its slope there, which bounds the RK4 steps that an
+    ideal edge needs. The sine runs of the block reach less than one span.
+    """
+    table = tables(parameters)
+    span = table.lag_span * np.maximum(divisor, MINIMUM_DIVISOR)
+    shortfall = (target - squarer_output) / span
+    rise = np.expm1(np.minimum(shortfall, LAG_LIMIT))
+    rise = rise + np.exp(LAG_LIMIT) * np.maximum(shortfall - LAG_LIMIT, 0.0)
+    return span / table.lag_time * rise
+
+
+def slope(parameters, squarer_output, filter_current):
+    """Loop equation, dIf/dt = (F - If) / tau(If), in A/s.
 
     A single filter node on C_F gives this exactly, because dIf/dt = gm_F/C_F * dV/dt.
     """
-    law = square_law if form == "law" else squarer
-    return (law(parameters, iin, divisor(parameters, filter_current)) - filter_current) / time_constant(
-        parameters, filter_current)
+    return (squarer_output - filter_current) / time_constant(parameters, filter_current)
 
 
 # INTEGRATION
+
+def _transfer(form):
+    return square_law if form == "law" else squarer
+
+
+def _loop_rates(table, form):
+    """Rates of the loop state, If alone, or If and F when the fit has a lag term."""
+    law = _transfer(form)
+
+    def rates(iin, state):
+        current = state[..., 0]
+        id_ = divisor(table, current)
+        target = law(table, iin, id_)
+        if table.lag_time is None:
+            return slope(table, target, current)[..., None]
+        output_ = state[..., 1]
+        return np.stack((slope(table, output_, current), lag(table, target, output_, id_)), axis=-1)
+
+    return rates
+
+
+def _steps(table, frequency, steps):
+    """Steps a period, more where the lag term's fastest rise would make RK4 unstable."""
+    if table.lag_time is None:
+        return steps
+    shortest = table.lag_time * np.exp(-LAG_LIMIT)
+    return max(steps, int(np.ceil(1 / (frequency * shortest))))
+
 
 def _inputs(waveform, steps, periods=1):
     """Iin at the nodes and midpoints of the RK4 steps over whole periods, one row a step.
@@ -171,16 +221,16 @@ def _inputs(waveform, steps, periods=1):
     return np.tile(np.column_stack(values), (periods, 1))
 
 
-def _integrate(parameters, inputs, start, step, form):
-    """RK4 over the rows of inputs from If = start (one value or an array of them); If at every node."""
+def _integrate(rates, inputs, start, step):
+    """RK4 over the rows of inputs from the start state (last axis the state); the state at every node."""
     state = np.array(start, float)
     path = np.empty((len(inputs) + 1,) + state.shape)
     path[0] = state
     for k, (node, middle, end) in enumerate(inputs):
-        k1 = slope(parameters, node, state, form)
-        k2 = slope(parameters, middle, state + step / 2 * k1, form)
-        k3 = slope(parameters, middle, state + step / 2 * k2, form)
-        k4 = slope(parameters, end, state + step * k3, form)
+        k1 = rates(node, state)
+        k2 = rates(middle, state + step / 2 * k1)
+        k3 = rates(middle, state + step / 2 * k2)
+        k4 = rates(end, state + step * k3)
         state = np.maximum(state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4), 0.0)
         path[k + 1] = state
     return path
@@ -188,7 +238,7 @@ def _integrate(parameters, inputs, start, step, form):
 
 def _quasi_static(parameters, inputs, form):
     """If that balances the mean of F over a period when If is held constant (the loop without ripple)."""
-    law = square_law if form == "law" else squarer
+    law = _transfer(form)
     iin = inputs[:, 0]
 
     def balance(current):
@@ -202,7 +252,36 @@ def _quasi_static(parameters, inputs, form):
     return brentq(balance, low, high, rtol=1e-10)
 
 
-def _range_notes(parameters, iin, filter_current):
+def _periodic(rates, inputs, start, step, scale):
+    """State at the start of the periodic solution, by Newton's method on the map of one period.
+
+    scale sets the probe and the tolerance of every component.
+    """
+    state = np.array(start, float)
+    size = len(state)
+    probe = 1e-4 * scale
+    for _ in range(ITERATIONS):
+        starts = np.vstack((state, state + probe * np.eye(size)))
+        after = _integrate(rates, inputs, starts, step)[-1]
+        residue = after[0] - state
+        jacobian = (after[1:] - after[0]).T / probe
+        if np.max(np.abs(np.linalg.eigvals(jacobian))) >= 1:
+            raise ModelError("the period map does not contract, so the loop has no stable periodic solution")
+        change = np.linalg.solve(jacobian - np.eye(size), -residue)
+        state = np.maximum(state + change, state / 2)
+        if np.all(np.abs(change) <= TOLERANCE * scale):
+            return state
+    raise ModelError(f"the periodic solution did not converge in {ITERATIONS} periods")
+
+
+def _start(table, iin, current, form):
+    """Loop state at If = current, with the squarer's output at its DC value for Iin when there is a lag term."""
+    if table.lag_time is None:
+        return np.array([current])
+    return np.array([current, float(_transfer(form)(table, iin, divisor(table, current)))])
+
+
+def _range_notes(parameters, iin, filter_current, frequency):
     """Where a run left the ranges of the fit, so that the model held the nearest fit there.
 
     iin and filter_current are taken at the same nodes.
@@ -223,6 +302,9 @@ def _range_notes(parameters, iin, filter_current):
     if current.min() < low * (1 - 1e-9) or current.max() > high * (1 + 1e-9):
         notes.append(f"If from {current.min() * 1e6:.4g} to {current.max() * 1e6:.4g} uA leaves the lpf runs' "
                      f"{low * 1e6:.4g} to {high * 1e6:.4g} uA, so the nearest time constant is held")
+    if table.lag_time is not None and frequency > table.lag_top * (1 + 1e-9):
+        notes.append(f"{frequency / 1e6:.4g} MHz is above the squarer lag's runs (up to {table.lag_top / 1e6:.4g} MHz), "
+                     "so its fitted lag is carried past them")
     return notes
 
 
@@ -237,35 +319,29 @@ class Steady:
 
 
 def steady(parameters, waveform, frequency, form="transfer", steps=STEPS):
-    """The periodic solution: If(0) such that one period brings If back to If(0), by Newton's method."""
+    """The periodic solution, from the loop state that one period brings back to itself (Newton's method)."""
     if form not in FORMS:
         raise ModelError(f"form must be one of {', '.join(FORMS)}")
     if not frequency > 0:
         raise ModelError("the frequency must be positive")
     table = tables(parameters)
+    steps = _steps(table, frequency, steps)
     inputs = _inputs(waveform, steps)
     step = 1 / (frequency * steps)
+    rates = _loop_rates(table, form)
 
     current = _quasi_static(table, inputs, form)
+    start = _start(table, inputs[0, 0], current, form)
     if current > 0:
-        for _ in range(ITERATIONS):
-            probe = current * (1 + 1e-4)
-            after = _integrate(table, inputs, [current, probe], step, form)[-1]
-            residue = after[0] - current
-            derivative = (after[1] - probe - residue) / (probe - current)
-            if derivative >= 0:
-                raise ModelError("the period map does not contract, so the loop has no stable periodic solution")
-            change = -residue / derivative
-            current = max(current + change, current / 2)
-            if abs(change) <= TOLERANCE * current:
-                break
-        else:
-            raise ModelError(f"the periodic solution did not converge in {ITERATIONS} periods")
+        # one period at the quasi-static If settles the squarer's output first
+        if table.lag_time is not None:
+            start[1] = _integrate(rates, inputs, start, step)[-1, 1]
+        start = _periodic(rates, inputs, start, step, current)
 
-    path = _integrate(table, inputs, current, step, form)
-    iout = output(table, path)
+    path = _integrate(rates, inputs, start, step)
+    iout = output(table, path[:, 0])
     return Steady(mean=float(np.mean(iout[:-1])), time=np.arange(steps + 1) * step, iout=iout,
-                  notes=_range_notes(table, inputs[:, 0], path[:-1]))
+                  notes=_range_notes(table, inputs[:, 0], path[:-1, 0], frequency))
 
 
 def mean_output(parameters, waveform, frequency, form="transfer"):
@@ -277,6 +353,31 @@ def mean_output(parameters, waveform, frequency, form="transfer"):
     for note in result.notes:
         warnings.warn(note, RangeWarning, stacklevel=2)
     return result.mean
+
+
+def squarer_response(parameters, waveform, frequency, divisor_current, steps=STEPS):
+    """One settled period of the squarer alone with Id held, as in the lag runs of the block.
+
+    Returns (time, output, transfer): time in s from the period's start, the lagging output F and
+    the DC transfer F_dc at the same nodes, both in A.
+    """
+    table = tables(parameters)
+    if table.lag_time is None:
+        raise ModelError("the fit has no squarer lag")
+    if not frequency > 0 or not divisor_current > 0:
+        raise ModelError("the frequency and the divisor must be positive")
+    steps = _steps(table, frequency, steps)
+    step = 1 / (frequency * steps)
+    targets = squarer(table, _inputs(waveform, steps), divisor_current)
+
+    def rates(target, state):
+        return lag(table, target, state, divisor_current)
+
+    scale = max(float(np.mean(targets)), MINIMUM_DIVISOR)
+    start = _integrate(rates, targets, [targets[0, 0]], step)[-1]
+    path = _integrate(rates, targets, _periodic(rates, targets, start, step, scale), step)
+    transfer = np.append(targets[:, 0], targets[0, 0])
+    return np.arange(steps + 1) * step, path[:, 0], transfer
 
 
 def filter_current_for(parameters, iout):
@@ -291,19 +392,21 @@ def filter_current_for(parameters, iout):
 def wake(parameters, waveform, frequency, start_output, stop, form="transfer", steps=STEPS):
     """Iout against time from Iout = start_output at t = 0, with the input at phase 0, until stop (s).
 
-    Returns (time, iout) in s and A. A RangeWarning is issued for every range of the fit that the
-    run leaves.
+    The squarer's output starts at its DC value. Returns (time, iout) in s and A. A RangeWarning is
+    issued for every range of the fit that the run leaves.
     """
     if not frequency > 0 or not stop > 0:
         raise ModelError("the frequency and the stop time must be positive")
     if not start_output >= 0:
         raise ModelError("the start output must not be negative")
     table = tables(parameters)
+    steps = _steps(table, frequency, steps)
     periods = int(np.ceil(stop * frequency * (1 - 1e-9)))
     step = 1 / (frequency * steps)
     inputs = _inputs(waveform, steps, periods)
     count = int(np.ceil(stop / step * (1 - 1e-9)))
-    path = _integrate(table, inputs[:count], filter_current_for(table, start_output), step, form)
-    for note in _range_notes(table, inputs[:count, 0], path[:-1]):
+    start = _start(table, inputs[0, 0], filter_current_for(table, start_output), form)
+    path = _integrate(_loop_rates(table, form), inputs[:count], start, step)
+    for note in _range_notes(table, inputs[:count, 0], path[:-1, 0], frequency):
         warnings.warn(note, RangeWarning, stacklevel=2)
-    return np.arange(count + 1) * step, output(table, path)
+    return np.arange(count + 1) * step, output(table, path[:, 0])

@@ -41,6 +41,12 @@ class Parameters:
     preset_output: float = None  # IOUT as the preset switch opens, from the top run
     preset_delay: float = None   # from EN at VDD/2 to that moment
 
+    # squarer lag, absent in a fit without sine runs of the block
+    lag_time: float = None      # tau_q of dF/dt = K/tau_q (exp((F_dc - F)/K) - 1)
+    lag_span: float = None      # K/Id
+    lag_frequencies: list = None  # sine frequencies of the runs
+    lag_excess: list = None     # measured mean of F over the DC transfer's, less one
+
     def __post_init__(self):
         self.check()
 
@@ -62,6 +68,13 @@ class Parameters:
                    *self.offset, *self.filter_currents, *self.time_constants, *self.gain_currents, *self.output_gain,
                    *self.divisor_gain, self.floor]
         numbers += [value for value in (self.preset_output, self.preset_delay) if value is not None]
+        lag = (self.lag_time, self.lag_span, self.lag_frequencies, self.lag_excess)
+        if any(value is None for value in lag) and any(value is not None for value in lag):
+            raise ModelError("the squarer lag needs its time, span, frequencies and excess together")
+        if self.lag_time is not None:
+            if not len(self.lag_frequencies) == len(self.lag_excess) >= 1:
+                raise ModelError("the squarer lag needs one excess for each of its frequencies")
+            numbers += [self.lag_time, self.lag_span, *self.lag_frequencies, *self.lag_excess]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
             raise ModelError("a parameter is not a finite number")
         for name in ("divisors", "ratios", "filter_currents", "gain_currents"):
@@ -72,6 +85,8 @@ class Parameters:
             raise ModelError("divisors, filter currents and time constants must be positive")
         if min(self.output_gain) <= 0 or min(self.divisor_gain) <= 0 or self.floor < 0:
             raise ModelError("the lpf gains must be positive and the floor not negative")
+        if self.lag_time is not None and not (self.lag_time > 0 and self.lag_span > 0 and min(self.lag_frequencies) > 0):
+            raise ModelError("the squarer lag's time, span and frequencies must be positive")
 
     def save(self, path):
         Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")

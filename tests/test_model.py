@@ -1,3 +1,4 @@
+import dataclasses
 import warnings
 
 import numpy as np
@@ -10,6 +11,8 @@ PEAK = 20e-6
 FREQUENCY = 1e6
 TAU = 5e-6
 DIVISORS = [1e-6, 2e-6, 5e-6, 7.07e-6, 10e-6, 14.14e-6]
+LAG_TIME = 40e-9
+LAG_SPAN = 1.0
 
 
 # SYNTHETIC PARAMETERS
@@ -33,6 +36,12 @@ def ideal(offset=0.0, floor=0.0, tau=TAU):
         divisor_gain=[1.0] * len(gain_currents),
         floor=floor,
     )
+
+
+def lagging(lag_time=LAG_TIME, lag_span=LAG_SPAN, **given):
+    """The ideal circuit with a squarer lag."""
+    return dataclasses.replace(ideal(**given), lag_time=lag_time, lag_span=lag_span,
+                               lag_frequencies=list(fit.LAG_FREQUENCIES.values()), lag_excess=[0.0, 0.0])
 
 
 def sine(phase):
@@ -123,6 +132,67 @@ def test_nothing_is_flagged_inside_the_fit():
         loop.mean_output(ideal(), sine, FREQUENCY)
 
 
+# SQUARER LAG
+
+def test_lag_is_linear_for_a_small_error():
+    divisor = 5e-6
+    error = 1e-3 * LAG_SPAN * divisor
+    rate = loop.lag(lagging(), 3e-6 + error, 3e-6, divisor)
+    assert rate == pytest.approx(error / LAG_TIME, rel=1e-3)
+    assert loop.lag(lagging(), 3e-6, 3e-6, divisor) == 0
+
+
+def test_lag_falls_at_a_bounded_rate_and_rises_without_one():
+    divisor = 5e-6
+    span = LAG_SPAN * divisor
+    assert loop.lag(lagging(), 0.0, 100 * span, divisor) == pytest.approx(-span / LAG_TIME, rel=1e-9)
+    limit = loop.LAG_LIMIT * span
+    edge = loop.lag(lagging(), limit, 0.0, divisor)
+    beyond = loop.lag(lagging(), limit + span, 0.0, divisor)
+    assert beyond == pytest.approx(edge + np.exp(loop.LAG_LIMIT) * span / LAG_TIME, rel=1e-9)
+    assert np.isfinite(loop.lag(lagging(), 1.0, 0.0, divisor))
+
+
+def block_excess(parameters, frequency):
+    _, output, transfer = loop.squarer_response(parameters, sine, frequency, 7.07e-6)
+    return np.mean(output[:-1]) / np.mean(transfer[:-1]) - 1
+
+
+def test_lag_raises_the_mean_more_at_a_higher_frequency():
+    parameters = lagging()
+    low, high = block_excess(parameters, 0.5e6), block_excess(parameters, 1e6)
+    assert 0 < low < high
+    assert block_excess(lagging(lag_time=4e-9), 1e6) < 0.1 * high
+
+
+def test_lag_lifts_the_loop_output():
+    static = loop.mean_output(ideal(), sine, FREQUENCY)
+    assert loop.mean_output(lagging(), sine, FREQUENCY) > static * 1.01
+
+
+@pytest.mark.parametrize("duty, frequency", [(0.5, 1e6), (0.9, 1e6), (0.5, 100e3)])
+def test_lag_stays_finite_for_ideal_edges(duty, frequency):
+    static = loop.mean_output(ideal(), square(15e-6, duty), frequency)
+    assert static < loop.mean_output(lagging(), square(15e-6, duty), frequency) < 1.2 * static
+
+
+def test_lag_needs_no_more_steps():
+    fine = loop.steady(lagging(), square(15e-6, 0.7), FREQUENCY, steps=4000).mean
+    assert loop.steady(lagging(), square(15e-6, 0.7), FREQUENCY).mean == pytest.approx(fine, rel=1e-5)
+
+
+def test_wake_with_lag_settles_to_the_steady_output():
+    parameters = lagging()
+    time, iout = loop.wake(parameters, sine, FREQUENCY, 6e-6, 40e-6)
+    assert np.all(np.isfinite(iout))
+    assert np.mean(iout[-1000:]) == pytest.approx(loop.mean_output(parameters, sine, FREQUENCY), rel=2e-3)
+
+
+def test_frequency_above_the_lag_runs_is_flagged():
+    with pytest.warns(RangeWarning, match="above the squarer lag"):
+        loop.mean_output(lagging(), sine, 2e6)
+
+
 # PARAMETERS
 
 def test_parameters_round_trip(tmp_path):
@@ -149,6 +219,12 @@ def test_inconsistent_parameters_fail():
         Parameters(**{**parameters.__dict__, "time_constants": [TAU]})
 
 
+@pytest.mark.parametrize("change", [{"lag_span": None}, {"lag_excess": [0.0]}, {"lag_time": -1e-9}])
+def test_incomplete_lag_fails(change):
+    with pytest.raises(ModelError):
+        Parameters(**{**lagging().__dict__, **change})
+
+
 # FITS
 
 def fake_runs(folder):
@@ -171,6 +247,12 @@ def fake_runs(folder):
         write(folder / "lpf" / f"ac_{label}.dat", ["frequency", "gain"], [frequency, gain])
     time = np.linspace(0, 4e-6, 401)
     write(folder / "floor" / "floor.dat", ["time", "floor"], [time, np.full(time.shape, 40e-9)])
+    for label, frequency in fit.LAG_FREQUENCIES.items():
+        time, output, _ = loop.squarer_response(lagging(), sine, frequency, fit.LAG_DIVISOR)
+        periods = np.arange(fit.LAG_PERIODS)[:, None] / frequency
+        time = np.concatenate((periods + time[:-1]).tolist() + [[fit.LAG_PERIODS / frequency]])
+        output = np.append(np.tile(output[:-1], fit.LAG_PERIODS), output[-1])
+        write(folder / f"lag_{label}" / "wave.dat", ["time", "iout"], [time, output])
 
 
 def test_fit_of_an_ideal_circuit(tmp_path):
@@ -180,8 +262,11 @@ def test_fit_of_an_ideal_circuit(tmp_path):
     assert max(map(abs, parameters.offset)) < 1e-15
     assert parameters.time_constants == pytest.approx([TAU] * len(fit.FILTER_CURRENTS), rel=2e-3)
     assert parameters.floor == pytest.approx(40e-9)
-    rms = PEAK / np.sqrt(2)
-    assert loop.mean_output(parameters, sine, FREQUENCY) == pytest.approx((np.hypot(40e-9, rms) - 40e-9) / 2, rel=1e-3)
+    assert parameters.lag_time == pytest.approx(LAG_TIME, rel=1e-2)
+    assert parameters.lag_span == pytest.approx(LAG_SPAN, rel=1e-2)
+    assert min(parameters.lag_excess) > 0
+    expected = loop.mean_output(lagging(floor=40e-9), sine, FREQUENCY)
+    assert loop.mean_output(parameters, sine, FREQUENCY) == pytest.approx(expected, rel=1e-3)
 
 
 @pytest.mark.parametrize("damage", ["empty", "missing", "garbled", "truncated", "short sweep"])
@@ -202,12 +287,42 @@ def test_fit_of_broken_output_fails(tmp_path, damage):
         fit.fit_folder("broken", tmp_path)
 
 
-@pytest.mark.parametrize("path", ["lpf/ac_7u.dat", "lpf/gains.dat", "floor/floor.dat"])
+@pytest.mark.parametrize("path", ["lpf/ac_7u.dat", "lpf/gains.dat", "floor/floor.dat", "lag_1m/wave.dat"])
 def test_fit_of_empty_block_output_fails(tmp_path, path):
     fake_runs(tmp_path)
     (tmp_path / path).write_text("")
     with pytest.raises(ModelError):
         fit.fit_folder("broken", tmp_path)
+
+
+def test_fit_of_a_short_lag_run_fails(tmp_path):
+    fake_runs(tmp_path)
+    path = tmp_path / "lag_500k" / "wave.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(ModelError, match="before"):
+        fit.fit_folder("short", tmp_path)
+
+
+def scale_lag_run(folder, label, factor):
+    path = folder / f"lag_{label}" / "wave.dat"
+    columns = np.loadtxt(path, skiprows=1)
+    columns[:, 1] *= factor
+    path.write_text(" time iout\n" + "\n".join(f"{t: .10e} {value: .10e}" for t, value in columns) + "\n")
+
+
+def test_fit_of_a_mean_below_the_transfer_fails(tmp_path):
+    fake_runs(tmp_path)
+    scale_lag_run(tmp_path, "1m", 0.8)
+    with pytest.raises(ModelError, match="not above"):
+        fit.fit_folder("low", tmp_path)
+
+
+def test_fit_of_an_excess_that_falls_with_frequency_fails(tmp_path):
+    fake_runs(tmp_path)
+    scale_lag_run(tmp_path, "500k", 1.1)
+    with pytest.raises(ModelError, match="misses the measured excess"):
+        fit.fit_folder("falling", tmp_path)
 
 
 @pytest.mark.parametrize("line", ["R2 a", ".include /nonexistent/cells.spice", "X1 a 0 nosuch"])
