@@ -249,8 +249,8 @@ def fake_runs(folder):
     write(folder / "floor" / "floor.dat", ["time", "floor"], [time, np.full(time.shape, 40e-9)])
     for label, frequency in fit.LAG_FREQUENCIES.items():
         time, output, _ = loop.squarer_response(lagging(), sine, frequency, fit.LAG_DIVISOR)
-        periods = np.arange(fit.LAG_PERIODS)[:, None] / frequency
-        time = np.concatenate((periods + time[:-1]).tolist() + [[fit.LAG_PERIODS / frequency]])
+        starts = np.arange(fit.LAG_PERIODS)[:, None] / frequency
+        time = np.append((starts + time[:-1]).ravel(), fit.LAG_PERIODS / frequency)
         output = np.append(np.tile(output[:-1], fit.LAG_PERIODS), output[-1])
         write(folder / f"lag_{label}" / "wave.dat", ["time", "iout"], [time, output])
 

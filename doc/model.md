@@ -1,23 +1,25 @@
 # Loop model
 
-The model integrates the converter's loop in the filter current If, counted at output scale (16 times the current at OUT):
+The model integrates the converter's loop in the filter current If, counted at output scale (16 times the current at OUT), and in the squarer's output F on the same scale:
 
-    tau(If) * dIf/dt = F(Iin(t), Id) - If,    Id = g_d(If) * If + Ifloor,    Iout = g_o(If) * If
+    tau(If) * dIf/dt = F - If,    Id = g_d(If) * If + Ifloor,    Iout = g_o(If) * If
+    dF/dt = K/tau_q * (exp((F_dc(Iin(t), Id) - F)/K) - 1),    K = k * Id
 
-F is the squarer's measured DC transfer, tau the lpf's time constant, g_o and g_d the DC gains of the output mirror and of the divisor copy, and Ifloor the floor current from the bias block. A single filter node on C_F gives this equation exactly, because dIf/dt = gm_F/C_F * dV(FILT)/dt and tau = C_F/gm_F. With an ideal squarer (F = Iin²/(4 Id)) and a constant tau it reduces to the loop equation of the architecture (section Verification), tau/2 * d(Iout²)/dt = ⟨Iin²⟩/4 - Iout * (Iout + Ifloor).
+F_dc is the squarer's measured DC transfer, tau the lpf's time constant, g_o and g_d the DC gains of the output mirror and of the divisor copy, and Ifloor the floor current from the bias block. The second equation is the squarer's lag, with its time tau_q and its span K. A single filter node on C_F gives the first equation exactly, because dIf/dt = gm_F/C_F * dV(FILT)/dt and tau = C_F/gm_F. With an ideal squarer that follows its input (F = Iin²/(4 Id)) and a constant tau it reduces to the loop equation of the architecture (section Verification), tau/2 * d(Iout²)/dt = ⟨Iin²⟩/4 - Iout * (Iout + Ifloor).
 
 The code is the `model` package. Each term is one function of `model.loop`, with its equation and units in its docstring:
 
 | Function | Term | Unit |
 |---|---|---|
-| `squarer` | F(Iin, Id), measured transfer | A |
-| `square_law` | F = s(Id) * Iin²/(4 Id) + o(Id), the fitted law | A |
+| `squarer` | F_dc(Iin, Id), measured transfer | A |
+| `square_law` | F_dc = s(Id) * Iin²/(4 Id) + o(Id), the fitted law | A |
+| `lag` | dF/dt = K/tau_q * (exp((F_dc - F)/K) - 1), K = k * Id | A/s |
 | `divisor` | Id = g_d(If) * If + Ifloor | A |
 | `output` | Iout = g_o(If) * If | A |
 | `time_constant` | tau(If) | s |
 | `slope` | dIf/dt | A/s |
 
-The transfer form is the one used for every figure. The law form is printed beside it for comparison (`law_iout_ua`), and for the 1 MHz sine the two agree within 0.11% at every corner.
+The transfer form is the one used for every figure. The law form is printed beside it for comparison (`law_iout_ua`), and for the 1 MHz sine the two agree within 0.07% at every corner. Both forms go through the lag term.
 
 ## Fitted parameters
 
@@ -25,20 +27,25 @@ Nothing is typed in. `model.fit.fit_corner(header, netlist, folder)` runs the bl
 
 | Run | Circuit | Gives |
 |---|---|---|
-| `sqdiv_1u` to `sqdiv_14u` | sqdiv as in the `sd_dc` bench (Id from the bench, floor and lpf divisor copy into dummy diodes, OUT into the lpf), Id = 1, 2, 5, 7.07, 10 and 14.14 uA, Iin swept from 0 to +6 Id and from 0 to -6 Id in steps of 0.05 Id | F on the grid Iin/Id = -6 to 6, and s, o by least squares over 1 <= \|Iin\|/Id <= 3 |
+| `sqdiv_1u` to `sqdiv_14u` | sqdiv as in the `sd_dc` bench (Id from the bench, floor and lpf divisor copy into dummy diodes, OUT into the lpf), Id = 1, 2, 5, 7.07, 10 and 14.14 uA, Iin swept from 0 to +6 Id and from 0 to -6 Id in steps of 0.05 Id | F_dc on the grid Iin/Id = -6 to 6, and s, o by least squares over 1 <= \|Iin\|/Id <= 3 |
 | `lpf` | lpf as in the `lpf` bench, OUT current swept 0.02 to 1.3 uA at DC, then AC at If = 0.7 to 20 uA (11 points) | g_o(If), g_d(If), and tau = 1/(2 pi f_3dB) of IOUT |
 | `floor` | bias and wake as in the `floor` bench, EN high | Ifloor, the mean from 3 to 4 us |
+| `lag_500k`, `lag_1m` | sqdiv as in the sqdiv runs, Id = 7.07 uA, a sine of 20 uA peak at 500 kHz and at 1 MHz, three periods in steps of 2 ns | the excess of the mean of F over the last period above the mean of F_dc, and from the two excesses tau_q and k |
 | `top` | the whole legrms as in the `wake` bench (1 MHz sine of 20 uA peak, EN at 5 us, 50 us, 2 ns step) | the preset delay from EN and the IOUT at which the preset switch opens (PB high), and the transistor figures |
 
-Between the sqdiv runs F/Id is interpolated linearly in log(Id), and tau log-log between the lpf runs.
+Between the sqdiv runs F_dc/Id is interpolated linearly in log(Id), and tau log-log between the lpf runs.
+
+tau_q and k are solved by least squares so that the model's squarer, run alone with Id held as in the lag runs (`model.loop.squarer_response`), gives both measured excesses. Two parameters meet two excesses, and at every corner the fit meets them to 1e-5 points. The fit fails if a measured excess is not positive, because the term can only raise the mean, or if it misses one by more than 1 point. The first period of a lag run is left out because it starts from the DC operating point. In scratch runs at tt the second and third periods agreed to 0.01%, and steps of 0.5 ns gave the same mean at 1 MHz as steps of 2 ns.
 
 ## Ranges and clipping
 
-- The output copy cannot sink current the wrong way, so F is never negative. A negative offset becomes a dead zone around zero input, as in the circuit.
+- The output copy cannot sink current the wrong way, so F_dc is never negative. A negative offset becomes a dead zone around zero input, as in the circuit.
 - Past |Iin| = 6 Id one loop device is cut off and the cell is linear (the architecture, section Design decisions, decision 10). The model continues the transfer beyond the sweep with its slope over the last half Id. Note that at 14.14 uA the measured transfer already bends below the square law from about 4.5 Id, and the model follows it there.
 - Outside 1 to 14.14 uA of Id the transfer of the nearest run is held, and outside 0.7 to 20 uA of If the nearest time constant.
+- The lag is fitted at 500 kHz and 1 MHz with Id = 7.07 uA. K follows Id, and tau_q is held at other divisors. Above 1 MHz the fitted lag is carried on, although the cell does something else there (section Squarer lag).
+- Past a shortfall of three spans (F_dc - F > 3 K) the rise of F goes on linearly with its slope there, which bounds the number of steps that an ideal edge needs. The sine runs reach at most 0.8 spans. The square waves of the bench reach 1.4 to 2.3 spans at tt and more at ff_cold, where K is smallest, and moving the limit from 2 to 5 spans moves their errors at ff_cold by 0.12 point at most (scratch script on the bench's parameters).
 
-Where a run leaves any of these ranges, `mean_output` and `wake` issue a `model.RangeWarning` that names the range, and `model.loop.steady` lists the same notes in its result.
+Where a run leaves any of these ranges, `mean_output` and `wake` issue a `model.RangeWarning` that names the range, and `model.loop.steady` lists the same notes in its result. For the lag this is a fundamental frequency above the highest lag run.
 
 ## Interface
 
@@ -47,63 +54,86 @@ Where a run leaves any of these ranges, `mean_output` and `wake` issue a `model.
 | `model.Parameters.load(path)`, `.save(path)` | one corner's fit, JSON |
 | `model.fit.fit_corner(header, netlist, folder)` | `Parameters`, or `model.ModelError` on any ngspice failure or failed fit |
 | `model.loop.mean_output(parameters, waveform, frequency)` | steady-state mean Iout in A, `waveform(phase)` giving Iin in A for phase in [0, 1) |
-| `model.loop.wake(parameters, waveform, frequency, start_output, stop)` | (time, iout) from Iout = start_output at t = 0, input at phase 0 |
+| `model.loop.wake(parameters, waveform, frequency, start_output, stop)` | (time, iout) from Iout = start_output at t = 0, input at phase 0, F at F_dc |
 | `model.loop.steady(parameters, waveform, frequency)` | one settled period with its mean and range notes |
+| `model.loop.squarer_response(parameters, waveform, frequency, divisor)` | one settled period of the squarer alone with Id held, (time, F, F_dc) |
 
-The periodic solution is found by Newton's method on the map of one period, integrated by RK4 with 1000 steps a period. The quasi-static balance (If held over the period) gives the start. Going to 4000 steps moves the 1 MHz results by less than 1 ppm. A mean takes about 1 s.
+A parameter file without the four lag entries gives the model without its lag, with F = F_dc.
+
+The periodic solution is found by Newton's method on the map of one period in (If, F), integrated by RK4 with 1000 steps a period, or more where the fastest rise of the lag term (tau_q e^-3) needs them. The quasi-static balance (If held over the period) gives the start, and one period at that If settles F. Going to 4000 steps moves the 1 MHz sine and the 50% and 90% square waves at tt by less than 0.1 ppm. A mean takes about 1 s.
 
 ## Bench
 
-`signoff sim signoff/legrms.toml model --corner C --samples 0` runs `python3 -m model`. The top run starts first and the block runs and the model fit inside it, so a corner takes about as long as the top run, with at most two ngspice runs at a time. The bench writes `parameters.json` in its run folder and prints the fit (`fit_*`), the square-wave errors (`square_err_50_pct` to `square_err_90_pct`, and `square_err_pct`, their largest magnitude), the model's and the transistors' output for the sine (`model_iout_ua`, `transistor_iout_ua`, their RMS errors and ripple), and `agree_pct`. It also runs `wake` from the measured preset output, in phase with the top run, and prints the settling time from EN of both (`model_settle_us`, `transistor_settle_us`). It then prints the noise estimate of `model.noise` (section Noise). Any ngspice failure, failed fit or missing figure ends the bench with a message on stderr and a non-zero exit.
+`signoff sim signoff/legrms.toml model --corner C --samples 0` runs `python3 -m model`. The top run starts first, and the block runs (one at a time) and the model fit run beside it, so a corner takes about as long as the top run. The noise decks that follow run two at a time beside the top run. The bench writes `parameters.json` in its run folder and prints the fit (`fit_*`, with `fit_lag_time_ns`, `fit_lag_span` and the measured `fit_lag_excess_500k_pct` and `fit_lag_excess_1m_pct`, and the model's own `model_lag_excess_*` beside them), the square-wave errors (`square_err_50_pct` to `square_err_90_pct`, and `square_err_pct`, their largest magnitude), the model's and the transistors' output for the sine (`model_iout_ua`, `transistor_iout_ua`, their RMS errors and ripple), and `agree_pct`. It also runs `wake` from the measured preset output, in phase with the top run, and prints the settling time from EN of both (`model_settle_us`, `transistor_settle_us`). It then prints the noise estimate of `model.noise` (section Noise). Any ngspice failure, failed fit or missing figure ends the bench with a message on stderr and a non-zero exit.
+
+In the runs of the section Results the block runs ended 133 to 186 s after the top run started, of which the two lag runs took 60 to 85 s. The noise runs ended 264 to 357 s after it and the top run 332 to 374 s after it. The margin is smallest at ff_cold, where the noise runs ended 3 s before the top run.
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/legrms.toml model --corner C --samples 0` on the circuit of commit 223f281. The model figures come from the model, fitted from schematic runs of the blocks with the core extracted. The transistor figures come from the bench's own top run, also schematic with the core extracted. The whole `make signoff` on commit 378b432, whose circuit is the same, gave the same two figures at every corner. The run time is the wall time of the `signoff sim` command, two corners at a time (ff_hot alone).
+Each corner was run once with `signoff sim signoff/legrms.toml model --corner C --samples 0 --out build/signoff/model_C` on commit 2c268d5, whose cells are those of commit a4e19da. The model figures come from the model bench, fitted from schematic runs of the blocks with the core extracted. The transistor figures come from the bench's own top run, also schematic with the core extracted. The run time is the wall time of the `signoff sim` command, two corners at a time (tt beside a run of the planted output-mirror fault at tt, which the square-wave row catches at 26.6%).
 
 | Corner | square_err_pct (max 5) | agree_pct (max 2) | Iout, model | Iout, transistors | RMS error, model | RMS error, transistors | Run time |
 |---|---|---|---|---|---|---|---|
-| tt | 0.86 | 1.48 | 7.073 uA | 7.180 uA | +0.03% | +1.53% | 2 min 30 s |
-| ss_cold | 0.55 | 1.53 | 7.049 uA | 7.158 uA | -0.31% | +1.23% | 2 min 27 s |
-| ss_hot | 0.81 | 1.73 | 7.043 uA | 7.167 uA | -0.40% | +1.35% | 2 min 35 s |
-| ff_cold | 0.40 | 1.29 | 7.042 uA | 7.134 uA | -0.41% | +0.90% | 2 min 29 s |
-| ff_hot | 0.52 | 1.32 | 7.084 uA | 7.179 uA | +0.19% | +1.52% | 2 min 49 s |
+| tt | 2.41 | 0.36 | 7.089 uA | 7.063 uA | +0.25% | -0.11% | 6 min 25 s |
+| ss_cold | 2.72 | 0.35 | 7.038 uA | 7.013 uA | -0.47% | -0.82% | 6 min 6 s |
+| ss_hot | 2.63 | 0.19 | 7.061 uA | 7.048 uA | -0.14% | -0.32% | 5 min 47 s |
+| ff_cold | 3.11 | 0.07 | 6.997 uA | 7.001 uA | -1.05% | -0.98% | 6 min 14 s |
+| ff_hot | 2.37 | 0.13 | 7.064 uA | 7.055 uA | -0.10% | -0.22% | 5 min 43 s |
 
-The largest square-wave error is at 50% duty at tt, ss_cold and ss_hot, at 60% at ff_hot and at 90% at ff_cold (-0.40%). The fit at the nominal point, same runs:
+The model now reads above the transistors at four corners and below them at ff_cold. Without the lag term the same cells gave 2.89 to 3.50% for the agreement with the model low at every corner (3.43% at tt from the same bench on commit bb8c184), and 3.52% for the square wave at tt. The square-wave error now runs from positive at 50% duty to negative at 90%, and the largest is at 50% at tt and ff_cold (+2.41% and +3.11%) and at 90% at the other corners (-2.37 to -2.72%).
+
+The model's ripple is still above the transistors' (2.31% against 1.76% at tt, 1.14% against 1.06% at ss_hot and 3.28% against 2.71% at ff_cold), and its wake-up from the measured preset settles 1.3 to 1.8 us later than the transistors' (8.17 against 6.83 us at tt).
+
+The fit at the nominal point, same runs:
 
 | Corner | tau at 7.07 uA | Ifloor | s(7.07 uA) | o(7.07 uA) | g_o | g_d | Preset output |
 |---|---|---|---|---|---|---|---|
-| tt | 5.55 us | 42.9 nA | 1.046 | 33 nA | 0.980 | 1.001 | 6.96 uA |
-| ss_cold | 5.54 us | 41.4 nA | 1.037 | 54 nA | 0.980 | 1.001 | 6.94 uA |
-| ss_hot | 6.97 us | 40.5 nA | 1.026 | 132 nA | 0.980 | 1.001 | 6.88 uA |
-| ff_cold | 4.45 us | 46.7 nA | 1.036 | 27 nA | 0.982 | 1.002 | 7.07 uA |
-| ff_hot | 5.52 us | 45.4 nA | 1.038 | 100 nA | 0.981 | 1.001 | 7.03 uA |
+| tt | 5.55 us | 42.9 nA | 1.055 | 35 nA | 0.941 | 1.001 | 6.64 uA |
+| ss_cold | 5.54 us | 41.4 nA | 1.053 | 41 nA | 0.941 | 1.001 | 6.70 uA |
+| ss_hot | 6.97 us | 40.5 nA | 1.051 | 90 nA | 0.940 | 1.001 | 6.88 uA |
+| ff_cold | 4.45 us | 46.7 nA | 1.039 | 37 nA | 0.944 | 1.002 | 6.69 uA |
+| ff_hot | 5.52 us | 45.4 nA | 1.041 | 92 nA | 0.942 | 1.001 | 6.82 uA |
 
 tau and Ifloor agree with the `lpf` and `floor` rows of the last full sign-off run (tau 4.45 to 6.97 us, Ifloor 40.5 to 46.7 nA over the corners).
 
-## Agreement
+The lag fit, same runs:
 
-The model reads 1.3 to 1.7% below the transistors at every corner. The lpf, the floor and the DC transfer are not the cause. To show this, we ran the top at tt with the blocks wired as in legrms and 0 V sources at OUT and at the divisor copy (a scratch deck, not in CI):
+| Corner | Excess at 500 kHz | Excess at 1 MHz | tau_q | k |
+|---|---|---|---|---|
+| tt | +2.83% | +9.23% | 47.1 ns | 0.781 |
+| ss_cold | +2.90% | +7.54% | 73.6 ns | 1.617 |
+| ss_hot | +4.71% | +8.55% | 128.4 ns | 2.204 |
+| ff_cold | +1.47% | +8.14% | 14.7 ns | 0.169 |
+| ff_hot | +2.69% | +8.49% | 50.7 ns | 0.911 |
 
-- With a DC input of 14.14 uA the transistors give Iout = 7.0756 uA and the model 7.0755 uA. At 20 uA they give 9.8645 and 9.8652 uA. The measured g_o and g_d of the top match the lpf run's to 0.003%.
-- With the 1 MHz sine, the mean of 16 I(OUT) is 7.323 uA, while the DC transfer applied to the same instantaneous Iin and Id gives 7.137 uA, 2.6% less. The lpf then turns the measured 16 I(OUT) into IOUT and ID exactly as the model does.
-- The sqdiv output lags its inputs. At 1 MHz the peak of 16 I(OUT) falls at 0.31 of the period instead of 0.25 and its lowest value is about 1 uA instead of 0, which is also why the transistors' ripple is below the model's (2.04% against 2.89% at tt).
-- With a 100 kHz sine the excess of the mean is 0.5% and the transistors read +0.40% against the model's -0.51%. At 300 kHz the two read +1.00% and -0.03%.
+## Squarer lag
 
-The squarer therefore rectifies part of its own lag, and the error grows with frequency, which also shows in the `wake3m` bench (+2.64% at 3 MHz at tt). The model uses the DC transfer alone and has no term for this. A relative delay of Id against Iin in the model (tried in a scratch script, 50 and 100 ns) moves the 1 MHz output by only +0.22% and +0.36%, so a delay alone does not account for it. A term for the squarer's dynamics would need its own transient runs of the block at each frequency, and that was not done. Until it exists, model results away from DC are low by about 1.5% at 1 MHz and by more at higher frequencies.
+The squarer/divider lags its inputs and rectifies part of that lag. With a DC input the top and the model agree to 0.01% (a scratch deck at tt with 0 V probes at OUT and at the divisor copy, on the cell before the resizing), so the lpf, the floor and the DC transfer are not the cause. Under the 1 MHz sine the mean of F lies above the mean of F_dc for the same instantaneous Iin and Id, by 7.5 to 9.2% in the lag runs of the resized cell. Because Iout² follows the mean of F times Id, the reading rises by somewhat less than half the excess, and the model without the term read 3.43% low at tt. The excess depends on the frequency. At tt it is 2.8% at 500 kHz and 9.2% at 1 MHz, and scratch runs of the same deck at tt gave:
+
+- At 2 MHz the mean of F is 1.0% below that of F_dc and never falls below 5.4 uA.
+- At 3 MHz the output is not periodic. Over nine periods the period means wander from 0.6 to 5.3 uA, against 7.5 uA for F_dc, and F dips to -0.65 uA. Steps of 0.5 and 1 ns gave the same. This matches the 3 MHz stretch row, which reads -2 to -22% on the resized cell (design notes, section The 3 MHz stretch row).
+
+The lag runs therefore stop at 1 MHz, and the second frequency is 500 kHz.
+
+An output whose time constant depends on the output alone cannot account for this. With dF/dt = (F_dc - F)/tau(F), the function G(F) = integral of tau(F) dF obeys dG/dt = F_dc - F, and G is periodic in the steady state, so the mean of F equals the mean of F_dc for any tau(F). A fit of tau(F) = tau_1 (Id/(F + F_0))^p to the tt runs confirmed that it leaves the mean exactly where it was. The rate must instead treat a shortfall and an excess differently. In the chosen form a shortfall drives F up exponentially, while an excess pulls it down at most at K/tau_q, so F stays up where F_dc falls quickly and the mean rises. For a small error it is a first-order lag with time constant tau_q. A log-domain error (dF/dt = -K/tau_q * ln(1 - (F_dc - F)/K)) agrees with it to second order and fitted the tt runs equally well.
+
+The waveform is followed less closely than the mean. At 1 MHz at tt the measured F peaks at 0.36 of the period and bottoms at 2.59 uA, while the model's peaks at 0.29 and bottoms at 1.67 uA. At both frequencies the measured F lags the model's by a further 78 to 80 ns, and after that shift the two differ by 0.72 uA RMS at 500 kHz and 0.88 uA at 1 MHz (scratch script on the tt runs). A delay moves no mean while Id is held, and the lag runs cannot tell whether Id is delayed as well, so the model leaves it out. The model's F also swings further (1.67 to 14.19 uA against 2.59 to 14.11 uA), which is why its ripple is above the transistors'.
+
+Away from its two frequencies the term is an extrapolation. At tt it gives an excess of 1.05% at 300 kHz and 0.12% at 100 kHz, neither of which was run on the resized cell. Above 1 MHz it gives 19.6% at 2 MHz and 24.5% at 3 MHz, where the cell gives -1.0% and no periodic output, so model results above 1 MHz read high and are flagged.
 
 ## Squarer at the ends of the divisor range
 
-The fitted scale s shows where the cell leaves its law:
+The fitted scale s shows where the cell leaves its law (same runs as the section Results):
 
 | Corner | s at Id = 1 uA | 2 uA | 5 uA | 7.07 uA | 10 uA | 14.14 uA |
 |---|---|---|---|---|---|---|
-| tt | 0.996 | 1.091 | 1.069 | 1.046 | 1.020 | 0.991 |
-| ss_cold | 1.136 | 1.111 | 1.064 | 1.037 | 0.982 | 0.893 |
-| ss_hot | 1.001 | 1.094 | 1.070 | 1.026 | 0.956 | 0.766 |
-| ff_cold | 0.803 | 1.020 | 1.054 | 1.036 | 1.012 | 0.985 |
-| ff_hot | 0.334 | 0.792 | 1.038 | 1.038 | 1.019 | 0.994 |
+| tt | 0.882 | 1.072 | 1.076 | 1.055 | 1.030 | 1.001 |
+| ss_cold | 1.136 | 1.121 | 1.075 | 1.053 | 1.008 | 0.890 |
+| ss_hot | 0.936 | 1.092 | 1.085 | 1.051 | 0.967 | 0.662 |
+| ff_cold | 0.592 | 0.963 | 1.054 | 1.039 | 1.016 | 0.988 |
+| ff_hot | 0.216 | 0.690 | 1.023 | 1.041 | 1.030 | 1.004 |
 
-At ff_hot the cell reads about a third of the square law at Id = 1 uA. This is the small-signal range problem that the design notes record for the 5 uA sine at ff_hot (section Dead state and small-signal range), seen here at the block. At the slow corners the cell compresses at 14.14 uA, where the loop currents reach about 12 Id at the ends of the sweep. Both ends matter for model sweeps of the sine amplitude from 2 to 40 uA peak (Id from 0.7 to 14 uA), which will follow these transfers and not the ideal law.
+At ff_hot the cell reads about a fifth of the square law at Id = 1 uA, and at ff_cold about 0.6. This is the small-signal range problem that the design notes record for the 5 uA sine at ff_hot (section The 5 uA sine at ff_hot), seen here at the block. At the slow corners the cell compresses at 14.14 uA, where the loop currents reach about 12 Id at the ends of the sweep. Both ends matter for model sweeps of the sine amplitude from 2 to 40 uA peak (Id from 0.7 to 14 uA), which will follow these transfers and not the ideal law. The lag was fitted at 7.07 uA only, so such sweeps also carry the lag to divisors where it was not measured.
 
 ## Noise
 
