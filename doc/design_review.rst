@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 17
      - The model uses the squarer's DC transfer, while under the 1 MHz sine the squarer's mean output is 2.6% above it (scratch deck at tt), so the model reads 1.3 to 1.7% below the transistors.
      - medium
-     - No circuit change. The cause is recorded in the design notes and in the model's note, and the agreement row is met at every corner. A dynamic squarer term would need transient block runs at each frequency and is not built.
-     - ``model`` at every corner (``agree_pct``, printed ``model_iout_ua`` and ``transistor_iout_ua``)
+     - No circuit change. The model has a lag term for the squarer, fitted at each corner from the bench's own sine runs of the block at 500 kHz and 1 MHz. On the resized cell, whose squarer lags more, the agreement went from 2.9 to 3.5% to 0.07 to 0.36%.
+     - ``model`` at every corner (``agree_pct``, printed ``model_iout_ua``, ``transistor_iout_ua`` and the lag fit ``fit_lag_*``); ``tests/test_model.py`` for the term and its fit
    * - 18
      - At the ends of the divisor range the cell leaves its law: at ff_hot it reads 0.33 of the square law at Id = 1 uA, and at ss_hot 0.77 at 14.14 uA.
      - medium

@@ -57,7 +57,7 @@ def top_deck(header, netlist):
         ".control",
         "set num_threads=1",
         "save i(viout) i(vsig) v(en) v(vdd) i(vdd) v(xdut.xwake.pb)",
-        f"tran 2n {STOP:g} 0 2n",
+        f"tran 2n {STOP:g} 0 {1 / (200 * FREQUENCY):g}",
         "let iout = i(viout)",
         "let isig = i(vsig)",
         "let en = v(en)",

@@ -251,7 +251,7 @@ In the whole `make signoff` on commit a4e19da (schematic blocks, extracted core)
 
 ### The 3 MHz stretch row
 
-The 3 MHz sine reads -2 to -22% on the resized cell (schematic run at the five corners), against -0.8 to +2.6% before, so the stretch row is missed. A faster common-mode loop (XCC at 1.2 pF) read +3.7 to -29.6% and lost about 10 deg of margin, so the common-mode crossover is not the whole cause. The gate drives cross over at 4 to 16 MHz with the 84 um2 gates, against 13 to 21 MHz at ss_cold before, which may be part of it. We have not analysed it further.
+The 3 MHz sine reads -2 to -22% on the resized cell (schematic run at the five corners), against -0.8 to +2.6% before, so the stretch row is missed. A faster common-mode loop (XCC at 1.2 pF) read +3.7 to -29.6% and lost about 10 deg of margin, so the common-mode crossover is not the whole cause. The gate drives cross over at 4 to 16 MHz with the 84 um2 gates, against 13 to 21 MHz at ss_cold before, which may be part of it. The squarer alone, with Id held at 7.07 uA and a 20 uA sine at 3 MHz, gives no periodic output: its period means wander from 0.6 to 5.3 uA against 7.5 uA from the DC transfer (scratch block run at tt, section Model, noise and records). The miss is therefore in the squarer itself. We have not found which of its loops gives up at 3 MHz.
 
 ### The 5 uA sine at ff_hot
 
@@ -262,7 +262,11 @@ This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-
 ## Model, noise and records
 
 - **The fit stopped at ff_hot.** The first model bench rejected a fitted scale outside 0.5 to 2, and at ff_hot the cell reads 0.33 of the square law at Id = 1 uA. That reading is real (the small-signal range problem of the section above, seen at the block), so the check now rejects only a fit that is not finite.
-- **The model reads 1.3 to 1.7% below the transistors at 1 MHz.** With a DC input the model and the top agree to 0.01% (a scratch deck at tt with 0 V probes at OUT and at the divisor copy), so the lpf gains, the floor and the DC transfer are right. Under the 1 MHz sine the mean of 16·I(OUT) is 2.6% above what the DC transfer gives for the same instantaneous Iin and Id. The squarer lags its inputs and rectifies part of that lag, and the excess grows with frequency (0.5% at 100 kHz, and the 3 MHz stretch row reads higher than the 1 MHz one). A delay of Id alone in a scratch model moved the output by only 0.2 to 0.4 points. The model stays quasi-static, so it meets the 2% agreement row with 0.27 points to spare at ss_hot, and its results above 1 MHz read low.
+- **The model read 1.3 to 1.7% below the transistors at 1 MHz, and 2.9 to 3.5% on the resized cell.** With a DC input the model and the top agree to 0.01% (a scratch deck at tt with 0 V probes at OUT and at the divisor copy), so the lpf gains, the floor and the DC transfer are right. Under the 1 MHz sine the mean of 16·I(OUT) was 2.6% above what the DC transfer gives for the same instantaneous Iin and Id, and 7.5 to 9.2% on the resized cell (block runs with Id held at 7.07 uA). The squarer lags its inputs and rectifies part of that lag. A delay of Id alone in a scratch model moved the output by only 0.2 to 0.4 points. The model now has a lag term for the squarer, fitted at each corner from sine runs of the block at 500 kHz and 1 MHz, and it agrees with the transistors to 0.07 to 0.36% (the loop model, section Squarer lag).
+- **An output-dependent time constant could not lift the mean.** A node with dF/dt = (F_dc - F)/tau(F) keeps the mean of F equal to that of F_dc for any tau(F), and a fit to the tt runs confirmed it. The lag term rises exponentially with a shortfall and falls at a bounded rate, dF/dt = K/tau_q (exp((F_dc - F)/K) - 1).
+- **The 3 MHz block run has no periodic output.** With Id held at 7.07 uA and a 20 uA sine, the mean of each period wandered from 0.6 to 5.3 uA and OUT sourced up to 0.65 uA, the same at 0.5 and 1 ns steps (scratch run at tt). At 2 MHz the mean was 1% below the DC transfer. The lag runs use 500 kHz and 1 MHz, and the model warns above 1 MHz.
+- **A lag test read below the ideal square wave at 100 kHz.** The model without the lag already reads low there from the loop ripple (5.12 against 5.30 uA), so the test compares against the model without the lag.
+- **A fit test took 34 s.** A negative measured excess drove tau_q to its 1 ns bound, which needs 20,000 steps a period. The fit now rejects an excess that is not positive before solving, and the lower bound is 5 ns.
 - **.noise gave no per-device figures** until `pts_per_summary = 1` was set, and the closed-loop noise deck found no operating point until its input source had an AC value. ngspice's notes on stderr landed inside printed numbers at ss_hot, so the two streams are now written to separate files.
 - **The averaging resistors are not 200 kOhm.** The netlist comment said 200 kOhm (144 squares at the nominal sheet resistance), while the kit's model gives 233 kOhm at tt and 153 to 325 kOhm over the corners at this size. Only the comment was wrong; the corner where the resistor matters (the common-mode loop pole) is covered by `stab` with the kit's values.
 - **IOUT overshoots at the start of the preset.** The records' wake-up runs show IOUT at 20.4 uA (2.9 times the nominal) at ff_cold and about 10 uA at the other corners, for about 0.5 us, about 1.7 us after EN. A scratch run at ff_cold with the preset nodes saved shows the cause. When PULSE rises, the replica gate RG starts from VDD, where its pull-up held it, and slews down through the replica follower, while the 15 uA cascoded sink already pulls RD and, through the closed switch, the 20 pF filter node. FILT falls from 1.08 V to 0.84 V before the replica takes its current, and the filter gate follows it, so every lpf copy runs high. FILT is back at the replica's 1.05 V within 1 us, and the preset still ends at the nominal output. No row limits the overshoot, and the settling rows include it. The fix we intend is to start the replica before the switch closes (PULSE ahead of PB by about 0.5 us), so that RD settles on its own small node. It is not made in this circuit, and it is listed in the datasheet as a property of the present cell.

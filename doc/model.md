@@ -31,7 +31,7 @@ Nothing is typed in. `model.fit.fit_corner(header, netlist, folder)` runs the bl
 | `lpf` | lpf as in the `lpf` bench, OUT current swept 0.02 to 1.3 uA at DC, then AC at If = 0.7 to 20 uA (11 points) | g_o(If), g_d(If), and tau = 1/(2 pi f_3dB) of IOUT |
 | `floor` | bias and wake as in the `floor` bench, EN high | Ifloor, the mean from 3 to 4 us |
 | `lag_500k`, `lag_1m` | sqdiv as in the sqdiv runs, Id = 7.07 uA, a sine of 20 uA peak at 500 kHz and at 1 MHz, three periods in steps of 2 ns | the excess of the mean of F over the last period above the mean of F_dc, and from the two excesses tau_q and k |
-| `top` | the whole legrms as in the `wake` bench (1 MHz sine of 20 uA peak, EN at 5 us, 50 us, 2 ns step) | the preset delay from EN and the IOUT at which the preset switch opens (PB high), and the transistor figures |
+| `top` | the whole legrms as in the `wake` bench (1 MHz sine of 20 uA peak, EN at 5 us, 50 us, steps of at most 5 ns) | the preset delay from EN and the IOUT at which the preset switch opens (PB high), and the transistor figures |
 
 Between the sqdiv runs F_dc/Id is interpolated linearly in log(Id), and tau log-log between the lpf runs.
 
@@ -141,14 +141,14 @@ At ff_hot the cell reads about a fifth of the square law at Id = 1 uA, and at ff
 
 The loop is then closed on the averaged spectra. An AC current into ID gives the loop gain L and the path T from the divisor to IOUT. In-loop sources are scaled by 1/|1 - L|², about a quarter at DC, the divisor copy and the floor by |T|²/|1 - L|², and the output mirror is left as it is. As a check, `.noise` of the loop closed in the netlist at a DC input of ±14.14 uA is compared with the estimate at the same input. The band is 100 Hz to 1 MHz, and the figure from 10 Hz is printed too, because flicker noise dominates. `.noise` uses the sparse solver, since KLU breaks it, and a separate deck checks that one rhigh and one rppd resistor give 4kT/R.
 
-From the `model` bench of `make signoff` on commit 378b432:
+From the `model` bench runs of the section Results (commit 2c268d5, `signoff sim` at each corner):
 
 | Corner | noise_iout_na | noise_jitter_pct | From 10 Hz | closed_check_pct | rhigh, rppd against 4kT/R |
 |---|---|---|---|---|---|
-| tt | 12.93 | 0.183 | 14.78 nA | +4.4 | 1.000, 1.000 |
-| ss_cold | 13.28 | 0.188 | 15.18 nA | +4.0 | 1.000, 1.000 |
-| ss_hot | 12.61 | 0.178 | 14.52 nA | +4.4 | 1.000, 1.000 |
-| ff_cold | 13.12 | 0.186 | 14.93 nA | +3.6 | 1.000, 1.000 |
-| ff_hot | 12.59 | 0.178 | 14.41 nA | +4.6 | 1.000, 1.000 |
+| tt | 4.69 | 0.066 | 4.90 nA | +2.8 | 1.000, 1.000 |
+| ss_cold | 5.04 | 0.071 | 5.25 nA | +3.0 | 1.000, 1.000 |
+| ss_hot | 4.38 | 0.062 | 4.61 nA | +3.1 | 1.000, 1.000 |
+| ff_cold | 4.89 | 0.069 | 5.09 nA | +2.2 | 1.000, 1.000 |
+| ff_hot | 4.47 | 0.063 | 4.70 nA | +2.4 | 1.000, 1.000 |
 
-At tt, same run, the squarer gives 98.1% of the noise power, the filter branch 0.9%, the output mirror 1.0% and the divisor copy 0.04%. Inside the squarer the bench's `contributors.txt` puts follower B (the extracted device on SB, VPF and YB) at 33.9%, the two fingers of follower A at 8.5% each, the two fingers of M3 at 7.2% each, `cm_ctrl` XOC0 at 5.3% and the averaging resistors at 4.1%. The devices are flicker-dominated.
+At tt, same run, the squarer gives 85.4% of the noise power, the filter branch 6.8%, the output mirror 7.2% and the divisor copy 0.3%. The averaging resistors of the core give 35.5% of the total, and the bench's `contributors.txt` puts the output mirror XOM (7.1%), `cm_ctrl` XOC0 (3.7%) and the filter device XMF (3.7%) at the top, followed by the extracted averaging resistors at 3.0% each. Before the resizing for matching the squarer gave 98.1% and the output noise was 12.6 to 13.3 nA, mostly flicker noise of the followers and of M3. The followers are now large devices in weak inversion, and none of their devices is among the ten largest sources. The whole `make signoff` on commit a4e19da, whose cells are the same, gave the same noise figures at the corners where its model bench ran.
