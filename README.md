@@ -42,7 +42,7 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 ## Results
 
-All figures below come from one run of `make signoff` (`signoff run signoff/legrms.toml`) on commit a4e19da, at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit. That run was stopped during its planted faults, after every row had been judged. `.ci/run` repeats the whole run.
+All figures below come from one run of `.ci/run` on a clean clone of commit 206fe81 (`make test`, which runs `signoff run signoff/legrms.toml`), at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit. The whole run took 54 minutes on 8 cores.
 
 Rows of the specification:
 
@@ -59,12 +59,10 @@ Rows of the specification:
 | Filter time constant | at least 4 us | 4.45 us (ff_cold) | 4.45 to 6.97 us | schematic | `lpf` |
 | Least phase margin, every loop | at least 45 deg | 51.0 deg (ff_cold) | 51.0 to 60.4 deg | schematic, core extracted | `stab` |
 | Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 6.92 us (ss_hot) | 6.34 to 6.92 us | schematic, core extracted | `start` |
-| RMS error at 3 MHz (stretch) | within 5% | -42.8% (ss_cold), missed | -42.8 to -2.37% | schematic, core extracted | `wake3m` |
+| RMS error at 3 MHz (stretch) | within 5% | -42.8% (ss_cold), missed | -42.8 to -2.39% | schematic, core extracted | `wake3m` |
 | Mismatch sigma of the DC error at 15 uA (stretch) | at most 2% | 5.92% at tt (30 samples), missed | | schematic, core extracted | `sd_dc` |
-| Square-wave duty error, 15 uA unipolar, 50 to 90% | at most 5% | 4.07% (ff_hot) | 3.45 to 4.07% (\*\*) | model | `model` |
-| Model against transistors, RMS output of the 20 uA sine | at most 2% | 3.50% (ff_hot), missed | 2.89 to 3.50% (\*\*) | model | `model` |
-
-(\*\*) In that run the model bench stopped at ss_cold, because its closed-loop noise deck found its operating point only through ngspice's transient fallback. The deck now starts from a sweep of the closed loop from zero input, and `signoff sim signoff/legrms.toml model --corner ss_cold` gives 3.62% and 2.89% there.
+| Square-wave duty error, 15 uA unipolar, 50 to 90% | at most 5% | 3.11% (ff_cold) | 2.37 to 3.11% | model | `model` |
+| Model against transistors, RMS output of the 20 uA sine | at most 2% | 0.36% (tt) | 0.07 to 0.36% | model | `model` |
 
 Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 
@@ -73,7 +71,7 @@ Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 | Settling of a sine that starts 35 us after enable | at most 25 us | 12.4 us (ff_hot) | 7.8 to 12.4 us | schematic, core extracted | `quiet` |
 | RMS error of that sine | within 5% | -0.98% (ff_cold) | -0.98 to -0.11% | schematic, core extracted | `quiet` |
 | RMS error, 10 and 30 uA peak | within 5% | -3.70% (ss_hot, 30 uA) | -3.70 to +1.85% | schematic, core extracted | `wake` |
-| RMS error, 5 uA peak | within 5% | -37.0% (ff_hot), missed, out of reach | -37.0 to +0.70% | schematic, core extracted | `wake5` |
+| RMS error, 5 uA peak | within 5% | -37.0% (ff_hot), missed, out of reach | -37.0 to +0.69% | schematic, core extracted | `wake5` |
 | Settling, 10 and 30 uA peak | at most 25 us | 19.2 us (ss_hot, 10 uA) | 7.3 to 19.2 us | schematic, core extracted | `wake` |
 | Mismatch sigma of the RMS error, 16 samples at tt | at most 2.5% | 1.46% | | schematic, core extracted | `wake` |
 | Share of those 16 samples within 5% | at least 0.93 | 1.00 (16 of 16) | | schematic, core extracted | `wake` |
@@ -85,9 +83,9 @@ Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 
 (\*) Rows kept from the crossing runs.
 
-The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing. Its two planted faults are `tests/cases/faults/spill_to_ground.patch` (the spill path returned to VSS instead of the excess master), judged by the `quiet` settling row, and `tests/cases/faults/output_mirror_fingers.patch` (the output mirror drawn with 12 fingers instead of 16), judged by the model's square-wave row. The run above was stopped before their verdict, which `.ci/run` gives.
+The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing. Its two planted faults are `tests/cases/faults/spill_to_ground.patch` (the spill path returned to VSS instead of the excess master), judged by the `quiet` settling row, and `tests/cases/faults/output_mirror_fingers.patch` (the output mirror drawn with 12 fingers instead of 16), judged by the model's square-wave row. The run above caught both. The spill fault leaves the converter dead at ff_cold and ff_hot, where the quiet sine reads about -96% and never settles (design notes, section Sign-off run time).
 
-Mismatch. In 16 samples at tt the RMS error spreads from -3.32% to +1.72% (mean -0.20%), and every sample is within 5%. The followers run in weak inversion over sinks built from strings of bias units, and the loop devices, the 3·Id sinks and the output copies were enlarged, after a table of contributions by device group (design notes, section Matching and the supply range).
+Mismatch. In 16 samples at tt the RMS error spreads from -3.32% to +1.73% (mean -0.20%), and every sample is within 5%. The followers run in weak inversion over sinks built from strings of bias units, and the loop devices, the 3·Id sinks and the output copies were enlarged, after a table of contributions by device group (design notes, section Matching and the supply range).
 
 Margins at tt, same run:
 
@@ -112,7 +110,7 @@ Every size and finger count is in the SIZES table at the top of the script, in t
 - Each averaging resistor is six series bars, placed ABBA right of the PMOS columns. C1 and C2 lie over the cascode rows.
 - Ports are labelled on metal3 trunks along the left edge.
 
-`signoff run signoff/tl_core.toml` (run on commit a4e19da's cells and drawing) checks the core alone, with `tl_drive`, `cm_ctrl`, `lpf` and `bias` as the bench's schematics. Its verdict is `SIGNOFF PASS`:
+`signoff run signoff/tl_core.toml` (same CI run, on the drawing of commit a4e19da, unchanged since) checks the core alone, with `tl_drive`, `cm_ctrl`, `lpf` and `bias` as the bench's schematics. Its verdict is `SIGNOFF PASS`:
 
 | Check | Result |
 |---|---|
@@ -126,7 +124,7 @@ Wire resistance is not extracted. The source legs were estimated at 4.4 Ohm for 
 
 ## Model, noise and datasheet
 
-The `model` bench fits the loop model at each corner from its own runs of the blocks (the squarer's DC transfer at Id = 1 to 14.14 uA, the lpf's time constant and gains, the floor current) and integrates the loop equation with it. `doc/model.md` describes the equations, the fit and why the model reads 1.3 to 1.7% below the transistors at 1 MHz. The same bench prints an estimate of the output noise from `.noise`: 12.6 to 13.3 nA RMS from 100 Hz to 1 MHz over the corners, or 0.18 to 0.19% of the nominal reading (same `make signoff` run). ngspice's devices are silent in transient, so this is an estimate and not a simulated jitter.
+The `model` bench fits the loop model at each corner from its own runs of the blocks (the squarer's DC transfer at Id = 1 to 14.14 uA, the lpf's time constant and gains, the floor current) and integrates the loop equation with it. A lag term for the squarer, fitted from the bench's own sine runs of the block at 500 kHz and 1 MHz, brings the model within 0.07 to 0.36% of the transistors on the 1 MHz sine (same CI run). `doc/model.md` describes the equations and the fit. The same bench prints an estimate of the output noise from `.noise`: 4.4 to 5.0 nA RMS from 100 Hz to 1 MHz over the corners, or 0.062 to 0.071% of the nominal reading (same run). ngspice's devices are silent in transient, so this is an estimate and not a simulated jitter.
 
 `make records` runs the long sweeps outside CI with the model (RMS error against amplitude, frequency and crest factor, wake-up against amplitude) and the transistor runs that the plots need. Its tables are in `records/`. `doc/datasheet.md` is the datasheet, and `make datasheet` writes its plots and its table of rows.
 
@@ -134,8 +132,7 @@ The `model` bench fits the loop model at each corner from its own runs of the bl
 
 `signoff/pending` is the one list of what is not met or not built; CI prints it. Today it holds:
 
-- the 5 uA sine, out of reach at ff_hot (-37.0%; seven recorded attempts and the analysis in the design notes, section The 5 uA sine at ff_hot), and missed at ff_cold on the extracted core (-6.8%), which is not analysed;
-- the model's agreement with the transistors (2.89 to 3.50% against 2%), since the model's squarer has no dynamic term and the resized squarer lags more under the 1 MHz sine;
+- the 5 uA sine, out of reach at ff_hot (-37.0%; seven recorded attempts and the analysis in the design notes, section The 5 uA sine at ff_hot), and missed at ff_cold (-6.8%), where the squarer's law at the small divisor reads low as well (same section);
 - the DC error with IREF at 12 uA at ss_hot (5.60%), a crossing run outside CI (`doc/crossings.md`).
 
 Not on that list, because no row limits it: IOUT overshoots for about 0.5 us at the start of the preset (20.4 uA at ff_cold on the earlier cell), described in the datasheet and the design notes.
@@ -154,7 +151,7 @@ make records                     # long sweeps with the model, about 10 minutes 
 make datasheet                   # the datasheet's plots and its table of rows, from make signoff and make records
 ```
 
-`.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`. It takes about 55 minutes on 8 cores.
 
 ## Layout of the repository
 

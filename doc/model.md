@@ -80,6 +80,8 @@ Each corner was run once with `signoff sim signoff/legrms.toml model --corner C 
 | ff_cold | 3.11 | 0.07 | 6.997 uA | 7.001 uA | -1.05% | -0.98% | 6 min 14 s |
 | ff_hot | 2.37 | 0.13 | 7.064 uA | 7.055 uA | -0.10% | -0.22% | 5 min 43 s |
 
+The top run of these runs had steps of 2 ns. Since then it has the step limit of the `wake` bench, at most 5 ns at 1 MHz. In `.ci/run` on a clean clone of commit 206fe81 the bench gave the same square-wave errors and the same agreement to within 0.01 points at every corner (2.37 to 3.11% and 0.07 to 0.36%), and `signoff sim` at tt on that commit took 5 min 28 s, because the noise runs now end after the top run.
+
 The model now reads above the transistors at four corners and below them at ff_cold. Without the lag term the same cells gave 2.89 to 3.50% for the agreement with the model low at every corner (3.43% at tt from the same bench on commit bb8c184), and 3.52% for the square wave at tt. The square-wave error now runs from positive at 50% duty to negative at 90%, and the largest is at 50% at tt and ff_cold (+2.41% and +3.11%) and at 90% at the other corners (-2.37 to -2.72%).
 
 The model's ripple is still above the transistors' (2.31% against 1.76% at tt, 1.14% against 1.06% at ss_hot and 3.28% against 2.71% at ff_cold), and its wake-up from the measured preset settles 1.3 to 1.8 us later than the transistors' (8.17 against 6.83 us at tt).
