@@ -77,7 +77,7 @@ One row is missed. The 5 uA sine reads -37.0% at ff_hot and -6.8% at ff_cold, an
 
 ![sqdiv DC transfer and its error](datasheet_sd_dc.png)
 
-The plot and the figures of this paragraph come from `make records` on the circuit before the resizing for matching (commit c40894c) and were not made again on the present circuit. On the present circuit the error from 10 to 30 uA is 2.01 (ff_cold) to 3.92% (ff_hot), and 1.78 to 4.73% at both ends of the supply range (`make signoff`, `sd_dc` and `sd_dc_supply`).
+The plot and the figures of this paragraph come from `make records` on the circuit before the resizing for matching (commit c40894c) and were not made again on the present circuit. On the present circuit the error from 10 to 30 uA is 2.01 (ff_cold) to 3.92% (ff_hot), and 1.78 to 4.73% at both ends of the supply range (`sd_dc` and `sd_dc_supply` in the CI run of the table above, schematic blocks with the core extracted).
 
 The squarer/divider at Id = 10 uA, driven from a 100 kOhm Norton source with OUT into the lpf, from `make records` (`signoff sim records/legrms.records.toml sd_dc --corner C --samples 0`, schematic blocks with the extracted core). The error against Iin²/(4·Id) is 1.25 to 4.67% from 10 to 30 uA over the corners, largest at ff_hot. Below 10 uA the zero-input offset, which is positive at every corner, raises the error.
 
@@ -87,7 +87,7 @@ The squarer/divider at Id = 10 uA, driven from a 100 kOhm Norton source with OUT
 
 ![RMS error against frequency](datasheet_rms_frequency.png)
 
-The plots and the model figures of this section come from `make records` on the circuit before the resizing for matching (commit c40894c) and were not made again on the present circuit. On the present circuit the transistor rows read -0.98 to -0.11% at 20 uA, -3.7 to +1.9% at 10 and 30 uA and -2.4 to -42.8% at 3 MHz (`make signoff`).
+The plots and the model figures of this section come from `make records` on the circuit before the resizing for matching (commit c40894c) and were not made again on the present circuit. On the present circuit the transistor rows read -0.98 to -0.11% at 20 uA, -3.7 to +1.9% at 10 and 30 uA and -2.4 to -42.8% at 3 MHz (the CI run of the table above, schematic blocks with the core extracted).
 
 Lines are the model at each corner (`make records`, `python3 -m records.run`, parameters fitted by the `model` bench at the same corner). Circles are the transistor rows of the same `make signoff` run. The model of these records uses the squarer's DC transfer alone. Under a sine the squarer's mean output is above its DC transfer by an amount that grows with frequency (2.6% at 1 MHz at tt on that circuit, in a scratch run), so these model curves read 1.3 to 1.7% below the transistors at 1 MHz. The present model has a lag term for this (section Square wave and the model), and the records have not been made again with it. Below 100 kHz the output ripple grows, because the filter time constant is 4.45 to 6.97 us.
 
@@ -99,9 +99,9 @@ Crest factor, from the model at the RMS of the 20 uA sine (records/rms_crest_C.c
 
 ![Wake-up at each corner](datasheet_wake.png)
 
-The plot and the record figures of this section come from `make records` on the circuit before the resizing for matching (commit c40894c) and were not made again. The settling figures from `make signoff` below are of the present circuit.
+The plot and the record figures of this section come from `make records` on the circuit before the resizing for matching (commit c40894c) and were not made again. The settling figures below come from the CI run of the table above and are of the present circuit.
 
-IOUT after EN rises at 5 us, with the 1 MHz sine of 20 uA peak from t = 0, at every corner (`make records`, schematic blocks with the extracted core). The preset starts once the supply-good flag and the bias are present, pulls the filter node to a replica of the nominal output, and ends 3.5 to 3.9 us after EN at tt, ss_hot, ff_cold and ff_hot (printed by the `model` bench of `make signoff` as `fit_preset_delay_us`). The output is within 2% of its final value 5.4 to 6.9 us after EN at the nominal amplitude, and within 19.2 us at 10 and 30 uA peak.
+IOUT after EN rises at 5 us, with the 1 MHz sine of 20 uA peak from t = 0, at every corner (`make records`, schematic blocks with the extracted core). The preset starts once the supply-good flag and the bias are present, pulls the filter node to a replica of the nominal output, and ends 3.5 to 4.0 us after EN at the five corners (printed by the `model` bench of the same CI run as `fit_preset_delay_us`, from its transistor run of the top). The output is within 2% of its final value 5.4 to 6.9 us after EN at the nominal amplitude, and within 19.2 us at 10 and 30 uA peak.
 
 Away from the preset's nominal level the output relaxes with the loop's time constant. By the model (records/wake_amplitude_C.csv, from the preset output to within 2%), this takes 17.9 us at 10 uA and 33.4 us at 5 uA at tt, and 21.9 and 41.4 us at ss_hot, against 9 to 14 us from 25 to 35 uA. At 40 uA the model at tt takes 400 us, because Id leaves the fitted range there and the model holds the last transfer, so that point is not a prediction.
 
