@@ -29,7 +29,7 @@ def main(argv=None):
     wake = commands.add_parser("converter")
     wake.add_argument("--stop", type=float, required=True, help="stop time of the deck's tran (s)")
     wake.add_argument("--file")
-    wake.add_argument("--reference", choices=("en", "vdd", "signal"), default="en")
+    wake.add_argument("--reference", choices=("en", "en_last", "vdd", "signal"), default="en")
     wake.add_argument("--window", type=float, default=10e-6, help="final window (s)")
 
     dc = commands.add_parser("sd_dc")
@@ -40,7 +40,7 @@ def main(argv=None):
     try:
         if arguments.command == "converter":
             path = _path(arguments.file, "wave.dat")
-            names = ["time", "iout", "isig", "vdd", "idd"] + ["en"] * (arguments.reference == "en")
+            names = ["time", "iout", "isig", "vdd", "idd"] + ["en"] * arguments.reference.startswith("en")
             figures = converter(read(path, names), arguments.stop, arguments.window, arguments.reference)
         else:
             path = _path(arguments.file, "sd_dc.dat")

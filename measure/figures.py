@@ -6,6 +6,8 @@ BAND = 0.02                 # settling band, relative to the final value
 RMS_LIMIT_PCT = 5           # a part whose RMS error is inside this counts towards the yield
 SIGNAL_ONSET = 0.01         # share of the peak at which a late signal counts as started
 STOP_TOLERANCE = 1e-6       # relative
+MEAN_WINDOW = 1e-6          # the output's excursions are read as means over one period of the 1 MHz sine
+MEAN_STEP = 10e-9           # start times of those means
 SQUARER_RANGE = (10e-6, 30e-6)
 SQUARER_POINTS = (10e-6, 15e-6, 30e-6)
 
@@ -31,13 +33,32 @@ def tail(time, values, start):
             np.concatenate(([np.interp(start, time, values)], values[after])))
 
 
-def rising(time, values, level):
-    """First time the waveform rises through level, or None."""
+def integral(time, values, at):
+    """Trapezoidal integral of the waveform from its first sample to each time in at, exact between samples."""
+    cumulative = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) * np.diff(time) / 2)))
+    at = np.asarray(at, float)
+    i = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    step = time[i + 1] - time[i]
+    into = at - time[i]
+    slope = np.divide(values[i + 1] - values[i], step, out=np.zeros_like(step), where=step > 0)
+    return cumulative[i] + values[i] * into + slope * into**2 / 2
+
+
+def window_means(time, values, start, window=MEAN_WINDOW):
+    """Means over window of the waveform, for windows that start every MEAN_STEP from start on."""
+    if time[-1] - start < window:
+        raise MeasureError(f"less than {1e6 * window:g} us of waveform after {1e6 * start:.4g} us")
+    starts = np.arange(start, time[-1] - window + MEAN_STEP / 2, MEAN_STEP)
+    return starts, (integral(time, values, starts + window) - integral(time, values, starts)) / window
+
+
+def rising(time, values, level, last=False):
+    """First time the waveform rises through level, or None; the last time if last is set."""
     above = values >= level
     rises = np.flatnonzero(~above[:-1] & above[1:])
     if rises.size == 0:
         return None
-    i = rises[0]
+    i = rises[-1] if last else rises[0]
     return float(time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i]))
 
 
@@ -59,7 +80,12 @@ def settling(time, values, final, start):
 # CONVERTER
 
 def converter(wave, stop, window=10e-6, reference="en"):
-    """RMS error, ripple, supply current and settling time of a transient run.
+    """RMS error, ripple, supply current, overshoot and settling time of a transient run.
+
+    The reference edge is the first rise of EN (en), the last rise of EN (en_last, for a glitch
+    of the enable), VDD through 90% (vdd) or the signal's onset (signal). overshoot_pct is the
+    largest mean of IOUT over MEAN_WINDOW after that edge, over the final value; en_last also
+    gives the lowest such mean as dip_pct.
 
     An output that never stays inside the band has no settling time: settle_us is then None and
     unsettled gives the reason, while the figures of the final window still stand.
@@ -88,9 +114,9 @@ def converter(wave, stop, window=10e-6, reference="en"):
     true = signal / 2
 
     # REFERENCE EDGE
-    if reference == "en":
+    if reference in ("en", "en_last"):
         level = vdd / 2
-        t0 = rising(time, wave["en"], level)
+        t0 = rising(time, wave["en"], level, last=reference == "en_last")
     elif reference == "vdd":
         level = 0.9 * vdd
         t0 = rising(time, wave["vdd"], level)
@@ -111,6 +137,10 @@ def converter(wave, stop, window=10e-6, reference="en"):
         "irms_ua": 1e6 * signal,
     }
     figures["rms_in_band"] = float(abs(figures["rms_err_pct"]) <= RMS_LIMIT_PCT)
+    _, means = window_means(time, wave["iout"], t0)
+    figures["overshoot_pct"] = 100 * (float(means.max()) - final) / final
+    if reference == "en_last":
+        figures["dip_pct"] = 100 * (float(means.min()) - final) / final
     try:
         figures["settle_us"] = 1e6 * settling(time, wave["iout"], final, t0)
     except MeasureError as error:

@@ -128,6 +128,39 @@ def test_last_exit_from_band(tmp_path, reference, settle_us):
     assert figures["settle_us"] == pytest.approx(settle_us, abs=1e-4)
 
 
+def dense_window_extremes(start, corners, levels, stop=30e-6):
+    """Largest and lowest 1 us mean of a piecewise-linear waveform, from a uniform 1 ns grid."""
+    grid = np.arange(start, stop, 1e-9)
+    cumulative = np.cumsum(np.interp(grid, corners, levels)) * 1e-9
+    means = (cumulative[1000:] - cumulative[:-1000]) / 1e-6
+    return means.max(), means.min()
+
+
+def test_overshoot_is_a_window_mean(tmp_path):
+    figures = converter(read(overshoot(tmp_path / "wave.dat"), NAMES), stop=30e-6)
+    high, _ = dense_window_extremes(T_EN, [0, T_EN, 4e-6, 6e-6, 8e-6, 10e-6, 30e-6], [0, 0, 1.1, 1.0, 0.95, 1.0, 1.0])
+    assert figures["overshoot_pct"] == pytest.approx(100 * (high - 1), abs=0.01)
+    assert 7 < figures["overshoot_pct"] < 8     # below the 10% peak, which lasts less than 1 us
+    assert "dip_pct" not in figures
+
+
+def test_glitch_is_timed_from_the_last_enable(tmp_path):
+    # EN drops for 0.2 us at 15 us; the output dips to 0.5, overshoots to 1.2 and is back at 1 by 20 us.
+    corners = [0, T_EN, 4e-6, 15.2e-6, 16e-6, 17e-6, 20e-6, 30e-6]
+    levels = [0, 0, 1.0, 1.0, 0.5, 1.2, 1.0, 1.0]
+    time = np.union1d(np.arange(0, 30e-6, 7e-9), corners)
+    wave = {"time": time, "iout": 7e-6 * np.interp(time, corners, levels), "isig": np.full(time.shape, 14e-6),
+            "idd": np.full(time.shape, 90e-6), "vdd": np.full(time.shape, VDD),
+            "en": np.interp(time, [0, T_EN, T_EN + 1e-8, 15e-6, 15e-6 + 1e-8, 15.2e-6, 15.2e-6 + 1e-8],
+                            [0, 0, VDD, VDD, 0, 0, VDD])}
+    figures = converter(wave, stop=30e-6, reference="en_last")
+    high, low = dense_window_extremes(15.2e-6 + 5e-9, corners, levels)
+    assert figures["overshoot_pct"] == pytest.approx(100 * (high - 1), abs=0.01)
+    assert figures["dip_pct"] == pytest.approx(100 * (low - 1), abs=0.01)
+    # the last exit from the 2% band is on the fall from 1.2, at 1.02
+    assert figures["settle_us"] == pytest.approx(20 - 3 * 0.02 / 0.2 - 15.205, abs=1e-3)
+
+
 @pytest.mark.parametrize("reference, name, values, message", [
     ("en", "en", lambda wave: 0 * wave["en"], "en never rises"),
     ("vdd", "vdd", lambda wave: 0 * wave["vdd"] + VDD, "vdd never rises"),
@@ -200,7 +233,8 @@ def test_command_converter(tmp_path):
     done = run(tmp_path, "converter", "--stop", "50e-6")
     assert done.returncode == 0, done.stderr
     figures = printed(done.stdout)
-    assert list(figures) == ["rms_err_pct", "ripple_pct", "idd_ua", "iout_ua", "irms_ua", "rms_in_band", "settle_us"]
+    assert list(figures) == ["rms_err_pct", "ripple_pct", "idd_ua", "iout_ua", "irms_ua", "rms_in_band", "overshoot_pct",
+                             "settle_us"]
     assert figures["rms_in_band"] == 1
     assert figures["rms_err_pct"] == pytest.approx(3.0, abs=0.01)
     assert figures["settle_us"] == pytest.approx(1e6 * TAU * np.log(50), abs=1e-3)
