@@ -251,7 +251,47 @@ In the whole `make signoff` on commit a4e19da (schematic blocks, extracted core)
 
 ### The 3 MHz stretch row
 
-The 3 MHz sine reads -2 to -22% on the resized cell (schematic run at the five corners), against -0.8 to +2.6% before, so the stretch row is missed. A faster common-mode loop (XCC at 1.2 pF) read +3.7 to -29.6% and lost about 10 deg of margin, so the common-mode crossover is not the whole cause. The gate drives cross over at 4 to 16 MHz with the 84 um2 gates, against 13 to 21 MHz at ss_cold before, which may be part of it. The squarer alone, with Id held at 7.07 uA and a 20 uA sine at 3 MHz, gives no periodic output: its period means wander from 0.6 to 5.3 uA against 7.5 uA from the DC transfer (scratch block run at tt, section Model, noise and records). The miss is therefore in the squarer itself. We have not found which of its loops gives up at 3 MHz.
+The 3 MHz sine reads -2 to -22% on the resized cell (schematic run at the five corners), against -0.8 to +2.6% before, so the stretch row is missed. A faster common-mode loop (XCC at 1.2 pF) read +3.7 to -29.6% and lost about 10 deg of margin, so the common-mode crossover is not the whole cause. The gate drives cross over at 4 to 16 MHz with the 84 um2 gates, against 13 to 21 MHz at ss_cold before, which may be part of it. The squarer alone, with Id held at 7.07 uA and a 20 uA sine at 3 MHz, gives no periodic output: its period means wander from 0.6 to 5.3 uA against 7.5 uA from the DC transfer (scratch block run at tt, section Model, noise and records). The miss is therefore in the squarer itself.
+
+**Cause: the gate drives slew.** We ran the squarer alone for 30 periods at 1, 2 and 3 MHz, with Id held at 7.07 uA, a 20 uA sine and steps of at most 1/400 of the period, and saved the pins, the gate drives, SA, SB and the common-mode nodes. The scratch decks are the model bench's lag decks with more nodes saved, on the header and netlist of `signoff sim signoff/legrms.toml model --corner tt --samples 0` (tt, schematic blocks, extracted core). A DC sweep of the same circuit over +/-20 uA gives the ranges that the nodes keep at DC: the pins 0.358 to 0.369 V, D1 0.64 to 0.93 V, D3 0.65 to 0.81 V and VX 0.21 to 0.42 V, with a mean F_dc of 7.50 uA for the sine.
+
+| Sine | Mean F, last five periods | Highest pin | Pin more than 50 mV above its level | Fastest rise of D1 | Lowest VX | Lowest F |
+|---|---|---|---|---|---|---|
+| 1 MHz | 8.19 uA, periodic | 0.405 V | never | 1.05 V/us | 0.282 V | 2.59 uA |
+| 2 MHz | 7.41 uA, periodic | 0.559 V | 30% of the time | 1.68 V/us | 0.326 V | 5.40 uA |
+| 3 MHz | 0.71 to 5.50 uA, not periodic | 0.678 V | 59% of the time | 1.6 V/us over half a period | 0.076 V | -0.65 uA |
+
+The drive node D1 can fall as fast as the sense device XC1S pulls, but it rises only on the 3 uA of its sense load XL1 into XK1 (1.7 pF), which is 1.76 V/us. Along the DC transfer D1 must move at up to 0.92 V/us at 1 MHz, 1.84 V/us at 2 MHz and 2.77 V/us at 3 MHz (from the DC sweep). At 1 MHz the rise already takes about 60% of the load current from the sense device, and the pin rises by 40 mV. At 2 MHz D1 ramps at its limit for about a third of each period, the sense device is off and the pin rises to 0.56 V, but the output is still periodic. At 3 MHz D1 and D2 ramp for half of each period, so G1 and G2 reach their peaks about 40 ns late and M1 or M2 carries current that its pin cannot take. The pins rise to 0.68 V and open the escape path (SPN to 0.50 V), N3 loses its sense current (0.46 V), D3 rises to 0.96 V, and the common-mode amplifier turns the excess master off (VX 0.076 V). OUT then sources the pedestal copy, and the period means follow a pattern about five periods long. The gate follower's 3 uA sink (XB1N, XB2N) limits the fall of G1 and G2 to about 2 V/us against 2.33 V/us needed at 3 MHz, which is the second limit. The common-mode loop only responds to the upset, which is why a faster common-mode loop did not mend the row.
+
+Scratch copies of `tl_drive`, run in the same 3 MHz deck:
+
+| Change | Mean F, last five periods | Highest pin | Lowest VX |
+|---|---|---|---|
+| None | 0.71 to 5.50 uA, not periodic | 0.678 V | 0.076 V |
+| XK1, XK2 halved, same zero | 1.37 to 22.0 uA, not periodic | 0.857 V | 0.009 V |
+| Gate follower sinks at 6 uA | 4.44 uA, periodic | 0.639 V | 0.283 V |
+| Sense current 5 uA | 7.81 uA, periodic | 0.449 V | 0.334 V |
+| Sense current 6 uA | 7.84 uA, periodic | 0.431 V | 0.334 V |
+| Sense current 6 uA and gate follower sinks at 6 uA | 7.08 uA, periodic | 0.436 V | 0.330 V |
+
+Halving the drive capacitors without moving the zero made the gate drives ring. A larger sense current raises the slew without moving the drive crossover, which is set by the loop device's gm against XK1. In the sense-current copies XL1 to XL3 have five or six units, XC1S to XC3S keep their 0.75 uA per um (6.67 and 8 um), and `tl_drive` returns the extra current at INP, INN and N3 with strings of the XBP units, because the returns in `tl_core` are drawn.
+
+**Proposed fix.** Raise the sense current from 3 to 5 uA in `tl_drive` as above (XL1 to XL3 20/8 um in five units, XC1S to XC3S 6.67 um, and a 2 uA return of two XBP units in series, four strings, at each of INP, INN and N3). We ran `signoff sim CONFIG BENCH --corner tt --samples 0` on scratch copies of the configuration whose schematic points at changed copies of the cells, one for 5 uA and one for 6 uA (schematic blocks, extracted core). The `wake` runs of the 5 uA copy at 1 MHz and at IREF = 12 uA are the decks of that bench run with ngspice on the copy's netlist. The present cell's figures come from the datasheet's sign-off run, the 3 MHz figure from the last CI run, and `sd_dc` from a run of `signoff/legrms.toml` at tt made the same way.
+
+| Row (figure) | Limit | Present cell | Sense current 5 uA | Sense current 6 uA |
+|---|---|---|---|---|
+| rms_3mhz (wake3m.rms_err_pct) | -5 to 5 (stretch) | -19.69% | -1.92% | -1.76% |
+| rms_1mhz (wake.rms_err_pct) | -5 to 5 | -0.108% | -0.257% | -0.356% |
+| settle (wake.settle_us) | at most 25 | 6.83 us | 6.41 us | 6.41 us |
+| supply_current (wake.idd_ua) | at most 150 | 134.8 uA | 140.7 uA | 143.6 uA |
+| supply_iref_high (wake.idd_ua, IREF 12 uA) | at most 150 | 142 uA | 149.0 uA | 152.5 uA |
+| sd_dc_error (sd_dc.err_max_pct) | at most 5 | 3.37% | 3.05% | 2.89% |
+| sd_dc_supply, 1.08 and 1.32 V | at most 5 | 3.13 to 3.53% | 2.79 to 3.21% | 2.62 to 3.06% |
+| stability (least phase margin) | at least 45 | 53.92 deg | 54.54 deg (common-mode loop, zero input) | not run |
+
+The 6 uA copy misses `supply_iref_high`, and the 5 uA copy meets it by 1 uA, so the 5 uA step is the one we propose, and a supply saving elsewhere would give it room. Every sense load, sense device and return is a matched device, so the copy must also be judged with `--samples 16` at tt.
+
+We have not run the other corners, mismatch, `pd`, `start` or the planted faults on the proposed cell. The model was not extended to 3 MHz, because the block has no periodic output there and the upset runs through the pins, the escape path and the common-mode loop, which the model's single squarer state cannot carry (the loop model, section Squarer lag).
 
 ### The 5 uA sine at ff_hot
 
@@ -264,7 +304,7 @@ This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-
 - **The fit stopped at ff_hot.** The first model bench rejected a fitted scale outside 0.5 to 2, and at ff_hot the cell reads 0.33 of the square law at Id = 1 uA. That reading is real (the small-signal range problem of the section above, seen at the block), so the check now rejects only a fit that is not finite.
 - **The model read 1.3 to 1.7% below the transistors at 1 MHz, and 2.9 to 3.5% on the resized cell.** With a DC input the model and the top agree to 0.01% (a scratch deck at tt with 0 V probes at OUT and at the divisor copy), so the lpf gains, the floor and the DC transfer are right. Under the 1 MHz sine the mean of 16·I(OUT) was 2.6% above what the DC transfer gives for the same instantaneous Iin and Id, and 7.5 to 9.2% on the resized cell (block runs with Id held at 7.07 uA). The squarer lags its inputs and rectifies part of that lag. A delay of Id alone in a scratch model moved the output by only 0.2 to 0.4 points. The model now has a lag term for the squarer, fitted at each corner from sine runs of the block at 500 kHz and 1 MHz, and it agrees with the transistors to 0.07 to 0.36% (the loop model, section Squarer lag).
 - **An output-dependent time constant could not lift the mean.** A node with dF/dt = (F_dc - F)/tau(F) keeps the mean of F equal to that of F_dc for any tau(F), and a fit to the tt runs confirmed it. The lag term rises exponentially with a shortfall and falls at a bounded rate, dF/dt = K/tau_q (exp((F_dc - F)/K) - 1).
-- **The 3 MHz block run has no periodic output.** With Id held at 7.07 uA and a 20 uA sine, the mean of each period wandered from 0.6 to 5.3 uA and OUT sourced up to 0.65 uA, the same at 0.5 and 1 ns steps (scratch run at tt). At 2 MHz the mean was 1% below the DC transfer. The lag runs use 500 kHz and 1 MHz, and the model warns above 1 MHz.
+- **The 3 MHz block run has no periodic output.** With Id held at 7.07 uA and a 20 uA sine, the mean of each period wandered from 0.6 to 5.3 uA and OUT sourced up to 0.65 uA, the same at 0.5 and 1 ns steps (scratch run at tt). At 2 MHz the mean was 1% below the DC transfer. The lag runs use 500 kHz and 1 MHz, and the model warns above 1 MHz. The cause is the slew of the gate drives (section The 3 MHz stretch row).
 - **A lag test read below the ideal square wave at 100 kHz.** The model without the lag already reads low there from the loop ripple (5.12 against 5.30 uA), so the test compares against the model without the lag.
 - **A fit test took 34 s.** A negative measured excess drove tau_q to its 1 ns bound, which needs 20,000 steps a period. The fit now rejects an excess that is not positive before solving, and the lower bound is 5 ns.
 - **.noise gave no per-device figures** until `pts_per_summary = 1` was set, and the closed-loop noise deck found no operating point until its input source had an AC value. ngspice's notes on stderr landed inside printed numbers at ss_hot, so the two streams are now written to separate files.

@@ -123,6 +123,8 @@ The waveform is followed less closely than the mean. At 1 MHz at tt the measured
 
 Away from its two frequencies the term is an extrapolation. At tt it gives an excess of 1.05% at 300 kHz and 0.12% at 100 kHz, neither of which was run on the resized cell. Above 1 MHz it gives 19.6% at 2 MHz and 24.5% at 3 MHz, where the cell gives -1.0% and no periodic output, so model results above 1 MHz read high and are flagged.
 
+Block runs with the inner nodes saved (scratch runs at tt, schematic blocks, extracted core) found the cause of the 3 MHz behaviour in the circuit (design notes, section The 3 MHz stretch row). The gate-drive node D1 rises only on its 3 uA sense load into 1.7 pF, 1.76 V/us, while the DC transfer asks for 2.77 V/us at 3 MHz. At 1 MHz the rise already takes about 60% of the sense current and the pin rises by 40 mV. From about 2 MHz the drive slews, and at 3 MHz the pins leave their level, the escape path opens and the common-mode loop turns the excess master off. The model is not extended there, because its single squarer state has no pins, escape path or common-mode loop, and the block has no periodic output to fit.
+
 ## Squarer at the ends of the divisor range
 
 The fitted scale s shows where the cell leaves its law (same runs as the section Results):
