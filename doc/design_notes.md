@@ -276,7 +276,7 @@ Scratch copies of `tl_drive`, run in the same 3 MHz deck:
 
 Halving the drive capacitors without moving the zero made the gate drives ring. A larger sense current raises the slew without moving the drive crossover, which is set by the loop device's gm against XK1. In the sense-current copies XL1 to XL3 have five or six units, XC1S to XC3S keep their 0.75 uA per um (6.67 and 8 um), and `tl_drive` returns the extra current at INP, INN and N3 with strings of the XBP units, because the returns in `tl_core` are drawn.
 
-**Proposed fix.** Raise the sense current from 3 to 5 uA in `tl_drive` as above (XL1 to XL3 20/8 um in five units, XC1S to XC3S 6.67 um, and a 2 uA return of two XBP units in series, four strings, at each of INP, INN and N3). We ran `signoff sim CONFIG BENCH --corner tt --samples 0` on scratch copies of the configuration whose schematic points at changed copies of the cells, one for 5 uA and one for 6 uA (schematic blocks, extracted core). The `wake` runs of the 5 uA copy at 1 MHz and at IREF = 12 uA are the decks of that bench run with ngspice on the copy's netlist. The present cell's figures come from the datasheet's sign-off run, the 3 MHz figure from the last CI run, and `sd_dc` from a run of `signoff/legrms.toml` at tt made the same way.
+**Proposed fix.** Raise the sense current from 3 to 5 uA in `tl_drive` as above (XL1 to XL3 20/8 um in five units, XC1S to XC3S 6.67 um, and a 2 uA return of two XBP units in series, four strings, at each of INP, INN and N3). We ran `signoff sim CONFIG BENCH --corner tt --samples 0` on scratch copies of the configuration whose schematic points at changed copies of the cells, one for 5 uA and one for 6 uA (schematic blocks, extracted core), and `wake` of the 5 uA copy also with `--samples 16`. The present cell's figures come from the datasheet's sign-off run, the 3 MHz figure from the last CI run, and `sd_dc` from a run of `signoff/legrms.toml` at tt made the same way.
 
 | Row (figure) | Limit | Present cell | Sense current 5 uA | Sense current 6 uA |
 |---|---|---|---|---|
@@ -288,10 +288,12 @@ Halving the drive capacitors without moving the zero made the gate drives ring. 
 | sd_dc_error (sd_dc.err_max_pct) | at most 5 | 3.37% | 3.05% | 2.89% |
 | sd_dc_supply, 1.08 and 1.32 V | at most 5 | 3.13 to 3.53% | 2.79 to 3.21% | 2.62 to 3.06% |
 | stability (least phase margin) | at least 45 | 53.92 deg | 54.54 deg (common-mode loop, zero input) | not run |
+| rms_mismatch (sigma of 16 samples) | at most 2.5 | 1.464% | 1.514% | not run |
+| rms_yield (share of 16 samples within 5%) | at least 0.93 | 1 | 1 | not run |
 
-The 6 uA copy misses `supply_iref_high`, and the 5 uA copy meets it by 1 uA, so the 5 uA step is the one we propose, and a supply saving elsewhere would give it room. Every sense load, sense device and return is a matched device, so the copy must also be judged with `--samples 16` at tt.
+The 6 uA copy misses `supply_iref_high`, and the 5 uA copy meets it by 1 uA, so the 5 uA step is the one we propose, and a supply saving elsewhere would give it room. Its 16 mismatch samples read -3.15 to +3.25%.
 
-We have not run the other corners, mismatch, `pd`, `start` or the planted faults on the proposed cell. The model was not extended to 3 MHz, because the block has no periodic output there and the upset runs through the pins, the escape path and the common-mode loop, which the model's single squarer state cannot carry (the loop model, section Squarer lag).
+We have not run the other corners, `quiet`, `wake5`, `pd`, `start`, `good` or the planted faults on the proposed cell, nor `sd_dc` under mismatch. The model was not extended to 3 MHz, because the block has no periodic output there and the upset runs through the pins, the escape path and the common-mode loop, which the model's single squarer state cannot carry (the loop model, section Squarer lag).
 
 ### The 5 uA sine at ff_hot
 
