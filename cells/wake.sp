@@ -95,23 +95,43 @@ XDHG DH DB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; hold acts only before th
 XDC D VSS cap_cmim w=29.5u l=29.5u                    ; 1.3 pF, about 2 us at tt
 XDIP DB D VDD VDD sg13_lv_pmos w=0.5u l=1u
 XDIN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XG1 PB L VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XG2 PB DB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XG3 PB L G3 VSS sg13_lv_nmos w=0.5u l=0.13u
+XG1 PN L VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XG2 PN DB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XG3 PN L G3 VSS sg13_lv_nmos w=0.5u l=0.13u
 XG4 G3 DB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGIP PULSE PB VDD VDD sg13_lv_pmos w=1u l=0.5u
-XGIN PULSE PB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGIP PULSE PN VDD VDD sg13_lv_pmos w=1u l=0.5u
+XGIN PULSE PN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* SWITCH DELAY
+* The replica starts with PULSE, and the switch waits until E has fallen, so RD settles on its own
+* small node before it meets C_F. E discharges from an NMOS unit, because VNB is back within
+* 0.1 us of an EN glitch while VPB takes up to 2 us. PB is one gate ahead of PULSE at the end of
+* the preset, so the switch opens before the replica's pull-ups turn on.
+XEP E PULSE VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XES E PULSE EX VSS sg13_lv_nmos w=0.3u l=0.13u        ; short L leaks less, E is high in power-down
+XEU EX VNB VSS VSS sg13_lv_nmos w=1u l=16u            ; about a quarter unit
+XEC E VSS cap_cmim w=14.5u l=14.5u                    ; 0.32 pF, about 0.5 us at tt
+XEIP EA E VDD VDD sg13_lv_pmos w=1u l=0.5u            ; trip near mid-supply, so the delay follows the sink
+XEIN EA E VSS VSS sg13_lv_nmos w=0.3u l=1u
+XS1 PB EA VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XS2 PB DB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XS3 PB EA S3 VSS sg13_lv_nmos w=0.5u l=0.13u
+XS4 S3 DB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * PRESET REPLICA
 * Copy of the lpf filter branch at 34 times its current. 15 units over 34 is 0.441 uA each.
+* While the switch is still open, RD is compensated by XRDC alone, and RG, which carries the gate
+* charge of 34 fingers, slews down from VDD on the follower bias. Both are sized so that RD
+* settles before the switch closes.
 XRM RMID RG VDD VDD sg13_lv_pmos w=68u l=8u ng=34     ; 34 fingers of the lpf MF unit
 XRC RD RG RMID VDD sg13_lv_pmos w=408u l=1u ng=34     ; 34 fingers of the lpf MC unit
-XRF VDD RD RG VSS sg13_lv_nmos w=128u l=1u ng=16      ; lpf follower density, 32 um per uA
-XRBS RG PULSE RB VSS sg13_hv_nmos w=4u l=0.5u         ; same drop as the lpf follower switch
-XRBU RB VNB VSS VSS sg13_lv_nmos w=4u l=4u ng=4       ; four units, twice the lpf follower bias
+XRF VDD RD RG VSS sg13_lv_nmos w=256u l=1u ng=32      ; lpf follower density, 32 um per uA
+XRBS RG PULSE RB VSS sg13_hv_nmos w=8u l=0.5u         ; same drop as the lpf follower switch
+XRBU RB VNB VSS VSS sg13_lv_nmos w=8u l=4u ng=8       ; eight units, RG reaches its level in about 0.2 us
 XRKS RD PULSE RK VSS sg13_hv_nmos w=32u l=0.5u ng=8   ; hv, wide enough to leave the cascode headroom at ss_cold
 XRKC RK VNC RKU VSS sg13_lv_nmos w=15u l=1u ng=15     ; 15 cascoded units, 15 uA
 XRKU RKU VNB VSS VSS sg13_lv_nmos w=15u l=4u ng=15
+XRDC RD VDD cap_cmim w=44.7u l=44.7u                  ; 3 pF, with 1.5 pF or less RD rang for the whole delay
 XRUD RD PULSE VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XRUG RG PULSE VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
@@ -132,6 +152,7 @@ XZL5 L5 ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XZL6 L6 ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XZRN RN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XZDC DC ENA VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XZEX EX ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XZRB RB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XZRK RK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends wake
