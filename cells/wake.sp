@@ -109,7 +109,7 @@ XGIN PULSE PN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * the preset, so the switch opens before the replica's pull-ups turn on.
 XEP E PULSE VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XES E PULSE EX VSS sg13_lv_nmos w=0.3u l=0.13u        ; short L leaks less, E is high in power-down
-XEU EX VNB VSS VSS sg13_lv_nmos w=1u l=16u            ; about a quarter unit
+XEU EX VNB VSS VSS sg13_lv_nmos w=1u l=16u            ; about 0.4 uA at tt, read from the slope of E
 XEC E VSS cap_cmim w=14.5u l=14.5u                    ; 0.32 pF, about 0.5 us at tt
 XEIP EA E VDD VDD sg13_lv_pmos w=1u l=0.5u            ; trip near mid-supply, so the delay follows the sink
 XEIN EA E VSS VSS sg13_lv_nmos w=0.3u l=1u
@@ -131,7 +131,7 @@ XRBU RB VNB VSS VSS sg13_lv_nmos w=8u l=4u ng=8       ; eight units, RG reaches 
 XRKS RD PULSE RK VSS sg13_hv_nmos w=32u l=0.5u ng=8   ; hv, wide enough to leave the cascode headroom at ss_cold
 XRKC RK VNC RKU VSS sg13_lv_nmos w=15u l=1u ng=15     ; 15 cascoded units, 15 uA
 XRKU RKU VNB VSS VSS sg13_lv_nmos w=15u l=4u ng=15
-XRDC RD VDD cap_cmim w=44.7u l=44.7u                  ; 3 pF, with 1.5 pF or less RD rang for the whole delay
+XRDC RD VDD cap_cmim w=44.7u l=44.7u                  ; 3 pF, without it RD rang at about 5 MHz with the switch open
 XRUD RD PULSE VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XRUG RG PULSE VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 

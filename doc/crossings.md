@@ -15,6 +15,7 @@ Every figure below is from a schematic run with the core extracted. `tl_core` is
 | IREF 8 uA and 12 uA | tt, ss_hot, ff_hot | as the CI corner | as the CI corner | as the CI corner |
 | 100 us supply ramp | tt, ss_cold, ff_hot | as the CI corner | as the CI corner | as the CI corner |
 | supply dip to 0.9 V | tt, ss_hot, ff_cold | as the CI corner | as the CI corner | as the CI corner |
+| EN low for 200 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | as the CI corner | as the CI corner | as the CI corner |
 
 ## Rerunning
 
@@ -160,6 +161,38 @@ Schematic runs with the core extracted. There is no row for a dip, so the recove
 
 The output recovers at every corner. Each supply edge moves the output by up to a quarter of its value, and the output then relaxes with a time constant of about 2.5 us. At 0.9 V the converter keeps working: before the supply came back the output had returned to within 7% of its value (tt, -6.4% at 44 us). We did not separate the share of each path through which the edge reaches the output (the filter capacitor to VDD, the output mirror and the bias copies).
 
+## Crossing 7: EN glitch
+
+`benches/glitch.sp` is `wake` with EN dropped at 40 us, after the output has settled, held low for 200 ns and raised again, with 10 ns edges, and the run taken to 70 us. The glitch powers the whole IP down, so the start latch resets and the preset runs again. The figures are timed from the last EN rise. The bench is not in the CI configuration. We ran it through a scratch configuration, `scratch/glitch/glitch.toml`, made as described in the section Rerunning but holding this bench alone:
+
+```toml
+[[bench]]
+name = "glitch"
+deck = "benches/glitch.sp"
+post = "python3 -m measure converter --stop 70e-6 --reference en_last"
+```
+
+Command:
+
+```
+signoff sim scratch/glitch/glitch.toml glitch --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1 --out scratch/glitch/out_after
+```
+
+The same command was run in an export of commit 84fe674 (before) and on commit 7631cc0 (after, where the preset replica starts about 0.5 us before the preset switch closes; design notes, section Low-pass, wake and bias). Schematic runs with the core extracted. No row covers a glitch, so the overshoot is held to the 20% of the own row `wake_overshoot` and the re-settling to the settling limit of 25 us.
+
+| Figure | Limit | Circuit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| largest 1 us mean of IOUT after the last EN rise, over the final value | at most 20% | before | 18.5% | **38.1%, missed** | **36.0%, missed** | 13.9% | 14.4% |
+| | | after | 5.3% | 12.3% | 10.0% | 8.1% | 5.0% |
+| lowest 1 us mean after the last EN rise (dip) | | before | -87.8% | -95.6% | -93.4% | -78.0% | -81.1% |
+| | | after | -88.6% | -95.7% | -93.6% | -80.0% | -83.3% |
+| re-settling to within 2%, from the last EN rise | at most 25 us | before | 5.66 us | 6.15 us | 6.71 us | 5.14 us | 5.22 us |
+| | | after | 5.65 us | 6.13 us | 6.24 us | 5.14 us | 5.18 us |
+| RMS error at the end | within 5% | before | -0.11% | -0.82% | -0.32% | -0.98% | -0.22% |
+| | | after | -0.11% | -0.82% | -0.32% | -0.98% | -0.22% |
+
+The output always recovers to its value before the glitch. The dip is the power-down itself: the lpf gate goes to VDD and every copy turns off. The overshoot after the glitch has a second cause besides the one of the first wake-up. While the lpf gate slews back down on its follower bias, the divisor copy is still off, and the squarer, with its divisor at the floor, discharges the filter node below its level. In a scratch run at ss_cold with the preset nodes saved (glitch at 20 us), FILT fell from 0.777 V to 0.683 V before the switch closed on the first version of the fix, whose delay charged from VPB and so took about 1 us after a glitch. The delay now discharges from VNB, which is back within about 0.1 us, so the switch closes 0.55 us after PULSE and the replica stops the fall at 0.700 V. That scratch run read 38.7% with the first version and 12.7% with the present one (1 us means against the mean of the last 3 us).
+
 ## Misses
 
 Found on commit 5ad1694, with what became of each:
@@ -192,3 +225,4 @@ The other IREF benches were not rerun on the resized cell.
 - Mismatch samples at every crossing (the CI run takes them at tt).
 - IREF at ±20% at ss_cold and ff_cold, and the ramp and the dip at other IREF values or other corners.
 - The dip with EN held at a fixed level, with slower edges, or deeper than 0.9 V.
+- The EN glitch with other lengths than 200 ns, with the 10 or 30 uA sine, at the other crossings, or with mismatch samples.

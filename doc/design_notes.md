@@ -61,6 +61,20 @@ Figures in this section come from scratch schematic runs (a copy of `benches/sd_
 - **Two diodes in weak inversion set the flag too low.** A first detector with a PMOS and an NMOS diode in series gave 0.61 V at ff_hot and 0.92 V at ss_cold, more than twice the corner spread of what the core needs. With VDD held constant in a scratch `wake` run, the output is within about 10% of its value at the nominal supply from 0.81 V at tt, 0.85 V at ss_cold, 0.87 V at ss_hot, 0.73 V at ff_cold and 0.74 V at ff_hot, and at ff_hot 0.6 V leaves it dead. One diode near its zero-temperature point tracks these figures (table below).
 - **Fallback delay from the bias left the converter dead.** The preset must also fire when the flag never sets. A delay that charged from 1/8 of a unit once the bias was present fired first on a 100 us supply ramp with EN tied high, at 0.50 V at ff_hot and 0.65 V at ss_hot, and the output ended at 0.25 and 0.35 uA (scratch runs). The delay now charges from a copy of the sense leg less a fixed sink, so it runs once XGP carries about a third of its current, 0 to 0.07 V below the threshold (DC sweeps). On the same ramp the preset then starts at the flag (0.74 to 0.90 V) and the output settles 12.0 to 14.6 us after VDD reaches 90% at the five corners. With the comparator removed in a scratch copy, the fallback starts the preset 4.7 to 6.1 us after EN and `wake` settles in 7.0 to 13.3 us.
 - Bias: the 8 um NMOS copy that feeds the PMOS reference leaked 19.5 nA at ff_hot with VPC at VDD, so it has a series switch. The unit copies are within 1% except at ff_hot (+1.5% at the edge of the output range) and ss_hot (-1.25%), limited by the output resistance of the 1 um cascode.
+- **Preset switch closed before the replica had settled.** PB and PULSE came from one NAND, so the switch joined RD to the filter node as the replica started. RG slewed down from VDD while the 15 uA sink already pulled RD and FILT, FILT fell to 0.84 V at ff_cold, and every lpf copy ran high (the note IOUT overshoots at the start of the preset, section Model, noise and records). The switch now waits for the node E, which a long NMOS on VNB (about 0.4 uA) discharges from the start of PULSE, and it closes 0.54 us after PULSE at tt and 0.55 us at ff_hot and after a glitch at ss_cold (scratch runs with the preset nodes saved). PB is one gate ahead of PULSE at the end, so the switch still opens before the replica's pull-ups turn on. The one-shot is unchanged, so the preset is as long as before and the switch is closed for about 0.5 us less. Scratch runs with the preset nodes saved showed three more faults once RD was on its own node:
+  - RD is the replica loop's dominant node, and RG, with the gate charge of 34 fingers behind the follower, its second. Without C_F the loop rang, and RD swung between 0 and 1.40 V at about 5 MHz. XRDC puts 3 pF on RD.
+  - RG slewed from VDD on the 4 uA follower bias for about 0.4 us, while the sink held RD at VSS. The follower bias is now eight units and XRF is twice as wide, which keeps its density and so the level of RG. RG reaches its level in about 0.2 us, and RD settles 0.35 to 0.45 us after PULSE at tt, ff_cold and ff_hot, and at ss_cold after a glitch.
+  - A first delay charged from VPB like the one-shot. After an EN glitch the preset restarts while VPB is still recovering, so the switch waited about 1 us. Meanwhile the squarer, with the divisor copy still off, pulled FILT from 0.777 to 0.683 V at ss_cold, and IOUT ran 38.7% high (1 us means of a scratch run with a glitch at 20 us). VNB returns within about 0.1 us, and with the delay on VNB FILT stops at 0.700 V and the same run reads 12.7%.
+
+  EX, between two off devices in power-down, is clamped to VSS like RB and RK. The largest 1 us mean of IOUT after EN over its final value (the own row `wake_overshoot`, limit 20%) moved as follows. Before is the `wake` runs of the CI run on a clean clone of commit 206fe81, after is `signoff sim signoff/legrms.toml wake start quiet pd good wake5 --samples 0 -j 2` on commit 7631cc0, both schematic blocks with the extracted core.
+
+  | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | overshoot, before | 14.8% | 16.8% | 0.0% | 50.1% | 12.1% |
+  | overshoot, after | 0.0% | 3.4% | 4.0% | 0.0% | 2.8% |
+  | settling from EN, after | 3.95 us | 5.38 us | 7.23 us | 6.33 us | 7.08 us |
+
+  The settling was 5.43 to 6.86 us before. It is now longer at ss_hot and ff_hot, where FILT is still settling from above when the switch opens. We have not traced the 2.8 to 4.0% that is left at ss_cold, ss_hot and ff_hot. After a 200 ns EN glitch the overshoot is 5.0 to 12.3% against 13.9 to 38.1% before (crossing runs, section Crossing 7). The power-down current at ff_hot is 90.4 nA against 86.4 nA (`pd` in the same run, limit 100 nA). We did not separate the new devices' shares of that increase. Every other row of those benches is met: `range_rms` -3.70 to +1.85%, `range_settle` 6.84 to 20.18 us, `quiet_settle` 7.82 to 12.40 us, `startup` 6.34 to 6.91 us, `supply_good` at most 0.946 V, `supply_iref_high` 142.0 uA and `settle_low_supply` 18.15 us. `range_rms_5u` is still missed at ff_hot (-37.0%) and ff_cold (-6.77%), as before.
 
 ## Layout
 
@@ -269,7 +283,7 @@ This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-
 - **A fit test took 34 s.** A negative measured excess drove tau_q to its 1 ns bound, which needs 20,000 steps a period. The fit now rejects an excess that is not positive before solving, and the lower bound is 5 ns.
 - **.noise gave no per-device figures** until `pts_per_summary = 1` was set, and the closed-loop noise deck found no operating point until its input source had an AC value. ngspice's notes on stderr landed inside printed numbers at ss_hot, so the two streams are now written to separate files.
 - **The averaging resistors are not 200 kOhm.** The netlist comment said 200 kOhm (144 squares at the nominal sheet resistance), while the kit's model gives 233 kOhm at tt and 153 to 325 kOhm over the corners at this size. Only the comment was wrong; the corner where the resistor matters (the common-mode loop pole) is covered by `stab` with the kit's values.
-- **IOUT overshoots at the start of the preset.** The records' wake-up runs show IOUT at 20.4 uA (2.9 times the nominal) at ff_cold and about 10 uA at the other corners, for about 0.5 us, about 1.7 us after EN. A scratch run at ff_cold with the preset nodes saved shows the cause. When PULSE rises, the replica gate RG starts from VDD, where its pull-up held it, and slews down through the replica follower, while the 15 uA cascoded sink already pulls RD and, through the closed switch, the 20 pF filter node. FILT falls from 1.08 V to 0.84 V before the replica takes its current, and the filter gate follows it, so every lpf copy runs high. FILT is back at the replica's 1.05 V within 1 us, and the preset still ends at the nominal output. No row limits the overshoot, and the settling rows include it. The fix we intend is to start the replica before the switch closes (PULSE ahead of PB by about 0.5 us), so that RD settles on its own small node. It is not made in this circuit, and it is listed in the datasheet as a property of the present cell.
+- **IOUT overshoots at the start of the preset.** The records' wake-up runs show IOUT at 20.4 uA (2.9 times the nominal) at ff_cold and about 10 uA at the other corners, for about 0.5 us, about 1.7 us after EN. A scratch run at ff_cold with the preset nodes saved shows the cause. When PULSE rises, the replica gate RG starts from VDD, where its pull-up held it, and slews down through the replica follower, while the 15 uA cascoded sink already pulls RD and, through the closed switch, the 20 pF filter node. FILT falls from 1.08 V to 0.84 V before the replica takes its current, and the filter gate follows it, so every lpf copy runs high. FILT is back at the replica's 1.05 V within 1 us, and the preset still ends at the nominal output. No row limited the overshoot then, and the settling rows include it. The replica now starts about 0.5 us before the switch closes, so that RD settles on its own node (section Low-pass, wake and bias, note Preset switch closed before the replica had settled).
 
 ## Sign-off run time
 
