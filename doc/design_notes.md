@@ -74,7 +74,7 @@ Figures in this section come from scratch schematic runs (a copy of `benches/sd_
   | overshoot, after | 0.0% | 3.4% | 4.0% | 0.0% | 2.8% |
   | settling from EN, after | 3.95 us | 5.38 us | 7.23 us | 6.33 us | 7.08 us |
 
-  The settling was 5.43 to 6.86 us before. It is now longer at ss_hot and ff_hot, where FILT is still settling from above when the switch opens. We have not traced the 2.8 to 4.0% that is left at ss_cold, ss_hot and ff_hot. After a 200 ns EN glitch the overshoot is 5.0 to 12.3% against 13.9 to 38.1% before (crossing runs, section Crossing 7). The power-down current at ff_hot is 90.4 nA against 86.4 nA (`pd` in the same run, limit 100 nA). We did not separate the new devices' shares of that increase. Every other row of those benches is met: `range_rms` -3.70 to +1.85%, `range_settle` 6.84 to 20.18 us, `quiet_settle` 7.82 to 12.40 us, `startup` 6.34 to 6.91 us, `supply_good` at most 0.946 V, `supply_iref_high` 142.0 uA and `settle_low_supply` 18.15 us. `range_rms_5u` is still missed at ff_hot (-37.0%) and ff_cold (-6.77%), as before.
+  The settling was 5.43 to 6.86 us before. It is now longer at ss_hot and ff_hot, where FILT is still settling from above when the switch opens. We have not traced the 2.8 to 4.0% that is left at ss_cold, ss_hot and ff_hot. After a 200 ns EN glitch the overshoot is 5.0 to 12.3% against 13.9 to 38.1% before (crossing runs, section Crossing 7). The power-down current at ff_hot is 90.4 nA against 86.4 nA (`pd` in the same run, limit 100 nA). We did not separate the new devices' shares of that increase. Every other row of those benches is met: `range_rms` -3.70 to +1.85%, `range_settle` 6.84 to 20.18 us, `quiet_settle` 7.82 to 12.40 us, `startup` 6.34 to 6.91 us, `supply_good` at most 0.946 V, `supply_iref_high` 142.0 uA and `settle_low_supply` 18.15 us. `range_rms_5u` is still missed at ff_hot (-37.0%) and ff_cold (-6.77%), as before. Over 16 mismatch samples at tt (`signoff sim signoff/legrms.toml wake --corner tt --samples 16 -j 1`) the RMS error reads -2.45 to +2.92% with a sigma of 1.77% (limit 2.5%), and all 16 are within 5%. The sigma was 1.46% in `make signoff` on commit a4e19da, and we have not traced the increase.
 
 ## Layout
 
