@@ -36,7 +36,7 @@ pytest:
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Long sweeps outside CI, one corner after another (CORNERS=tt,ss_cold for fewer)
+# Long sweeps outside CI, at most three ngspice runs at once (CORNERS=tt,ss_cold for fewer)
 records: layout
 	$(PYTHON) -m records.run $(if $(CORNERS),--corner $(CORNERS))
 

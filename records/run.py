@@ -17,8 +17,10 @@ SWEEP_TABLES = (
      ["ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
     ("rms_frequency", "RMS output error against the frequency of a 20 uA peak sine", sweeps.frequency,
      ["ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
-    ("rms_crest", "RMS output error against crest factor, at the RMS of the 20 uA peak sine, 1 MHz", sweeps.crest_factor,
-     ["waveform", "crest", "ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
+    ("rms_crest", "RMS output error against crest factor, at the RMS of the 20 uA peak sine, 1 MHz, 20 ns edges",
+     sweeps.crest_factor, ["waveform", "crest", "ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
+    ("rms_unipolar", "RMS output error against the duty of a unipolar 15 uA square wave, 1 MHz, 20 ns edges",
+     sweeps.unipolar, ["duty_pct", "ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
     ("wake_amplitude", "Wake-up time from the preset output into the 2% band, against the amplitude of a 1 MHz sine",
      sweeps.wake, ["ipk_ua", "frequency_hz", "start_ua", "band_pct", "iout_ua", "settle_us", "note"]),
 )
@@ -35,12 +37,15 @@ def table_path(record, corner):
 
 # TRANSISTOR RUNS
 
+def simulate(corners, steps):
+    jobs = [(one, corner) for corner in corners for one in steps]
+    runs.simulate_all(jobs)
+
+
 def transistor_runs(corner, command):
     rows = []
     for one in runs.STEPS:
-        print(f"records: {corner}: {' '.join(one.command(corner))}", flush=True)
-        minutes = runs.simulate(one, corner)
-        print(f"records: {corner}: {one.bench} took {minutes:.1f} min", flush=True)
+        minutes = runs.logged_minutes(one, corner)
         try:
             view = "model" if one.bench == "model" else runs.view(one, corner)
         except RecordError:
@@ -129,22 +134,57 @@ def model_check(corner, command, model, parameters, values_path):
     print(f"records: {corner}: {path}, {len(rows)} points, {failed} failed", flush=True)
 
 
+def crest_lookup(corner):
+    """Transistor RMS error of a crest-set or unipolar row, from the records' run folders."""
+    def lookup(row):
+        if row.get("waveform"):
+            one, point = runs.step(f"crest_{row['waveform']}"), corner
+        else:
+            one = runs.step("unipolar")
+            point = f"{corner}_duty_{row['duty_pct'] / 100:g}"
+        figures = runs.figures_of(runs.data_file(one, corner, "post.log", point))
+        if "rms_err_pct" not in figures:
+            raise RecordError(f"{one.folder(corner, point)}/post.log has no rms_err_pct")
+        return figures["rms_err_pct"], figures.get("irms_ua"), runs.view(one, corner), str(one.folder(corner, point))
+
+    return lookup
+
+
+def crest_check(corner, command, model, parameters):
+    rows = sweeps.side_by_side(sweeps.crest_factor(model, parameters) + sweeps.unipolar(model, parameters),
+                               crest_lookup(corner))
+    path = write(table_path("crest_check", corner),
+                 "model against transistors, RMS output error for the crest set and the unipolar square, 1 MHz, 20 ns edges",
+                 corner, command,
+                 "transistor_view extracted is the drawn tl_core with the other blocks as schematics; "
+                 "model_view model is the model bench's fit at the same corner; difference is model minus transistor, in points of %",
+                 ["waveform", "duty_pct", "crest", "ipk_ua", "irms_ua", "transistor_irms_ua", "transistor_pct", "model_pct",
+                  "difference_pct", "transistor_view", "model_view", "source", "note"], rows)
+    failed = sum(row["status"] != "ok" for row in rows)
+    print(f"records: {corner}: {path}, {len(rows)} points, {failed} failed", flush=True)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m records.run")
     parser.add_argument("--corner", help="corners, with commas between them (default: every corner)")
     parser.add_argument("--only", default=",".join(PARTS), help=f"parts, with commas between them: {', '.join(PARTS)}")
     parser.add_argument("--values", default=str(CI_VALUES), help="spec/values.csv of a signoff run, for the CI points")
+    parser.add_argument("--bench", help="records steps to simulate, with commas between them (default: every step)")
     arguments = parser.parse_args(argv)
 
     known = corners()
     chosen = arguments.corner.split(",") if arguments.corner else known
     parts = arguments.only.split(",")
+    benches = arguments.bench.split(",") if arguments.bench else [one.bench for one in runs.STEPS]
     unknown = [name for name in chosen if name not in known] + [name for name in parts if name not in PARTS]
+    unknown += [name for name in benches if name not in [one.bench for one in runs.STEPS]]
     if unknown:
         parser.error(f"unknown corner or part: {', '.join(unknown)}")
     command = " ".join(["python3 -m records.run", *map(shlex.quote, argv)])
 
+    if "runs" in parts:
+        simulate(chosen, [runs.step(name) for name in benches])
     for corner in chosen:
         if "runs" in parts:
             transistor_runs(corner, command)
@@ -156,6 +196,7 @@ def main(argv=None):
                 model_sweeps(corner, command, model, parameters)
             if "check" in parts:
                 model_check(corner, command, model, parameters, Path(arguments.values))
+                crest_check(corner, command, model, parameters)
 
 
 if __name__ == "__main__":

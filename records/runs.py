@@ -1,6 +1,7 @@
 import re
 import subprocess
 import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +10,8 @@ from . import RecordError
 BUILD = Path("build/records")
 RECORDS_CONFIG = "records/legrms.records.toml"
 MAIN_CONFIG = "signoff/legrms.toml"
-CORES = 2                   # ngspice runs at once
+CORES = 3                   # ngspice runs at once, over every step
+MODEL_CORES = 3             # the model bench's top run, block runs and noise runs overlap
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -35,19 +37,30 @@ class Step:
     def folder(self, corner, point):
         return self.out(corner) / "spec" / self.bench / point
 
+    @property
+    def cores(self):
+        if self.bench == "model":
+            return MODEL_CORES
+        return min(CORES, len(self.at[1]) if self.at else 1)
+
     def command(self, corner):
         words = ["signoff", "sim", self.config, self.bench, "--corner", corner, "--samples", "0"]
         if self.at:
             name, values = self.at
             words += ["--at", f"{name}={','.join(values)}"]
-        return words + ["-j", str(CORES), "--out", str(self.out(corner))]
+        return words + ["-j", str(self.cores), "--out", str(self.out(corner))]
 
+
+CREST_NAMES = ("square", "sine", "triangle", "pulse2", "tones", "pulse3", "pulse4")
+DUTIES = ("0.5", "0.7", "0.9")
 
 # The model bench stays in the main configuration, because it is a command bench whose cell
 # list and rows belong to the sign-off.
 STEPS = (
     Step("sd_dc", RECORDS_CONFIG),
     Step("wake", RECORDS_CONFIG, ("ipk", ("10u", "20u", "30u"))),
+    *(Step(f"crest_{name}", RECORDS_CONFIG) for name in CREST_NAMES),
+    Step("unipolar", RECORDS_CONFIG, ("duty", DUTIES)),
     Step("model", MAIN_CONFIG),
 )
 NOMINAL_WAKE = "20u"
@@ -73,6 +86,44 @@ def simulate(one, corner):
     with open(one.log(corner), "a") as log:
         log.write(f"exit {result.returncode} after {minutes:.2f} min\n")
     return minutes
+
+
+def simulate_all(jobs, cores=CORES):
+    """Run (step, corner) jobs, as many at once as their cores allow, in the order given.
+
+    Returns the minutes of each job. A job that needs more cores than there are runs alone.
+    """
+    minutes = {}
+    waiting = list(jobs)
+    running = {}
+    with ThreadPoolExecutor(max_workers=max(1, cores)) as pool:
+        while waiting or running:
+            # Jobs start in order, so that one with many cores is not passed over for ever.
+            busy = sum(one.cores for one, _ in running.values())
+            if waiting and (busy + waiting[0][0].cores <= cores or not running):
+                job = waiting.pop(0)
+                print(f"records: {job[1]}: {' '.join(job[0].command(job[1]))}", flush=True)
+                running[pool.submit(simulate, *job)] = job
+                continue
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                job = running.pop(future)
+                minutes[job] = future.result()
+                print(f"records: {job[1]}: {job[0].bench} took {minutes[job]:.1f} min", flush=True)
+    return minutes
+
+
+def logged_minutes(one, corner):
+    """Minutes that the last run of a step took, from the end of its log, or None."""
+    try:
+        lines = one.log(corner).read_text().splitlines()
+    except OSError:
+        return None
+    for line in reversed(lines):
+        match = re.fullmatch(r"exit -?\d+ after (\S+) min", line)
+        if match:
+            return float(match.group(1))
+    return None
 
 
 def figures_of(path):

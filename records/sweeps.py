@@ -10,6 +10,8 @@ from . import RecordError, crest
 
 NOMINAL_PEAK = 20e-6
 NOMINAL_FREQUENCY = 1e6
+UNIPOLAR_HIGH = 15e-6
+DUTIES = (0.5, 0.7, 0.9)
 PRESET_OUTPUT = NOMINAL_PEAK / math.sqrt(2) / 2     # the wake block presets FILT to this output
 AMPLITUDES = (2e-6, 3e-6, 5e-6, 7e-6, 10e-6, 15e-6, 20e-6, 25e-6, 30e-6, 35e-6, 40e-6)
 FREQUENCIES = (100e3, 200e3, 500e3, 1e6, 2e6, 3e6, 5e6)
@@ -127,21 +129,51 @@ def frequency(model, parameters):
     return rows
 
 
-def crest_factor(model, parameters, folder=crest.FOLDER):
-    """Every waveform of the folder at the RMS of the nominal sine; an unreadable file is a failed row."""
-    rms = NOMINAL_PEAK / math.sqrt(2)
-    good, bad = [], []
+def crest_shapes(folder=crest.FOLDER):
+    """(name, edged waveform or the RecordError that it gave) for every file of the folder."""
+    shapes = []
     for path in crest.files(folder):
         try:
-            shape = crest.read(path)
+            shapes.append((path.stem, crest.read(path).edged(crest.EDGE * NOMINAL_FREQUENCY)))
         except RecordError as error:
-            bad.append({"waveform": path.stem, "status": _failed(error)})
+            shapes.append((path.stem, error))
+    return shapes
+
+
+def crest_factor(model, parameters, folder=crest.FOLDER):
+    """Every waveform of the folder, its jumps given crest.EDGE, at the RMS of the nominal sine.
+
+    The edged waveform is scaled to that RMS, so its peak and crest factor are those of the edged
+    shape. An unreadable file is a failed row.
+    """
+    rms = NOMINAL_PEAK / math.sqrt(2)
+    good, bad = [], []
+    for name, shape in crest_shapes(folder):
+        if isinstance(shape, RecordError):
+            bad.append({"waveform": name, "status": _failed(shape)})
             continue
         row = {"waveform": shape.name, "crest": shape.crest, "ipk_ua": 1e6 * rms * shape.crest,
                "frequency_hz": NOMINAL_FREQUENCY, "irms_ua": 1e6 * rms}
         row.update(error_point(model, parameters, shape.waveform(rms), NOMINAL_FREQUENCY, rms))
         good.append(row)
     return sorted(good, key=lambda row: row["crest"]) + bad
+
+
+def unipolar_shape(duty):
+    return crest.unipolar(duty).edged(crest.EDGE * NOMINAL_FREQUENCY)
+
+
+def unipolar(model, parameters):
+    """The unipolar square of UNIPOLAR_HIGH, with edges, against its own RMS."""
+    rows = []
+    for duty in DUTIES:
+        shape = unipolar_shape(duty)
+        rms = UNIPOLAR_HIGH * shape.rms
+        row = {"duty_pct": 100 * duty, "ipk_ua": 1e6 * UNIPOLAR_HIGH, "frequency_hz": NOMINAL_FREQUENCY,
+               "irms_ua": 1e6 * rms}
+        row.update(error_point(model, parameters, shape.waveform(rms), NOMINAL_FREQUENCY, rms))
+        rows.append(row)
+    return rows
 
 
 def wake(model, parameters):
@@ -176,6 +208,34 @@ def check(model, parameters, transistor):
         if "note" in modelled:
             row["note"] = modelled["note"]
         reasons = [text[len("failed: "):] for text in (modelled["status"],) if text != "ok"] + [reason] * bool(reason)
+        if reasons:
+            row["status"] = "failed: " + "; ".join(reasons)
+        else:
+            row["difference_pct"] = row["model_pct"] - measured
+            row["status"] = "ok"
+        rows.append(row)
+    return rows
+
+
+def side_by_side(model_rows, transistor):
+    """Model rows of the crest set or the unipolar square beside the transistor figure of each.
+
+    transistor(row) gives (rms_err_pct, irms_ua, view, source) or raises RecordError.
+    """
+    rows = []
+    for modelled in model_rows:
+        row = {name: modelled.get(name) for name in ("waveform", "duty_pct", "crest", "ipk_ua", "irms_ua")}
+        row["model_pct"] = modelled.get("rms_err_pct")
+        row["model_view"] = "model"
+        reasons = [modelled["status"][len("failed: "):]] if modelled["status"] != "ok" else []
+        try:
+            measured, irms, view, source = transistor(modelled)
+        except RecordError as error:
+            reasons.append(f"no transistor figure: {error}")
+        else:
+            row.update(transistor_pct=measured, transistor_irms_ua=irms, transistor_view=view, source=source)
+        if "note" in modelled:
+            row["note"] = modelled["note"]
         if reasons:
             row["status"] = "failed: " + "; ".join(reasons)
         else:

@@ -11,11 +11,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from records import RecordError, crest, runs, sweeps, table, values
+from records import RecordError, crest, decks, runs, sweeps, table, values
 from records import run as records_run
 
 ROOT = Path(__file__).resolve().parents[1]
 CREST = ROOT / "tests" / "cases" / "crest"
+EDGES = ROOT / "tests" / "cases" / "edges"
 
 
 @pytest.fixture(autouse=True)
@@ -75,6 +76,68 @@ def test_crest_file_with_a_wrong_statement_fails(tmp_path):
     wrong.write_text(text)
     with pytest.raises(RecordError, match="states rms"):
         crest.read(wrong)
+
+
+# EDGES
+
+def test_square_edges_are_centred_ramps():
+    square = crest.read(CREST / "square.txt").edged(0.02)
+    assert square.phase.tolist() == pytest.approx([0, 0.01, 0.49, 0.51, 0.99, 1])
+    assert square.current.tolist() == pytest.approx([0, 1, 1, -1, -1, 0])
+    assert square.rms == pytest.approx(math.sqrt(1 - 4 * 0.02 / 3), rel=1e-9)
+    assert rms_of(square.waveform(2.0)) == pytest.approx(2.0, rel=1e-4)
+
+
+def test_smooth_waveforms_keep_their_points():
+    for name in ("sine", "triangle", "tones"):
+        shape = crest.read(CREST / f"{name}.txt")
+        edged = shape.edged(0.02)
+        assert edged.phase.tolist() == pytest.approx(shape.phase.tolist())
+        assert edged.crest == pytest.approx(shape.crest, rel=1e-9)
+
+
+def test_pulse_edges_keep_the_mean_and_raise_the_crest():
+    shape = crest.read(CREST / "pulse4.txt")
+    edged = shape.edged(0.02)
+    phase = np.arange(100_000) / 100_000
+    assert float(np.mean(edged.waveform(1.0)(phase))) == pytest.approx(0.0, abs=1e-6)
+    assert edged.rms == pytest.approx(math.sqrt((0.03125 - 0.02 + 2 * 0.02 / 3) * 2), rel=1e-6)
+    assert edged.crest > shape.crest
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.7, 0.9])
+def test_unipolar_rms_with_edges(duty):
+    shape = crest.unipolar(duty).edged(0.02)
+    assert shape.rms == pytest.approx(math.sqrt(duty - 0.02 / 3), rel=1e-9)
+    assert shape.current.min() == pytest.approx(0.0) and shape.current.max() == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("edge, reason", [(0.02, "overlap"), (0.04, "closer than half an edge")])
+def test_pulse_narrower_than_its_edges_fails(edge, reason):
+    with pytest.raises(RecordError, match=reason):
+        crest.read(EDGES / "narrow.txt").edged(edge)
+
+
+def test_narrow_pulse_with_short_edges_reads():
+    assert crest.read(EDGES / "narrow.txt").edged(0.005).crest > 10
+
+
+def test_committed_decks_are_what_the_generator_writes():
+    written = decks.decks()
+    assert sorted(path.name for path in written) == sorted(f"{path.stem}.sp" for path in crest.files(CREST))
+    for path, text in written.items():
+        assert (ROOT / path).read_text() == text, f"{path} is out of date, run python3 -m records.decks"
+        assert text.splitlines()[0].startswith("* ") and "python3 -m records.decks" in text.splitlines()[0]
+
+
+def test_every_crest_deck_is_a_records_bench():
+    benches = {bench["name"]: bench["deck"] for bench in tomllib.loads((ROOT / runs.RECORDS_CONFIG).read_text())["bench"]}
+    for path in decks.decks():
+        assert benches[f"crest_{path.stem}"] == path.as_posix()
+        runs.step(f"crest_{path.stem}")
+    main = tomllib.loads((ROOT / runs.MAIN_CONFIG).read_text())
+    square = [bench for bench in main["bench"] if bench["name"] == "square"]
+    assert square and square[0]["deck"] == "benches/crest/square.sp"
 
 
 # RECORD TABLES
@@ -148,6 +211,39 @@ def test_printed_figures_and_missing_run(tmp_path, monkeypatch):
     assert runs.view(wake, "tt") == "extracted"
     with pytest.raises(RecordError, match="missing"):
         runs.data_file(wake, "tt", "wave.dat", point)
+
+
+def test_minutes_come_from_the_end_of_the_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "BUILD", tmp_path)
+    one = runs.step("crest_square")
+    assert runs.logged_minutes(one, "tt") is None
+    one.log("tt").write_text("$ signoff sim\nsquare tt: rms_err_pct=-8.4\nexit 1 after 5.70 min\n")
+    assert runs.logged_minutes(one, "tt") == pytest.approx(5.7)
+
+
+def test_jobs_never_take_more_cores_than_allowed(monkeypatch):
+    import threading
+    import time
+    lock = threading.Lock()
+    busy, peak, order = [0], [0], []
+
+    def fake(one, corner):
+        with lock:
+            busy[0] += one.cores
+            peak[0] = max(peak[0], busy[0])
+            order.append((one.bench, corner))
+        time.sleep(0.02)
+        with lock:
+            busy[0] -= one.cores
+        return 0.0
+
+    monkeypatch.setattr(runs, "simulate", fake)
+    jobs = [(runs.step("crest_square"), "tt"), (runs.step("unipolar"), "tt"), (runs.step("crest_sine"), "tt"),
+            (runs.step("model"), "tt"), (runs.step("crest_tones"), "tt")]
+    minutes = runs.simulate_all(jobs, cores=3)
+    assert set(minutes) == set(jobs)
+    assert peak[0] <= 3
+    assert order == [(one.bench, corner) for one, corner in jobs]
 
 
 def test_records_corners_are_the_locked_corners():
@@ -351,3 +447,34 @@ def test_datasheet_mismatch_needs_every_sample(datasheet, tmp_path):
     (tmp_path / "datasheet.md").write_text(f"{datasheet.SAMPLES_START} -->\n{datasheet.SAMPLES_END}\n")
     with pytest.raises(datasheet.DatasheetError, match="tt_sample_2.*rms_err_pct"):
         datasheet.write_samples(tmp_path, tmp_path, "signoff run signoff/legrms.toml")
+
+
+# CREST SET AGAINST TRANSISTORS
+
+def test_crest_check_puts_transistor_beside_model(stand_in):
+    square = runs.step("crest_square")
+    folder = square.folder("tt", "tt")
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text((EDGES / "post.log").read_text())
+    square.log("tt").write_text("Not a sign-off. Schematic of bias, wake, lpf, tl_drive, cm_ctrl; runs in x\n")
+    records_run.main(["--corner", "tt", "--only", "check", "--values", str(stand_in / "none.csv")])
+
+    header, rows = table.read(stand_in / "records" / "crest_check_tt.csv")
+    assert "transistor_view" in header["View"]
+    assert len(rows) == len(crest.files(CREST)) + len(sweeps.DUTIES)
+    by_name = {row["waveform"] or row["duty_pct"]: row for row in rows}
+    row = by_name["square"]
+    assert row["status"] == "ok" and row["transistor_view"] == "extracted" and row["model_view"] == "model"
+    assert table.number(row, "transistor_pct") == pytest.approx(-8.3999)
+    assert table.number(row, "difference_pct") == pytest.approx(table.number(row, "model_pct") + 8.3999)
+    assert table.number(row, "model_pct") == pytest.approx(1.0, abs=1e-3)
+    assert by_name["sine"]["status"].startswith("failed: no transistor figure")
+    assert by_name["70"]["status"].startswith("failed: no transistor figure")
+    assert table.number(by_name["70"], "irms_ua") == pytest.approx(15 * math.sqrt(0.7 - 0.02 / 3), rel=1e-6)
+
+
+def test_unipolar_sweep_is_judged_against_its_own_rms(stand_in):
+    model = sys.modules["model"]
+    rows = sweeps.unipolar(model, StandInParameters())
+    assert [row["duty_pct"] for row in rows] == [50, 70, 90]
+    assert all(row["rms_err_pct"] == pytest.approx(0.0, abs=1e-3) for row in rows)
