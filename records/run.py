@@ -8,7 +8,7 @@ from . import RecordError, runs, sweeps, values
 from .table import write
 
 FOLDER = Path("records")
-PARTS = ("runs", "model", "check")
+PARTS = ("runs", "model", "check", "crest")
 CI_VALUES = Path("build/signoff/legrms/spec/values.csv")
 
 MODEL_VIEW = "model, fitted to the model bench at the same corner"
@@ -17,12 +17,15 @@ SWEEP_TABLES = (
      ["ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
     ("rms_frequency", "RMS output error against the frequency of a 20 uA peak sine", sweeps.frequency,
      ["ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
+    ("wake_amplitude", "Wake-up time from the preset output into the 2% band, against the amplitude of a 1 MHz sine",
+     sweeps.wake, ["ipk_ua", "frequency_hz", "start_ua", "band_pct", "iout_ua", "settle_us", "note"]),
+)
+
+CREST_TABLES = (
     ("rms_crest", "RMS output error against crest factor, at the RMS of the 20 uA peak sine, 1 MHz, 20 ns edges",
      sweeps.crest_factor, ["waveform", "crest", "ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
     ("rms_unipolar", "RMS output error against the duty of a unipolar 15 uA square wave, 1 MHz, 20 ns edges",
      sweeps.unipolar, ["duty_pct", "ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
-    ("wake_amplitude", "Wake-up time from the preset output into the 2% band, against the amplitude of a 1 MHz sine",
-     sweeps.wake, ["ipk_ua", "frequency_hz", "start_ua", "band_pct", "iout_ua", "settle_us", "note"]),
 )
 
 
@@ -83,8 +86,8 @@ def load_model(corner):
         return sweeps.Unavailable(f"no model parameters at {corner} ({error})"), None
 
 
-def model_sweeps(corner, command, model, parameters):
-    for record, title, sweep, columns in SWEEP_TABLES:
+def model_sweeps(corner, command, model, parameters, tables=SWEEP_TABLES):
+    for record, title, sweep, columns in tables:
         rows = sweep(model, parameters)
         for row in rows:
             row["view"] = "model"
@@ -188,7 +191,7 @@ def main(argv=None):
     for corner in chosen:
         if "runs" in parts:
             transistor_runs(corner, command)
-        if "model" in parts or "check" in parts:
+        if {"model", "check", "crest"} & set(parts):
             model, parameters = load_model(corner)
             if isinstance(model, sweeps.Unavailable):
                 print(f"records: {corner}: {model.reason}", flush=True)
@@ -196,6 +199,8 @@ def main(argv=None):
                 model_sweeps(corner, command, model, parameters)
             if "check" in parts:
                 model_check(corner, command, model, parameters, Path(arguments.values))
+            if "crest" in parts:
+                model_sweeps(corner, command, model, parameters, CREST_TABLES)
                 crest_check(corner, command, model, parameters)
 
 

@@ -234,6 +234,7 @@ def side_by_side(model_rows, transistor):
             reasons.append(f"no transistor figure: {error}")
         else:
             row.update(transistor_pct=measured, transistor_irms_ua=irms, transistor_view=view, source=source)
+        row["view"] = f"model against {row['transistor_view']}" if row.get("transistor_view") else "model"
         if "note" in modelled:
             row["note"] = modelled["note"]
         if reasons:

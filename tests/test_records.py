@@ -304,7 +304,7 @@ def test_model_sweeps_record_every_point(stand_in):
     values_csv.write_text("row,where,value,unit,netlist\nrms_1mhz,tt,1.5,%,configured\n"
                           "range_rms,tt ipk=10u,3.75,%,configured\nrange_rms,tt ipk=30u,-0.13,%,configured\n"
                           "rms_3mhz,tt,0.5,%,configured\n")
-    records_run.main(["--corner", "tt", "--only", "model,check", "--values", str(values_csv)])
+    records_run.main(["--corner", "tt", "--only", "model,check,crest", "--values", str(values_csv)])
     folder = stand_in / "records"
 
     header, amplitude = table.read(folder / "rms_amplitude_tt.csv")
@@ -457,10 +457,13 @@ def test_crest_check_puts_transistor_beside_model(stand_in):
     folder.mkdir(parents=True)
     (folder / "post.log").write_text((EDGES / "post.log").read_text())
     square.log("tt").write_text("Not a sign-off. Schematic of bias, wake, lpf, tl_drive, cm_ctrl; runs in x\n")
-    records_run.main(["--corner", "tt", "--only", "check", "--values", str(stand_in / "none.csv")])
+    records_run.main(["--corner", "tt", "--only", "crest"])
 
     header, rows = table.read(stand_in / "records" / "crest_check_tt.csv")
     assert "transistor_view" in header["View"]
+    assert not (stand_in / "records" / "model_check_tt.csv").exists()
+    _, unipolar = table.read(stand_in / "records" / "rms_unipolar_tt.csv")
+    assert [row["duty_pct"] for row in unipolar] == ["50", "70", "90"]
     assert len(rows) == len(crest.files(CREST)) + len(sweeps.DUTIES)
     by_name = {row["waveform"] or row["duty_pct"]: row for row in rows}
     row = by_name["square"]
