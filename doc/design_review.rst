@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Rows 17 to 21 were found while the model, the noise estimate and the records were built. Rows 22 to 25 are the review of the converter with its core drawn (held on commit c40894c), and rows 22 and 23 were answered by the resizing recorded in the design notes, section Matching and the supply range. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Rows 17 to 21 were found while the model, the noise estimate and the records were built. Rows 22 to 25 are the review of the converter with its core drawn (held on commit c40894c), and rows 22 and 23 were answered by the resizing recorded in the design notes, section Matching and the supply range. Rows 26 to 29 were found when the crest-factor set, the unipolar square and the 3 MHz sine were run on transistors. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 19
      - At the start of the preset the replica's gate slews from VDD while its 15 uA sink already pulls the filter node, so FILT undershoots by 0.24 V and IOUT reaches 20.4 uA at ff_cold for about 0.5 us.
      - medium
-     - Not fixed in this circuit; the intended fix is to start the replica before the switch closes. The settling rows include the overshoot and are met. It is stated in the datasheet.
-     - the wake-up waveforms of ``make records`` at every corner; a scratch run at ff_cold with the preset nodes saved
+     - The replica now starts with PULSE, and the switch waits on a delay node discharged by an NMOS unit, so it closes about 0.54 us later (tt) on a replica node that has settled. RD carries 3 pF, which stops the replica ringing while the switch is open, and the replica follower runs at twice its bias, so RG comes down from VDD in about 0.2 us. The largest 1 us mean of IOUT after EN is OVERSHOOT_CI over its final value at the five corners, against 0.0 to 50.1% before.
+     - own row ``wake_overshoot`` (``wake.overshoot_pct``) at every corner
    * - 20
      - The output noise of the reading was not known, and ngspice's devices are silent in transient.
      - low
@@ -130,10 +130,30 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 24
      - Preset glitch: IOUT reaches 20.4 uA at ff_cold at the start of the preset, and an EN glitch of 200 ns re-fires the preset with a dip to 1.0 uA.
      - medium
-     - Open. Decision 15 (the replica settles before the switch closes) is later work.
-     - open
+     - Decision 15, with the fix of row 19. After a 200 ns EN glitch at 40 us, IOUT runs 5.0 to 12.3% above its final value (1 us means) at the five corners, against 13.9 to 38.1% before, and is back within 2% 5.1 to 6.2 us after EN returns. The delay node is discharged from VNB, which is back within 0.1 us of the glitch, because a delay charged from VPB kept the switch open for about 1 us at ss_cold while the squarer pulled the filter node down (+38.7%).
+     - the EN glitch crossing (``benches/glitch.sp``, ``doc/crossings.md``), outside CI
    * - 25
      - Ripple below 1 MHz: a 0.5 MHz sine gives 6.87% peak to peak at ff_cold against 4%, and no bench runs below 1 MHz.
      - medium
      - Open. Decision 16 (an output pole and the 100 kHz band) is later work.
      - open
+   * - 26
+     - The bipolar square of the crest set (20 ns edges, at the RMS of the 20 uA sine) reads SQUARE_CI on transistors. The gate drives D1 and D2 are class A and rise at about 1.8 V/us on their 3 uA sense loads into 1.7 pF, so after each edge the pin of the side that takes over is up to 0.5 V above its level for about half of the half period, the escape path opens and the excess master turns off.
+     - high
+     - Not fixed in this cell. Three attempts on the sense current are recorded: 6 uA read -7.1% at ss_hot, 6 uA with 6 uA follower sinks -8.5%, and 9 uA met the row at tt and ss_hot (-4.2 and -4.9%) but drew 162.9 uA with IREF at 12 uA. A drive that adds pull-up current only while its pin is high would change the gate drive's architecture.
+     - own row ``square_rms`` (``square`` at every corner), out of reach and on the pending list
+   * - 27
+     - On transistors the pulse trains read +3.6 to +27.4% at tt, up to +120% at the fast corners and -40 to -48% at the slow ones, and the three tones -2.8 to -35.4%, while the model differs from them by up to 59 points. After a pulse the opposite drive is pulled far below its working range and ramps back for about 250 ns, so the cell gives output with no input (scratch run of pulse4 at tt with the inner nodes saved). We have not found what sets the sign of the pulse error at each corner. The model has no slew term, and its lag term, fitted on sines, holds its output up at a bounded fall rate after a pulse.
+     - medium
+     - No change in this round. The records keep both sides, and the model is stated to be no prediction for waveforms with edges or a crest factor above that of the triangle. The fix of row 26 would serve this row too, and the model would then need a fitted slew term.
+     - ``records/crest_check_C.csv`` (``python3 -m records.run --only crest``) at every corner
+   * - 28
+     - The specification's unipolar 15 uA square reads -1.7 to -5.5% on transistors, and -5.46% at ss_hot and 90% duty, while the row ``square_duty`` judges the model alone (within 2.7% at every corner).
+     - medium
+     - Open, with the slew of row 26 as the probable cause (the unipolar runs were not probed).
+     - ``records/crest_check_C.csv`` at every corner
+   * - 29
+     - The 3 MHz sine reads -2.4 to -42.8%, and the squarer alone gives no periodic output at 3 MHz. D1 must rise at 2.77 V/us there against the 1.76 V/us that its sense load gives, so the pins rise to 0.68 V, the escape path opens and the common-mode amplifier turns the excess master off.
+     - medium
+     - A sense current of 5 uA reads -1.92% at 3 MHz at tt with 149.0 uA of supply at IREF 12 uA and 54.5 deg of margin (scratch copy, design notes, section The 3 MHz stretch row). It is not made in this cell, because its margin on the supply row is 1 uA and it does not bring the square within its row.
+     - ``wake3m`` at every corner (``rms_3mhz``, stretch); scratch block runs at 1, 2 and 3 MHz

@@ -93,23 +93,44 @@ Lines are the model at each corner (`make records`, `python3 -m records.run`, pa
 
 By the model (records/rms_amplitude_C.csv), the RMS error of a 1 MHz sine stays within 5% from 5 to 30 uA peak at every corner but ff_hot, where it does from 10 to 40 uA. At 40 uA it reaches -5.7% at ss_cold and -9.4% at ss_hot, where the cell compresses at large divisors. Below 5 uA the zero-input offset and, at the fast corners, the loss of small signals dominate (-15.5% at ff_cold and -41.7% at ff_hot at 2 uA). The model follows the transistors' miss of the 5 uA sine at ff_hot (-27.1% against -25.2%). Against the CI rows at the same points (records/model_check_C.csv) the model reads 1.3 to 2.8 points low at 23 of 25 points, which is the squarer's lag that the model of these records leaves out. The exceptions are the 10 uA sine at ff_hot (4.4 points low) and the 3 MHz sine at ss_hot (0.4 points high).
 
-Crest factor, from the model at the RMS of the 20 uA sine (records/rms_crest_C.csv): the error stays within 0.7% at every corner for a square wave, the sine and a triangle (crest factor 1.73), and within 2.7% for a bipolar pulse train of crest factor 2 and for three equal tones (2.45). At crest factors of 3 and 4 the peaks pass 6 Id, where the cell overloads, and the model reads -3.2 to -18.8% and -12.5 to -26.7% over the corners. Past the sweep the model continues the measured transfer linearly, so these two are estimates.
+The crest-factor set and the unipolar square are in section Waveforms other than the sine.
 
 ## Wake-up
 
 ![Wake-up at each corner](datasheet_wake.png)
 
-The plot and the record figures of this section come from `make records` on the circuit before the resizing for matching (commit c40894c) and were not made again. The settling figures below come from the CI run of the table above and are of the present circuit.
+IOUT after EN rises at 5 us, with the 1 MHz sine of 20 uA peak from t = 0, at every corner (the `wake` runs of the CI run of the table above, schematic blocks with the extracted core). The preset starts once the supply-good flag and the bias are present. The replica of the filter branch starts first and settles on its own node, and about 0.54 us later (tt) the switch joins it to the filter node, which it pulls to the voltage of the nominal output. The switch opens again before the replica turns off. The output is within 2% of its final value SETTLE_CI us after EN at the nominal amplitude, and within RANGE_SETTLE_CI us at 10 and 30 uA peak. Its largest 1 us mean after EN is OVERSHOOT_CI above its final value (row `wake_overshoot`, limit 20%).
 
-IOUT after EN rises at 5 us, with the 1 MHz sine of 20 uA peak from t = 0, at every corner (`make records`, schematic blocks with the extracted core). The preset starts once the supply-good flag and the bias are present, pulls the filter node to a replica of the nominal output, and ends 3.5 to 4.0 us after EN at the five corners (printed by the `model` bench of the same CI run as `fit_preset_delay_us`, from its transistor run of the top). The output is within 2% of its final value 5.4 to 6.9 us after EN at the nominal amplitude, and within 19.2 us at 10 and 30 uA peak.
+Away from the preset's nominal level the output relaxes with the loop's time constant. By the model of commit c40894c (records/wake_amplitude_C.csv, from the preset output to within 2%), this takes 17.9 us at 10 uA and 33.4 us at 5 uA at tt, and 21.9 and 41.4 us at ss_hot, against 9 to 14 us from 25 to 35 uA.
 
-Away from the preset's nominal level the output relaxes with the loop's time constant. By the model (records/wake_amplitude_C.csv, from the preset output to within 2%), this takes 17.9 us at 10 uA and 33.4 us at 5 uA at tt, and 21.9 and 41.4 us at ss_hot, against 9 to 14 us from 25 to 35 uA. At 40 uA the model at tt takes 400 us, because Id leaves the fitted range there and the model holds the last transfer, so that point is not a prediction.
-
-Note that IOUT overshoots at the start of the preset, for about 0.5 us, to about 10 uA at tt and to 20.4 uA at ff_cold. The replica's gate starts from VDD while its sink already pulls the filter node, so the filter node undershoots before the replica takes its current. The settling figures include the overshoot. A next stage that must not see it should ignore IOUT until the preset has ended, 4 us after EN.
+A glitch of EN re-fires the preset. After EN low for 200 ns at 40 us, IOUT dips by 80 to 96% and runs at most 5.0 to 12.3% above its final value (1 us means) at the five corners, and it is back within 2% 5.1 to 6.2 us after EN returns (the crossing runs of `benches/glitch.sp`, schematic blocks with the extracted core).
 
 ## Square wave and the model
 
 The model integrates the loop equation with the squarer's measured transfer and its lag, the lpf's time constant and gains and the floor current, all fitted by the `model` bench from block runs at the corner it runs at (same CI run). For a unipolar 15 uA, 1 MHz square wave at 50 to 90% duty its output is within 2.37 to 3.11% of 7.5 uA times the square root of the duty (limit 5%). On the 1 MHz sine it reads within 0.07 to 0.36% of the bench's own transistor run of the top (limit 2%). The lag term is fitted from sine runs of the squarer at 500 kHz and 1 MHz. At 3 MHz the squarer alone gives no periodic output, so the model is not a prediction above 1 MHz and warns there.
+
+## Waveforms other than the sine
+
+The converter reads the sine and the triangle within 2.2% at tt, but waveforms with fast edges or high peaks read far from their RMS. The gate drives of the squarer are class A and rise at about 1.8 V/us, so after each edge the side that takes over lags for a few hundred ns. The bipolar square reads SQUARE_CI (own row `square_rms`, limit ±5%, missed at four corners and listed as out of reach), the pulse trains read far high at tt and the fast corners and far low at the slow ones, and three tones read low. The table gives the RMS error in % on transistors and on the model, each at the RMS of the 20 uA sine (14.14 uA), 1 MHz, with 20 ns edges, and the specification's unipolar 15 uA square at three duty cycles. Transistor figures come from `signoff sim records/legrms.records.toml crest_NAME --corner C --samples 0` and `unipolar --at duty=0.5,0.7,0.9` (schematic blocks with the extracted core, cells of commit 84fe674, whose preset differs from the present cell's only during the first 5 us after EN). Model figures come from `python3 -m records.run --only crest`, with the model fitted by the `model` bench at the same corner. "none" marks a model point without a steady state.
+
+<!-- generated by doc/datasheet.py, crest set from records/crest_check_C.csv -->
+
+| Waveform | Crest factor | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| square | 1.014 | -8.4 / -3.1 | -12.4 / -3.3 | -15.0 / -3.2 | -0.3 / -3.1 | -5.2 / -3.2 |
+| sine | 1.414 | -0.1 / +0.2 | -0.8 / -0.5 | -0.3 / -0.1 | -1.0 / -1.0 | -0.2 / -0.1 |
+| triangle | 1.732 | +2.2 / +3.2 | +1.2 / +1.6 | +1.4 / +1.7 | +1.3 / +3.9 | +1.6 / +2.5 |
+| pulse2 | 2.056 | +3.6 / +21.3 | -44.3 / +14.7 | -39.7 / +10.3 | +14.3 / +27.3 | +22.1 / +19.6 |
+| tones | 2.45 | -18.1 / +14.8 | -25.7 / +6.9 | -35.4 / +3.0 | -8.3 / +20.9 | -2.8 / +12.3 |
+| pulse3 | 3.198 | +27.4 / +52.4 | -40.1 / +12.2 | -43.4 / -0.1 | +115.0 / +76.6 | +77.1 / +49.8 |
+| pulse4 | 4.51 | +23.1 / none | -43.1 / none | -47.9 / -2.9 | +119.6 / +138.0 | +68.1 / +52.2 |
+| unipolar 15 uA square, 50% duty |  | -1.7 / +2.1 | -1.8 / +1.2 | -1.8 / +2.4 | -2.2 / +2.7 | -3.7 / +0.7 |
+| unipolar 15 uA square, 70% duty |  | -3.3 / -0.6 | -3.5 / -1.2 | -3.8 / -0.6 | -3.4 / -0.5 | -3.7 / -1.1 |
+| unipolar 15 uA square, 90% duty |  | -4.6 / -2.2 | -4.7 / -2.7 | -5.5 / -2.6 | -4.5 / -2.1 | -4.6 / -2.4 |
+
+<!-- end of the crest table -->
+
+The model follows the transistors within 2 points only on the sine and the triangle. It has no slew term, and its lag term, fitted on sines, holds its output up after a pulse, so for the other waveforms it is not a prediction. The unipolar square, whose specification row judges the model, reads -1.7 to -5.5% on transistors, outside 5% at ss_hot and 90% duty.
 
 ## Mismatch
 

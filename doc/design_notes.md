@@ -326,7 +326,7 @@ This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-
 - **.noise gave no per-device figures** until `pts_per_summary = 1` was set, and the closed-loop noise deck found no operating point until its input source had an AC value. ngspice's notes on stderr landed inside printed numbers at ss_hot, so the two streams are now written to separate files.
 - **The averaging resistors are not 200 kOhm.** The netlist comment said 200 kOhm (144 squares at the nominal sheet resistance), while the kit's model gives 233 kOhm at tt and 153 to 325 kOhm over the corners at this size. Only the comment was wrong; the corner where the resistor matters (the common-mode loop pole) is covered by `stab` with the kit's values.
 - **IOUT overshoots at the start of the preset.** The records' wake-up runs show IOUT at 20.4 uA (2.9 times the nominal) at ff_cold and about 10 uA at the other corners, for about 0.5 us, about 1.7 us after EN. A scratch run at ff_cold with the preset nodes saved shows the cause. When PULSE rises, the replica gate RG starts from VDD, where its pull-up held it, and slews down through the replica follower, while the 15 uA cascoded sink already pulls RD and, through the closed switch, the 20 pF filter node. FILT falls from 1.08 V to 0.84 V before the replica takes its current, and the filter gate follows it, so every lpf copy runs high. FILT is back at the replica's 1.05 V within 1 us, and the preset still ends at the nominal output. No row limited the overshoot then, and the settling rows include it. The replica now starts about 0.5 us before the switch closes, so that RD settles on its own node (section Low-pass, wake and bias, note Preset switch closed before the replica had settled).
-- **square_rms is missed.** The bipolar square of the crest set (±14.14 uA, 50%, 1 MHz, 20 ns edges) reads -8.40% at tt (`signoff sim signoff/legrms.toml square --corner tt --samples 0`), and -14.98% at ss_hot, -12.42% at ss_cold, -5.23% at ff_hot and -0.35% at ff_cold (`signoff sim records/legrms.records.toml crest_square --corner C --samples 0`, the same deck, which read -8.40% at tt as well), so the row is met only at ff_cold. Every figure is from schematic blocks with the extracted core. A scratch rerun at tt with the inner nodes saved (30 us, last two periods read) shows the cause. The gate drives are class A. D1 and D2 fall as fast as the common-gate sense devices XC1S and XC2S pull them, but they rise only on the 3 uA of XL1 and XL2 into the 1.7 pF of XK1 and XK2, which is 1.8 V/us. After each edge the drive that must rise ramps at 1.5 to 1.7 V/us, and the pin that takes the new current sits up to 0.86 V, against its held 0.36 V, for about 275 ns of the 500 ns half period. The common-mode drive D3 ramps at 0.9 V/us, VX falls to 0.04 V late in each half period, and OUT reaches the supply for 29% of the time. Under the 20 uA sine the same drives move at 1.0 V/us at most, the pins stay within 0.06 V of their level and OUT within 0.44 to 0.50 V, so the sine rows do not see the limit. At ff_cold the square also rides on a 7.1% ripple, larger than the 2% band, so it has no settling time. The fix we would make is in `tl_drive`: a pull-up on D1 and D2 that conducts only when its pin rises well above its level (sensed as the overload escape senses it), or a clamp that keeps D1 and D2 from falling far below their working range, so that the recovery does not start from near ground. Either must be judged for the loop margins with `stab` and under mismatch with `--samples 16` at tt. No cell was changed here.
+- **square_rms is missed.** The bipolar square of the crest set (±14.14 uA, 50%, 1 MHz, 20 ns edges) reads -8.40% at tt (`signoff sim signoff/legrms.toml square --corner tt --samples 0`), and -14.98% at ss_hot, -12.42% at ss_cold, -5.23% at ff_hot and -0.35% at ff_cold (`signoff sim records/legrms.records.toml crest_square --corner C --samples 0`, the same deck, which read -8.40% at tt as well), so the row is met only at ff_cold. Every figure is from schematic blocks with the extracted core. A scratch rerun at tt with the inner nodes saved (30 us, last two periods read) shows the cause. The gate drives are class A. D1 and D2 fall as fast as the common-gate sense devices XC1S and XC2S pull them, but they rise only on the 3 uA of XL1 and XL2 into the 1.7 pF of XK1 and XK2, which is 1.8 V/us. After each edge the drive that must rise ramps at 1.5 to 1.7 V/us, and the pin that takes the new current sits up to 0.86 V, against its held 0.36 V, for about 275 ns of the 500 ns half period. The common-mode drive D3 ramps at 0.9 V/us, VX falls to 0.04 V late in each half period, and OUT reaches the supply for 29% of the time. Under the 20 uA sine the same drives move at 1.0 V/us at most, the pins stay within 0.06 V of their level and OUT within 0.44 to 0.50 V, so the sine rows do not see the limit. At ff_cold the square also rides on a 7.1% ripple, larger than the 2% band, so it has no settling time. The fix we would make is in `tl_drive`: a pull-up on D1 and D2 that conducts only when its pin rises well above its level (sensed as the overload escape senses it), or a clamp that keeps D1 and D2 from falling far below their working range, so that the recovery does not start from near ground. Either must be judged for the loop margins with `stab` and under mismatch with `--samples 16` at tt. No cell was changed here. Three attempts on the class-A drive are recorded in records/attempts (`signoff sim CONFIG square --corner ss_hot --samples 0` on scratch configurations whose schematic points at changed copies of `tl_drive`, schematic blocks with the extracted core). A sense current of 6 uA read -7.13% at ss_hot. Adding 6 uA sinks to the gate followers read -8.53%. A sense current of 9 uA read -4.89% at ss_hot and -4.24% at tt, but drew 149.5 uA at tt with the square and 162.9 uA on `wake` with IREF at 12 uA, against 150 uA. The slew of a class-A drive is bought only with its bias current, so the row stands as out of reach in this cell, and the pull-up or the clamp above is later work.
 - **The pulse trains read high on transistors, and the three tones low.** At tt the edged crest set reads -0.11% (sine), +2.20% (triangle), +3.57% (pulse2), -18.12% (tones), +27.45% (pulse3) and +23.07% (pulse4) (`signoff sim records/legrms.records.toml crest_<waveform> --corner tt --samples 0`, schematic blocks with the extracted core). A scratch rerun of pulse4 at tt with the inner nodes saved shows the same drive limit from the other side. The 64 uA pulse pulls the opposite pin to 0.1 V, so its drive falls to 0.17 V, and it then climbs back at 1.7 V/us for about 250 ns while the input is zero. Meanwhile that pin sits near 0.8 V, VX stays near 0.44 V and the cell goes on giving output with no input, while VX stays below 0.08 V for the rest of the half period. D3 sits at 1.17 to 1.20 V for the whole run, so the common-mode loop has left its range. The three tones have a peak slope 3.5 times that of the 20 uA sine and meet the limit on their steep parts. Over the corners pulse3 reads -43.38% (ss_hot), -40.14% (ss_cold), +77.11% (ff_hot) and +114.97% (ff_cold), pulse4 -47.86% (ss_hot), -43.05% (ss_cold) and +68.12% (ff_hot), and the tones -35.37% at ss_hot (same command). A scratch rerun of pulse3 at ss_hot shows the same recovery ramp after every pulse, with the output now low. At the slow corners the 45 uA pulse is more than 10 times the divisor, deep in the overload, and we have not found which part of the cell sets the sign of the error at each corner. The fix is the drive change of the item above, after which the crest set should be run again.
 - **The model and the transistors differ by more than 2 points on the crest set.** At tt the model reads (model minus transistor) +0.36 points on the sine, +1.01 on the triangle, +5.3 on the square, +17.8 on pulse2, +32.9 on the tones and +24.9 on pulse3, and +3.86, +2.72 and +2.36 points on the unipolar square at 50, 70 and 90% (`python3 -m records.run --only crest`, records/crest_check_C.csv, model fitted by the model bench at the same corner). On the square the difference is +9.08 points at ss_cold, +11.80 at ss_hot, +2.03 at ff_hot and -2.79 at ff_cold, and on pulse3 +43.3 at ss_hot and -27.3 at ff_hot. At pulse4 the model finds no stable periodic solution at tt and ss_cold. Two terms cause it. The model has no slew limit on the drives, so it misses the loss on the square and the tones. Its lag term, dF/dt = K/tau_q (exp((F_dc - F)/K) - 1), was fitted to sines that reach less than one span, and when F_dc falls by many spans at the end of a pulse it holds F up at its bounded fall rate K/tau_q for hundreds of ns. That gives the large positive readings on the pulses and the tones (with the lag term taken out the same parameters read -3.5 to -4.3% on every waveform up to the tones). The fix in the model is a drive state that rises at a fitted slew rate and falls fast, fitted with the lag from block runs with a square and a pulse input at each corner, rather than from sines alone. The `square_duty` row judges the model's unipolar square without edges, and the transistors read 2.4 to 3.9 points lower at tt (-1.72, -3.28 and -4.59% at 50, 70 and 90%, `signoff sim records/legrms.records.toml unipolar --corner tt --samples 0 --at duty=0.5,0.7,0.9`). Over the five corners the transistors read -1.7 to -3.7% at 50%, -3.3 to -3.8% at 70% and -4.5 to -5.5% at 90% (ss_hot at 90% reads -5.46%, past the specification's 5% that the model row judges). At 50% the ripple is 5.7%, larger than the 2% band, so the settling time printed for those runs is the last ripple peak, while the 5 us means are steady to 0.01% from 35 us on. The unipolar runs were not probed, so their share of the drive limit is inferred.
 - **An ngspice current source takes no repeat.** A PWL current source with `r=0` stops with "unknown parameter (r)" in ngspice 45, inside or after the parentheses. The crest decks drive a unit transconductance from a repeating PWL voltage, which keeps the breakpoints of every corner of the waveform.

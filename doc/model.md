@@ -125,6 +125,8 @@ Away from its two frequencies the term is an extrapolation. At tt it gives an ex
 
 Block runs with the inner nodes saved (scratch runs at tt, schematic blocks, extracted core) found the cause of the 3 MHz behaviour in the circuit (design notes, section The 3 MHz stretch row). The gate-drive node D1 rises only on its 3 uA sense load into 1.7 pF, 1.76 V/us, while the DC transfer asks for 2.77 V/us at 3 MHz. At 1 MHz the rise already takes about 60% of the sense current and the pin rises by 40 mV. From about 2 MHz the drive slews, and at 3 MHz the pins leave their level, the escape path opens and the common-mode loop turns the excess master off. The model is not extended there, because its single squarer state has no pins, escape path or common-mode loop, and the block has no periodic output to fit.
 
+The same slew sets a limit on waveforms with edges. With every jump of the crest-factor set given a 20 ns edge, the transistors read the bipolar square -0.3 to -15.0% and the pulse trains -48 to +120%, while the model reads the square -3.1 to -3.3% and the pulse trains -2.9 to +138% or finds no steady state (records/crest_check_C.csv, `python3 -m records.run --only crest`). The lag term was fitted on sines, whose span it never leaves, and after a pulse it lets F fall only at its bounded rate K/tau_q, so the model holds its output up for hundreds of ns. With the lag term removed the model reads -3.5 to -4.3% on every waveform up to the three tones at tt (a scratch run of the model on the bench's parameters). The model therefore predicts the sine and the triangle (within 1 point of the transistors at tt) and is no prediction for waveforms with edges. A drive state with a fitted slew rate, fitted with the lag from square and pulse runs of the block, would be the term to add once the circuit's drive is settled.
+
 ## Squarer at the ends of the divisor range
 
 The fitted scale s shows where the cell leaves its law (same runs as the section Results):
