@@ -396,13 +396,31 @@ def test_datasheet_without_the_marked_block_fails(datasheet, tmp_path):
         datasheet.write_table(tmp_path, values.read(path), path, "signoff run signoff/legrms.toml")
 
 
-def test_datasheet_fails_on_a_truncated_wave(datasheet, tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "BUILD", tmp_path)
-    folder = runs.step("wake").folder("tt", "tt_ipk_20u")
+def test_datasheet_fails_on_a_truncated_wave(datasheet, tmp_path):
+    folder = tmp_path / "spec" / "wake" / "tt"
     folder.mkdir(parents=True)
     (folder / "wave.dat").write_text("time iout isig en vdd idd\n0 0 0 0 1.2 0\n1e-9 0 0 0\n")
     with pytest.raises(datasheet.DatasheetError, match="line 3"):
-        datasheet.plot_wake(tmp_path)
+        datasheet.plot_wake(tmp_path, tmp_path / "spec", "signoff run signoff/legrms.toml")
+
+
+def test_datasheet_crest_table(datasheet, tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "corners", lambda: ["tt"])
+    monkeypatch.setattr(datasheet, "RECORDS", tmp_path)
+    (tmp_path / "crest_check_tt.csv").write_text(
+        "# Record: test\n"
+        "waveform,duty_pct,crest,transistor_pct,model_pct,status\n"
+        "square,,1.01361,-8.39993,-3.06441,ok\n"
+        "pulse4,,4.50988,23.0673,,failed: no steady state\n"
+        ",90,,-4.59019,-2.22836,ok\n")
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(f"{datasheet.CREST_START} -->\nstale\n{datasheet.CREST_END}\n")
+    datasheet.write_crest(tmp_path)
+    text = sheet.read_text()
+    assert "| square | 1.014 | -8.4 / -3.1 |" in text
+    assert "| pulse4 | 4.51 | +23.1 / none |" in text
+    assert "| unipolar 15 uA square, 90% duty |  | -4.6 / -2.2 |" in text
+    assert "| sine |  | none |" in text and "stale" not in text
 
 
 def test_model_warnings_are_kept_as_notes(stand_in):
