@@ -285,7 +285,7 @@ def row_view(row, entries, known):
         return "model"
     if "deck" in bench:
         text = Path(bench["deck"]).read_text()
-        holds_core = "sqdiv" in text or "converter.inc" in text
+        holds_core = any(name in text for name in ("sqdiv", "converter.inc", "harness.inc"))
     else:
         holds_core = "tl_core" in bench.get("cell", [])
     extracted = any(entry["view"] == "extracted" for entry in entries)

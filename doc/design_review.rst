@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 19
      - At the start of the preset the replica's gate slews from VDD while its 15 uA sink already pulls the filter node, so FILT undershoots by 0.24 V and IOUT reaches 20.4 uA at ff_cold for about 0.5 us.
      - medium
-     - The replica now starts with PULSE, and the switch waits on a delay node discharged by an NMOS unit, so it closes about 0.54 us later (tt) on a replica node that has settled. RD carries 3 pF, which stops the replica ringing while the switch is open, and the replica follower runs at twice its bias, so RG comes down from VDD in about 0.2 us. The largest 1 us mean of IOUT after EN is OVERSHOOT_CI over its final value at the five corners, against 0.0 to 50.1% before.
+     - The replica now starts with PULSE, and the switch waits on a delay node discharged by an NMOS unit, so it closes about 0.54 us later (tt) on a replica node that has settled. RD carries 3 pF, which stops the replica ringing while the switch is open, and the replica follower runs at twice its bias, so RG comes down from VDD in about 0.2 us. The largest 1 us mean of IOUT after EN is 0.0 to 4.0% over its final value at the five corners, against 0.0 to 50.1% before.
      - own row ``wake_overshoot`` (``wake.overshoot_pct``) at every corner
    * - 20
      - The output noise of the reading was not known, and ngspice's devices are silent in transient.
@@ -138,7 +138,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Open. Decision 16 (an output pole and the 100 kHz band) is later work.
      - open
    * - 26
-     - The bipolar square of the crest set (20 ns edges, at the RMS of the 20 uA sine) reads SQUARE_CI on transistors. The gate drives D1 and D2 are class A and rise at about 1.8 V/us on their 3 uA sense loads into 1.7 pF, so after each edge the pin of the side that takes over is up to 0.5 V above its level for about half of the half period, the escape path opens and the excess master turns off.
+     - The bipolar square of the crest set (20 ns edges, at the RMS of the 20 uA sine) reads -0.36% (ff_cold) to -14.98% (ss_hot) on transistors. The gate drives D1 and D2 are class A and rise at about 1.8 V/us on their 3 uA sense loads into 1.7 pF, so after each edge the pin of the side that takes over is up to 0.5 V above its level for about half of the half period, the escape path opens and the excess master turns off.
      - high
      - Not fixed in this cell. Three attempts on the sense current are recorded: 6 uA read -7.1% at ss_hot, 6 uA with 6 uA follower sinks -8.5%, and 9 uA met the row at tt and ss_hot (-4.2 and -4.9%) but drew 162.9 uA with IREF at 12 uA. A drive that adds pull-up current only while its pin is high would change the gate drive's architecture.
      - own row ``square_rms`` (``square`` at every corner), out of reach and on the pending list

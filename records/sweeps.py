@@ -186,6 +186,18 @@ def wake(model, parameters):
     return rows
 
 
+def _compared(row, modelled, reasons, measured):
+    """The row with the model's note, and either the reasons it failed or the difference model minus transistor."""
+    if "note" in modelled:
+        row["note"] = modelled["note"]
+    if reasons:
+        row["status"] = "failed: " + "; ".join(reasons)
+    else:
+        row["difference_pct"] = row["model_pct"] - measured
+        row["status"] = "ok"
+    return row
+
+
 def check(model, parameters, transistor):
     """Model against the transistor points of CI; transistor(point) gives (rms_err_pct, view, source) or raises RecordError."""
     rows = []
@@ -205,15 +217,8 @@ def check(model, parameters, transistor):
         row["difference_pct"] = None
         row["view"] = f"model against {view}" if view else "model"
         row["source"] = source
-        if "note" in modelled:
-            row["note"] = modelled["note"]
         reasons = [text[len("failed: "):] for text in (modelled["status"],) if text != "ok"] + [reason] * bool(reason)
-        if reasons:
-            row["status"] = "failed: " + "; ".join(reasons)
-        else:
-            row["difference_pct"] = row["model_pct"] - measured
-            row["status"] = "ok"
-        rows.append(row)
+        rows.append(_compared(row, modelled, reasons, measured))
     return rows
 
 
@@ -228,6 +233,7 @@ def side_by_side(model_rows, transistor):
         row["model_pct"] = modelled.get("rms_err_pct")
         row["model_view"] = "model"
         reasons = [modelled["status"][len("failed: "):]] if modelled["status"] != "ok" else []
+        measured = None
         try:
             measured, irms, view, source = transistor(modelled)
         except RecordError as error:
@@ -235,12 +241,5 @@ def side_by_side(model_rows, transistor):
         else:
             row.update(transistor_pct=measured, transistor_irms_ua=irms, transistor_view=view, source=source)
         row["view"] = f"model against {row['transistor_view']}" if row.get("transistor_view") else "model"
-        if "note" in modelled:
-            row["note"] = modelled["note"]
-        if reasons:
-            row["status"] = "failed: " + "; ".join(reasons)
-        else:
-            row["difference_pct"] = row["model_pct"] - measured
-            row["status"] = "ok"
-        rows.append(row)
+        rows.append(_compared(row, modelled, reasons, measured))
     return rows

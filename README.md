@@ -42,7 +42,7 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 206fe81 (`make test`, which runs `signoff run signoff/legrms.toml`), at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit. The whole run took 54 minutes on 8 cores.
+All figures below come from one run of `.ci/run` on a clean clone of commit f072e1e (`make test`, which runs `signoff run signoff/legrms.toml`), at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit. The whole run took 53 minutes on 8 cores, of which the first 18 shared the machine with up to eight transistor runs of `make records`.
 
 Rows of the specification:
 
@@ -51,10 +51,10 @@ Rows of the specification:
 | DC error of sqdiv, 10 to 30 uA, Id = 10 uA | at most 5% | 3.92% (ff_hot) | 2.01 to 3.92% | schematic, core extracted | `sd_dc` |
 | RMS error at tt, 1 MHz sine of 20 uA peak | within 5% | -0.11% (tt) | | schematic, core extracted | `wake` |
 | RMS error, 1 MHz sine of 20 uA peak | within 5% | -0.98% (ff_cold) | -0.98 to -0.11% | schematic, core extracted | `wake` |
-| Settling to 2% after enable | at most 25 us | 6.86 us (ss_cold) | 5.43 to 6.86 us | schematic, core extracted | `wake` |
+| Settling to 2% after enable | at most 25 us | 7.23 us (ss_hot) | 3.95 to 7.23 us | schematic, core extracted | `wake` |
 | Ripple, peak to peak over mean | at most 4% | 2.71% (ff_cold) | 1.06 to 2.71% | schematic, core extracted | `wake` |
 | Supply current with the sine | at most 150 uA, tt | 134.8 uA (tt) | | schematic, core extracted | `wake` |
-| Power-down current | at most 100 nA, ff_hot | 86.4 nA (ff_hot) | | schematic, core extracted | `pd` |
+| Power-down current | at most 100 nA, ff_hot | 90.3 nA (ff_hot) | | schematic, core extracted | `pd` |
 | Divisor floor current | at most 70.7 nA | 46.7 nA (ff_cold) | 40.5 to 46.7 nA | schematic | `floor` |
 | Filter time constant | at least 4 us | 4.45 us (ff_cold) | 4.45 to 6.97 us | schematic | `lpf` |
 | Least phase margin, every loop | at least 45 deg | 51.0 deg (ff_cold) | 51.0 to 60.4 deg | schematic, core extracted | `stab` |
@@ -70,22 +70,24 @@ Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
 |---|---|---|---|---|---|
 | Settling of a sine that starts 35 us after enable | at most 25 us | 12.4 us (ff_hot) | 7.8 to 12.4 us | schematic, core extracted | `quiet` |
 | RMS error of that sine | within 5% | -0.98% (ff_cold) | -0.98 to -0.11% | schematic, core extracted | `quiet` |
+| Largest 1 us mean of IOUT after enable, over its final value | at most 20% | 3.96% (ss_hot) | 0.00 to 3.96% | schematic, core extracted | `wake` |
 | RMS error, 10 and 30 uA peak | within 5% | -3.70% (ss_hot, 30 uA) | -3.70 to +1.85% | schematic, core extracted | `wake` |
 | RMS error, 5 uA peak | within 5% | -37.0% (ff_hot), missed, out of reach | -37.0 to +0.69% | schematic, core extracted | `wake5` |
-| Settling, 10 and 30 uA peak | at most 25 us | 19.2 us (ss_hot, 10 uA) | 7.3 to 19.2 us | schematic, core extracted | `wake` |
-| Mismatch sigma of the RMS error, 16 samples at tt | at most 2.5% | 1.46% | | schematic, core extracted | `wake` |
+| Settling, 10 and 30 uA peak | at most 25 us | 20.2 us (ff_hot, 10 uA) | 6.8 to 20.2 us | schematic, core extracted | `wake` |
+| Mismatch sigma of the RMS error, 16 samples at tt | at most 2.5% | 1.77% | | schematic, core extracted | `wake` |
 | Share of those 16 samples within 5% | at least 0.93 | 1.00 (16 of 16) | | schematic, core extracted | `wake` |
 | DC error of sqdiv at 1.08 and 1.32 V, every corner | at most 5% | 4.73% (ss_hot, 1.32 V) | 1.78 to 4.73% | schematic, core extracted | `sd_dc` |
-| Power-down current at every corner | at most 100 nA | 86.4 nA (ff_hot) | 0.89 to 86.4 nA | schematic, core extracted | `pd` |
+| Power-down current at every corner | at most 100 nA | 90.3 nA (ff_hot) | 0.92 to 90.3 nA | schematic, core extracted | `pd` |
 | Supply-good threshold, IREF 8 to 12 uA | at most 0.98 V | 0.946 V (ss_hot, 12 uA) | 0.70 to 0.95 V | schematic | `good` |
 | Supply current with IREF at 12 uA (\*) | at most 150 uA, tt | 142.0 uA (tt) | | schematic, core extracted | `wake` |
-| Settling of the 10 uA sine at ff_hot and 1.08 V (\*) | at most 25 us | 17.2 us (ff_hot) | | schematic, core extracted | `wake` |
+| Settling of the 10 uA sine at ff_hot and 1.08 V (\*) | at most 25 us | 18.2 us (ff_hot) | | schematic, core extracted | `wake` |
+| RMS error, bipolar square of the crest set, 20 ns edges | within 5% | -14.98% (ss_hot), missed, out of reach | -14.98 to -0.36% | schematic, core extracted | `square` |
 
 (\*) Rows kept from the crossing runs.
 
 The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing. Its two planted faults are `tests/cases/faults/spill_to_ground.patch` (the spill path returned to VSS instead of the excess master), judged by the `quiet` settling row, and `tests/cases/faults/output_mirror_fingers.patch` (the output mirror drawn with 12 fingers instead of 16), judged by the model's square-wave row. The run above caught both. The spill fault leaves the converter dead at ff_cold and ff_hot, where the quiet sine reads about -96% and never settles (design notes, section Sign-off run time).
 
-Mismatch. In 16 samples at tt the RMS error spreads from -3.32% to +1.73% (mean -0.20%), and every sample is within 5%. The followers run in weak inversion over sinks built from strings of bias units, and the loop devices, the 3·Id sinks and the output copies were enlarged, after a table of contributions by device group (design notes, section Matching and the supply range).
+Mismatch. In 16 samples at tt the RMS error spreads from -2.45% to +2.92% (mean +0.66%), and every sample is within 5%. The run before the preset change read -3.32 to +1.73% on the same seeds, although the change touches no matched device; we have not traced the difference. The followers run in weak inversion over sinks built from strings of bias units, and the loop devices, the 3·Id sinks and the output copies were enlarged, after a table of contributions by device group (design notes, section Matching and the supply range).
 
 Margins at tt, same run:
 
@@ -95,7 +97,7 @@ Margins at tt, same run:
 | RMS error over the corners | -0.98 to -0.11% | within 2.5% |
 | Least phase margin | 51.0 deg (ff_cold) | at least 50 deg |
 | Filter time constant | 5.55 us | |
-| Settling to 2% | 6.8 us | |
+| Settling to 2% | 3.95 us | |
 
 ## Drawn core
 
@@ -126,16 +128,17 @@ Wire resistance is not extracted. The source legs were estimated at 4.4 Ohm for 
 
 The `model` bench fits the loop model at each corner from its own runs of the blocks (the squarer's DC transfer at Id = 1 to 14.14 uA, the lpf's time constant and gains, the floor current) and integrates the loop equation with it. A lag term for the squarer, fitted from the bench's own sine runs of the block at 500 kHz and 1 MHz, brings the model within 0.07 to 0.36% of the transistors on the 1 MHz sine (same CI run). `doc/model.md` describes the equations and the fit. The same bench prints an estimate of the output noise from `.noise`: 4.4 to 5.0 nA RMS from 100 Hz to 1 MHz over the corners, or 0.062 to 0.071% of the nominal reading (same run). ngspice's devices are silent in transient, so this is an estimate and not a simulated jitter.
 
-`make records` runs the long sweeps outside CI with the model (RMS error against amplitude, frequency and crest factor, wake-up against amplitude) and the transistor runs that the plots need. Its tables are in `records/`. `doc/datasheet.md` is the datasheet, and `make datasheet` writes its plots and its table of rows.
+`make records` runs the long sweeps outside CI with the model (RMS error against amplitude, frequency and crest factor, wake-up against amplitude), the transistor runs that the plots need, and the crest-factor set and the unipolar square on transistors beside the model (records/crest_check_C.csv). Its tables are in `records/`. `doc/datasheet.md` is the datasheet, and `make datasheet` writes its plots and its table of rows.
 
 ## Open items
 
 `signoff/pending` is the one list of what is not met or not built; CI prints it. Today it holds:
 
 - the 5 uA sine, out of reach at ff_hot (-37.0%; seven recorded attempts and the analysis in the design notes, section The 5 uA sine at ff_hot), and missed at ff_cold (-6.8%), where the squarer's law at the small divisor reads low as well (same section);
+- the bipolar square, out of reach at tt, ss_cold, ss_hot and ff_hot (-14.98% at ss_hot). The class-A gate drives rise at about 1.8 V/us, and a sense current large enough to meet the row draws more than the supply rows allow (three recorded attempts, design notes, section Model, noise and records);
 - the DC error with IREF at 12 uA at ss_hot (5.60%), a crossing run outside CI (`doc/crossings.md`).
 
-Not on that list, because no row limits it: IOUT overshoots for about 0.5 us at the start of the preset (20.4 uA at ff_cold on the earlier cell), described in the datasheet and the design notes.
+Not on that list, because no row limits it: the pulse trains and tones of the crest set read far from their RMS on transistors, and the unipolar 15 uA square reads -5.46% on transistors at ss_hot and 90% duty, while its row judges the model (datasheet, section Waveforms other than the sine). The 3 MHz stretch row has the same cause, and a 5 uA sense current reads -1.92% there at tt (design notes, section The 3 MHz stretch row).
 
 ## Use
 
@@ -147,8 +150,8 @@ make signoff                     # the layout, then signoff run on each configur
 make test                        # pytest on the measurement code, then make signoff
 make sim BENCH=wake CORNER=tt    # one bench at one corner of signoff/legrms.toml
 make picture                     # doc/tl_core_layout.png
-make records                     # long sweeps with the model, about 10 minutes a corner (CORNERS=tt for one)
-make datasheet                   # the datasheet's plots and its table of rows, from make signoff and make records
+make records                     # long sweeps and the crest set on transistors, at most three ngspice runs at once (CORNERS=tt for one)
+make datasheet                   # the datasheet's plots and tables, from make signoff and make records
 ```
 
 `.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`. It takes about 55 minutes on 8 cores.

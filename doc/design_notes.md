@@ -336,6 +336,7 @@ This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-
 
 - **CI ran for 90 minutes.** `.ci/run` on a clean clone of commit bb8c184 took 5409 s, against 60 minutes on 8 cores. Every converter bench held its step to 2 ns, so 50 us took 25,200 steps, and the 33 runs of `wake` (corners, amplitudes, crossings and 16 mismatch samples) alone took about half of the 7.4 hours of simulation. The converter benches now limit the step to 200 a period of the sine (5 ns at 1 MHz, 1.67 ns at 3 MHz), and `start` to 5 ns. The model bench's top run follows `wake`. `.ci/run` on a clean clone of commit 206fe81 then took 3244 s (54 minutes), of which the specification rows took 2451 s and the planted faults 684 s. The table below compares the decks of the last sign-off run with copies limited to 5 ns (scratch runs at the same corner). At 3 MHz a 5 ns step is 67 points a period and moved the RMS error by 0.29 points, which is why the limit follows the period. The 2 ns times come from the sign-off run, which had eight runs at a time, and the 5 ns runs had two to five.
 - **The spill fault left `quiet` at tt.** With the spill devices returned to VSS (`tests/cases/faults/spill_to_ground.patch`) the resized cell still climbs out of the floor at tt (14.4 us against 9.4 us), ss_cold (8.8 us) and ss_hot (14.4 us). At ff_cold and ff_hot it stays dead, and `quiet` reads -97.0% and -95.7% with no settling time, so the fault is still caught there (`signoff sim signoff/legrms.toml quiet --corner C` on a patched scratch copy, 5 ns step).
+- **CI with the square bench.** With the `square` bench and the `wake_overshoot` row added, `.ci/run` on a clean clone of commit f072e1e took 3192 s (53 minutes), the specification rows 2286 s and the planted faults 795 s, while up to eight transistor runs of the records shared the machine for its first 18 minutes.
 
 | Run | Time, 5 ns (2 ns) | RMS error, 5 ns (2 ns) | Ripple, 5 ns (2 ns) | Settling, 5 ns (2 ns) |
 |---|---|---|---|---|
