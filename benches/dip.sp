@@ -23,7 +23,8 @@ REN ENS EN 1k
 VIOUT IOUT IOD 0
 XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u
 
-XDUT VDD 0 INP INN IREF EN IOUT legrms
+VBAND BAND 0 0
+XDUT VDD 0 INP INN IREF EN BAND IOUT legrms
 
 .control
 set num_threads=1

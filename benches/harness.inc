@@ -1,23 +1,11 @@
-.include cells/sqdiv.sp
-.include cells/legrms.sp
-
-VDD VDD 0 {vdd}
-VREF REFS 0 {vdd}
-IREF REFS IREF {iref}
-
-* SIGNAL PATH
-VSIG SIGM INP 0
-RSRC INN INP 100k
-
+* The converter bench in the 1 MHz band with the enable rising at 5 us, without its signal
 * ENABLE
 VEN ENS 0 PULSE(0 {vdd} 5u 10n 10n 1 2)
-REN ENS EN 1k
 
-* NEXT STAGE
-VIOUT IOUT IOD 0
-XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u
+* BAND: the 1 MHz band
+VBAND BAND 0 0
 
-XDUT VDD 0 INP INN IREF EN IOUT legrms
+.include benches/top.inc
 
 .csparam tstop={tstop}
 .csparam tmax={1/(200*fsig)}

@@ -1,4 +1,5 @@
-* legrms power-down current
+* legrms power-down current, with BAND low (band=0) or high (band=1)
+.param band=0
 .include cells/sqdiv.sp
 .include cells/legrms.sp
 
@@ -18,7 +19,8 @@ REN ENS EN 1k
 VIOUT IOUT IOD 0
 XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u
 
-XDUT VDD 0 INP INN IREF EN IOUT legrms
+VBAND BAND 0 {band*vdd}
+XDUT VDD 0 INP INN IREF EN BAND IOUT legrms
 
 .control
 set num_threads=1

@@ -16,7 +16,8 @@ RSRC INN INP 100k
 VIOUT IOUT IOD 0
 XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u
 
-XDUT VDD 0 INP INN IREF VDD IOUT legrms
+VBAND BAND 0 0
+XDUT VDD 0 INP INN IREF VDD BAND IOUT legrms
 
 .control
 set num_threads=1

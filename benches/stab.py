@@ -141,7 +141,7 @@ def deck(point, current, header, netlist, sqdiv, probes):
         f"RSRC INP INN {SOURCE_OHM}",
         f"ISIG INN INP dc {current} ac 0",
         "",
-        "XLPF VDD 0 OUT LID IOUT FILT VNB VNC VPB VPC ENA ENB lpf",
+        "XLPF VDD 0 OUT LID IOUT FILT VNB VNC VPB VPC ENA ENB ENA ENB lpf",
         "VLID LID 0 0.4",
         "VIOUT IOUT LOAD 0",
         "XLOAD LOAD LOAD 0 0 sg13_lv_nmos w=4u l=1u",

@@ -1,4 +1,4 @@
-.subckt wake VDD VSS EN ENA ENB FILT VNB VNC VPB VPC
+.subckt wake VDD VSS EN ENA ENB FILT VNB VNC VPB VPC BAND FAST SLOW
 
 * ENABLE BUFFER
 XI1P ENX EN VDD VDD sg13_lv_pmos w=0.6u l=0.5u        ; small input load behind the 1 kOhm
@@ -9,6 +9,18 @@ XI3P ENB ENA VDD VDD sg13_lv_pmos w=2u l=0.5u
 XI3N ENB ENA VSS VSS sg13_lv_nmos w=1u l=0.13u
 CWA ENA VSS 10f                                       ; estimate, route to all cells
 CWB ENB VSS 10f                                       ; estimate, route to all cells
+
+* BAND BUFFER
+* FAST = NAND(BAND, ENA), so in power-down the lpf takes the 1 MHz band's state whatever the pin
+* does, and a floating pin draws no current through XB1N/XB2N.
+XB1P FAST BAND VDD VDD sg13_lv_pmos w=0.6u l=0.5u     ; small input load, as the EN input
+XB2P FAST ENA VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XB1N FAST BAND BX VSS sg13_lv_nmos w=0.5u l=0.13u
+XB2N BX ENA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XB3P SLOW FAST VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XB3N SLOW FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; short L leaks less, SLOW is low in power-down
+CWS FAST VSS 5f                                       ; estimate, route to lpf
+CWT SLOW VSS 5f                                       ; estimate, route to lpf
 
 * SUPPLY DETECTOR
 * P rises once XGM copies more than the XGV sink, that is once the PMOS diode XGP carries half of

@@ -31,6 +31,7 @@ def main(argv=None):
     wake.add_argument("--file")
     wake.add_argument("--reference", choices=("en", "en_last", "vdd", "signal"), default="en")
     wake.add_argument("--window", type=float, default=10e-6, help="final window (s)")
+    wake.add_argument("--band", action="store_true", help="the wave has a band column: print switch_pct")
 
     dc = commands.add_parser("sd_dc")
     dc.add_argument("--file")
@@ -41,6 +42,7 @@ def main(argv=None):
         if arguments.command == "converter":
             path = _path(arguments.file, "wave.dat")
             names = ["time", "iout", "isig", "vdd", "idd"] + ["en"] * arguments.reference.startswith("en")
+            names += ["band"] * arguments.band
             figures = converter(read(path, names), arguments.stop, arguments.window, arguments.reference)
         else:
             path = _path(arguments.file, "sd_dc.dat")

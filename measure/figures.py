@@ -62,6 +62,13 @@ def rising(time, values, level, last=False):
     return float(time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i]))
 
 
+def crossings(time, values, level):
+    """Times at which the waveform passes through level, either way."""
+    above = values >= level
+    passes = np.flatnonzero(above[:-1] != above[1:])
+    return [float(time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i])) for i in passes]
+
+
 def settling(time, values, final, start):
     """Time from start to the last exit from final * (1 +- BAND), 0 if the waveform stays inside."""
     time, values = tail(time, values, start)
@@ -85,7 +92,9 @@ def converter(wave, stop, window=10e-6, reference="en"):
     The reference edge is the first rise of EN (en), the last rise of EN (en_last, for a glitch
     of the enable), VDD through 90% (vdd) or the signal's onset (signal). overshoot_pct is the
     largest mean of IOUT over MEAN_WINDOW after that edge, over the final value; en_last also
-    gives the lowest such mean as dip_pct.
+    gives the lowest such mean as dip_pct. A wave with a band column also gives switch_pct: the
+    largest deviation from the final value of a mean of IOUT over MEAN_WINDOW that starts after a
+    change of BAND and ends before the next one or the end of the run.
 
     An output that never stays inside the band has no settling time: settle_us is then None and
     unsettled gives the reason, while the figures of the final window still stand.
@@ -141,6 +150,18 @@ def converter(wave, stop, window=10e-6, reference="en"):
     figures["overshoot_pct"] = 100 * (float(means.max()) - final) / final
     if reference == "en_last":
         figures["dip_pct"] = 100 * (float(means.min()) - final) / final
+    if "band" in wave:
+        changes = crossings(time, wave["band"], vdd / 2)
+        if not changes:
+            raise MeasureError(f"band never passes through {vdd / 2:.4g} V")
+        deviation = 0.0
+        for begin, end in zip(changes, changes[1:] + [float(time[-1])]):
+            if end - begin < MEAN_WINDOW:
+                raise MeasureError(f"less than {1e6 * MEAN_WINDOW:g} us between changes of band at {1e6 * begin:.4g} us")
+            starts, means = window_means(time, wave["iout"], begin)
+            means = means[starts + MEAN_WINDOW <= end + MEAN_STEP / 2]
+            deviation = max(deviation, float(np.max(np.abs(means - final))) / final)
+        figures["switch_pct"] = 100 * deviation
     try:
         figures["settle_us"] = 1e6 * settling(time, wave["iout"], final, t0)
     except MeasureError as error:

@@ -52,7 +52,7 @@ def top_deck(header, netlist):
         "VIOUT IOUT IOD 0",
         "XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u",
         "",
-        "XDUT VDD 0 INP INN IREF EN IOUT legrms",
+        "XDUT VDD 0 INP INN IREF EN 0 IOUT legrms",
         "",
         ".control",
         "set num_threads=1",

@@ -254,7 +254,7 @@ def _open_loop(title, header, netlist, sqdiv, current, compensation):
         "XBIAS VDD 0 IREF ENA ENB VNB VNC VPB VPC LID bias",
         "XSD VDD 0 INP INN ID SQO VNB VNC VPB VPC ENA ENB sqdiv",
         "VSQ OUT SQO 0",
-        "XLPF VDD 0 OUT LID IOUT FILT VNB VNC VPB VPC ENA ENB lpf",
+        "XLPF VDD 0 OUT LID IOUT FILT VNB VNC VPB VPC ENA ENB ENA ENB lpf",
         # copy and floor see the voltage of ID, which they feed in the converter
         "VLID LID LIDE 0",
         "ELID LIDE 0 ID 0 1",
@@ -343,7 +343,7 @@ def _closed_circuit(title, header, netlist, sqdiv):
         "XSD VDD 0 INP INN ID SQO VNB VNC VPB VPC ENA ENB sqdiv",
         "VSQ OUT SQO 0",
         "VLID LID ID 0",
-        "XLPF VDD 0 OUT LID IOUT FILT VNB VNC VPB VPC ENA ENB lpf",
+        "XLPF VDD 0 OUT LID IOUT FILT VNB VNC VPB VPC ENA ENB ENA ENB lpf",
     ]
 
 
