@@ -1,6 +1,9 @@
-* The converter bench for the band's runs, with the enable rising at 5 us: a deck that includes
-* this file drives BAND and the sine ISIG of ipk at fsig itself. The step follows the signal, and
-* only IOUT, IDD, EN, BAND and VDD are saved; the sine is written from its own parameters.
+* The converter bench for the band's runs, with a sine of ipk at fsig and the enable rising at 5 us:
+* a deck that includes this file drives BAND itself. The step follows the signal, and only IOUT,
+* IDD, EN, BAND and VDD are saved; the sine is written from its own parameters.
+
+* SIGNAL
+ISIG INN SIGM SIN(0 {ipk} {fsig} 0 0 0)
 
 * ENABLE
 VEN ENS 0 PULSE(0 {vdd} 5u 10n 10n 1 2)
@@ -9,15 +12,15 @@ VEN ENS 0 PULSE(0 {vdd} 5u 10n 10n 1 2)
 
 .csparam tstop={tstop}
 .csparam tmax={1/(200*fsig)}
-.csparam tstep={1/(500*fsig)}
 .csparam ipk={ipk}
 .csparam fsig={fsig}
 
 .control
 set num_threads=1
 save i(viout) i(vdd) v(en) v(band) v(vdd)
-* 200 steps a period of the sine at most, as the 1 MHz decks
-tran $&tstep $&tstop 0 $&tmax
+* 200 steps a period of the sine at most, as the 1 MHz decks. A first step of 20 ns at 100 kHz
+* stopped at ss_hot with too small a step just after the preset.
+tran 2n $&tstop 0 $&tmax
 let iout = i(viout)
 let isig = ipk*sin(2*pi*fsig*time)
 let en = v(en)

@@ -1,9 +1,6 @@
 * legrms wake-up in the 100 kHz band with a 100 kHz sine
 .param fsig=100k ipk=20u iref=10u tstop=300u
 
-* SIGNAL
-ISIG INN SIGM SIN(0 {ipk} {fsig} 0 0 0)
-
 * BAND: the 100 kHz band from the start
 VBAND BAND 0 {vdd}
 

@@ -47,6 +47,12 @@ XFD FD VDD cap_cmim w=11.5u l=11.5u                    ; 0.2 pF puts the FD loop
 * the band's frequency.
 XOM OMID GOUT VDD VDD sg13_lv_pmos w=29.92u l=8u ng=16 ; 16 MF fingers 6.5% narrower, which centres the squarer's law and tracking errors over the corners
 XOC IOUT GOUT OMID VDD sg13_lv_pmos w=179.52u l=1u ng=16 ; 16 MC fingers narrowed by the same 6.5%
+* The squarer reads about 3 points lower at 100 to 300 kHz than at 1 MHz (-3.2% against -0.5% in
+* the 1 MHz band at tt), so the 100 kHz band's output carries 3% more through XOT/XOU, and a
+* 1 MHz signal reads that much higher in the 100 kHz band.
+XOT OTM GOUT VDD VDD sg13_lv_pmos w=0.9u l=8u          ; 3% of XOM
+XOU OTD GOUT OTM VDD sg13_lv_pmos w=5.4u l=1u          ; 3% of XOC
+XOS IOUT FAST OTD VDD sg13_lv_pmos w=1u l=0.5u         ; into IOUT in the 100 kHz band only
 XRO1 GATE GM VSS rhigh w=0.5u l=46u b=0                ; 150 kOhm at tt
 XRO2 GM GOUT VSS rhigh w=0.5u l=416u b=0               ; 1.35 MOhm at tt, ten times XRO1 in all
 XOBN GM FAST GOUT VSS sg13_lv_nmos w=1u l=0.13u        ; shorts XRO2 in the 1 MHz band
