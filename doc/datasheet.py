@@ -2,6 +2,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -12,10 +13,12 @@ sys.path.insert(0, str(ROOT))       # measure and records sit at the project's r
 import matplotlib
 
 matplotlib.use("Agg")
+import matplotlib.lines
 import matplotlib.pyplot as plt
 import matplotlib.ticker
 import numpy as np
 
+from measure.figures import MEAN_WINDOW, average, converter, crossings, rising, tail, window_means
 from measure.waveform import MeasureError, read
 from records import RecordError, runs, table, values
 from records.run import CI_VALUES, FOLDER as RECORDS, corners, table_path
@@ -46,6 +49,15 @@ CI_SINE = (                 # (row, condition, peak in uA, frequency in Hz) of t
     ("range_rms", "ipk=30u", 30, 1e6),
     ("rms_3mhz", "", 20, 3e6),
 )
+BANDS = (                   # (bench, panel title) of the wake-up in each band, 20 uA peak
+    ("wake", "1 MHz band, 1 MHz sine"),
+    ("band", "100 kHz band, 100 kHz sine"),
+)
+BAND_BENCHES = ("band", "band50k")     # benches in the 100 kHz band from the start
+BAND_RECORD = "rms_band_frequency"
+FINAL_WINDOW = 10e-6        # of the converter post, unless the bench's post gives --window
+SWITCH_FROM = 20e-6         # the switch plot starts after the wake-up, ahead of the first change of BAND
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class DatasheetError(Exception):
@@ -144,6 +156,242 @@ def plot_wake(out, folder, run):
     axes.set_title(f"Wake-up with the 1 MHz sine of 20 uA peak\nschematic blocks with the extracted tl_core, {corners_text(shown)}",
                    fontsize=10)
     finish(figure, out / "datasheet_wake.png", f"{run}, bench wake at each corner, 0 to 30 us of its 50 us run.")
+
+
+# BANDS
+
+def bench_wave(folder, bench, corner, names):
+    """Columns of a run's wave.dat, None where the corner was not run; a damaged file raises."""
+    path = Path(folder, bench, corner, "wave.dat")
+    if not path.is_file():
+        return None
+    try:
+        return read(path, names)
+    except MeasureError as problem:
+        raise DatasheetError(f"{path}: {problem}") from None
+
+
+def run_view(folder, bench):
+    """signoff leaves the extraction of tl_core beside the spec folder of a run that used it."""
+    extraction = Path(folder, bench).resolve().parent.parent / "cells" / "tl_core" / "flat.spice"
+    return "schematic blocks with the extracted tl_core" if extraction.is_file() else "schematic blocks"
+
+
+def post_window(bench):
+    """The final window of a bench's converter post, so that a plot takes the same final value as its rows."""
+    words = benches().get(bench, {}).get("post", "").split()
+    return float(words[words.index("--window") + 1]) if "--window" in words[:-1] else FINAL_WINDOW
+
+
+def bench_stop(bench):
+    """The stop time of the post, or the deck's tstop where the bench is not configured yet."""
+    settings = benches().get(bench, {})
+    words = settings.get("post", "").split()
+    if "--stop" in words[:-1]:
+        return float(words[words.index("--stop") + 1])
+    return spice_number(deck_parameters(settings.get("deck", f"benches/{bench}.sp"))["tstop"])
+
+
+def whole_run(wave, stop, path):
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise DatasheetError(f"{path}: the run ends at {1e6 * wave['time'][-1]:.4g} us, before its stop time "
+                             f"{1e6 * stop:.4g} us (see run.log)")
+
+
+def final_value(wave, window):
+    time, iout = tail(wave["time"], wave["iout"], wave["time"][-1] - window)
+    final = average(time, iout)
+    if final <= 0:
+        raise DatasheetError(f"the final IOUT is {final:.4g} A, not positive")
+    return final
+
+
+def means_after_enable(wave, window, path):
+    """Centres of the 1 us means of IOUT from the first rise of EN, as time from EN, and the means over the final value."""
+    level = average(*tail(wave["time"], wave["vdd"], wave["time"][-1] - window)) / 2
+    start = rising(wave["time"], wave["en"], level)
+    if start is None:
+        raise DatasheetError(f"{path}: EN never rises through {level:.3g} V")
+    try:
+        starts, means = window_means(wave["time"], wave["iout"], start)
+    except MeasureError as problem:
+        raise DatasheetError(f"{path}: {problem}") from None
+    return starts - start + MEAN_WINDOW / 2, means / final_value(wave, window)
+
+
+def plot_wake_bands(out, folder, run):
+    figure, panels = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    views, windows = [], []
+    for axes, (bench, title) in zip(panels, BANDS):
+        shown, window, stop = [], post_window(bench), bench_stop(bench)
+        for corner in corners():
+            path = Path(folder, bench, corner, "wave.dat")
+            wave = bench_wave(folder, bench, corner, ["time", "iout", "en", "vdd"])
+            if wave is None:
+                continue
+            whole_run(wave, stop, path)
+            since, relative = means_after_enable(wave, window, path)
+            axes.plot(1e6 * since, 100 * relative, color=COLOURS.get(corner), lw=0.8, label=corner)
+            shown.append(corner)
+        if not shown:
+            raise DatasheetError(f"no {bench} run under {folder}")
+        views.append(run_view(folder, bench))
+        windows.append(f"{1e6 * window:g} us ({bench})")
+        axes.axhline(102, color="gray", ls=":", lw=0.8)
+        axes.axhline(98, color="gray", ls=":", lw=0.8)
+        axes.set(xlabel="time after EN (us)", title=f"{title}\n{corners_text(shown)}", xlim=(0, None), ylim=(0, None))
+        axes.title.set_fontsize(8)
+        axes.legend(fontsize=7, loc="lower right")
+    panels[0].set_ylabel("1 us mean of IOUT over its final value (%)")
+    figure.suptitle(f"Wake-up in both bands with a sine of 20 uA peak, {' and '.join(sorted(set(views)))}", fontsize=10)
+    finish(figure, out / "datasheet_wake_bands.png",
+           f"{run}, benches {' and '.join(bench for bench, _ in BANDS)} at each corner. Points are 1 us means of IOUT at "
+           f"their centres over the mean of the last {' and '.join(windows)}. The dotted lines are the 2% band.")
+
+
+def plot_switch(out, folder, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    shown, changes, window, stop = [], None, post_window("switch"), bench_stop("switch")
+    for corner in corners():
+        path = Path(folder, "switch", corner, "wave.dat")
+        wave = bench_wave(folder, "switch", corner, ["time", "iout", "isig", "en", "band", "vdd", "idd"])
+        if wave is None:
+            continue
+        whole_run(wave, stop, path)
+        try:
+            deviation = converter(wave, stop, window)["switch_pct"]
+            starts, means = window_means(wave["time"], wave["iout"], SWITCH_FROM)
+        except MeasureError as problem:
+            raise DatasheetError(f"{path}: {problem}") from None
+        axes.plot(1e6 * (starts + MEAN_WINDOW / 2), 1e6 * means, color=COLOURS.get(corner), lw=0.8,
+                  label=f"{corner}, {deviation:.2f}%")
+        if changes is None:
+            level = average(*tail(wave["time"], wave["vdd"], wave["time"][-1] - window)) / 2
+            changes = crossings(wave["time"], wave["band"], level) + [float(wave["time"][-1])]
+            high = wave["band"][0] > level
+        shown.append(corner)
+    if not shown:
+        raise DatasheetError(f"no switch run under {folder}")
+
+    # BAND HIGH
+    for begin, end in zip(changes, changes[1:]):
+        high = not high
+        if high:
+            axes.axvspan(1e6 * begin, 1e6 * end, color="tab:orange", alpha=0.12, lw=0)
+            axes.text(1e6 * (begin + end) / 2, 0.97, "BAND high, 100 kHz band", transform=axes.get_xaxis_transform(),
+                      ha="center", va="top", fontsize=7, color="tab:orange")
+
+    nominal = 20 / math.sqrt(2) / 2
+    axes.axhline(nominal, color="gray", ls="--", lw=0.8)
+    axes.set(xlabel="time (us), EN rises at 5 us", ylabel="1 us mean of IOUT (uA)", xlim=(1e6 * SWITCH_FROM, None))
+    axes.legend(fontsize=7, loc="upper right", title="largest deviation after a change", title_fontsize=7)
+    axes.set_title(f"Change of band with the 1 MHz sine of 20 uA peak\n{run_view(folder, 'switch')}, {corners_text(shown)}",
+                   fontsize=10)
+    finish(figure, out / "datasheet_switch.png",
+           f"{run}, bench switch at each corner from {1e6 * SWITCH_FROM:g} us. Points are 1 us means of IOUT at their centres, "
+           f"and the dashed line is Irms/2 = {nominal:.2f} uA. The deviation is switch_pct, against the mean of the last "
+           f"{1e6 * window:g} us.")
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise DatasheetError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1)
+
+
+def deck_parameters(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot be read ({error.strerror or error})") from None
+    found = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for word in line.split()[1:]:
+                name, _, value = word.partition("=")
+                found[name.lower()] = value
+    return found
+
+
+def band_points(entries, corner):
+    """(frequency in Hz, entry) of the sine of 20 uA peak in each RMS row of the 100 kHz band at a corner.
+
+    Rows are found by their figure, so they need no list here. The peak and the frequency come
+    from the deck's parameters and the run's condition (fsig=50k, ipk=10u)."""
+    known = benches()
+    rows = {}
+    for row in spec_rows():
+        bench, _, figure = row.get("figure", "").partition(".")
+        if bench in BAND_BENCHES and figure == "rms_err_pct" and not row.get("statistic"):
+            rows[row["name"]] = Path(known.get(bench, {}).get("deck", f"benches/{bench}.sp"))
+    found = {}
+    for entry in entries:
+        if entry["row"] not in rows or entry["corner"] != corner:
+            continue
+        given = deck_parameters(rows[entry["row"]])
+        given.update(word.partition("=")[::2] for word in entry["condition"].split())
+        if math.isclose(spice_number(given["ipk"]), 20e-6, rel_tol=1e-6):
+            found.setdefault(spice_number(given["fsig"]), entry)
+    return sorted(found.items())
+
+
+def plot_band_frequency(out, entries, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    modelled, measured, views, failed = [], [], [], 0
+    for corner in corners():
+        colour = COLOURS.get(corner)
+        wide = model_curve("rms_frequency", corner, "frequency_hz")
+        narrow = model_curve(BAND_RECORD, corner, "frequency_hz")
+        if wide is not None and narrow is None:
+            raise DatasheetError(f"{table_path(BAND_RECORD, corner)} is missing beside "
+                                 f"{table_path('rms_frequency', corner)} (make records)")
+        for curve, style in ((wide, "-"), (narrow, "--")):
+            if curve is not None and curve[0].size:
+                order = np.argsort(curve[0])
+                axes.plot(curve[0][order] / 1e6, curve[1][order], style, color=colour, lw=1)
+                failed += curve[2]
+        if narrow is not None:
+            modelled.append(corner)
+        sine = [(hertz / 1e6, values.find(entries, row, corner, condition))
+                for row, condition, peak, hertz in CI_SINE if peak == 20]
+        sine = [(x, entry) for x, entry in sine if entry]
+        band = [(hertz / 1e6, entry) for hertz, entry in band_points(entries, corner)]
+        for points, marker in ((sine, "o"), (band, "s")):
+            if points:
+                axes.plot([x for x, _ in points], [entry["value"] for _, entry in points], marker, color=colour,
+                          ms=5, mfc="none")
+                views += [entry["view"] for _, entry in points]
+        if sine or band:
+            measured.append(corner)
+    if not modelled:
+        raise DatasheetError(f"no records/{BAND_RECORD}_C.csv at any corner (make records)")
+
+    # LEGEND
+    keys = [matplotlib.lines.Line2D([], [], color=COLOURS.get(corner), lw=1, label=corner)
+            for corner in corners() if corner in modelled + measured]
+    keys += [matplotlib.lines.Line2D([], [], color="gray", ls="-", lw=1, label="1 MHz band, model"),
+             matplotlib.lines.Line2D([], [], color="gray", ls="--", lw=1, label="100 kHz band, model"),
+             matplotlib.lines.Line2D([], [], color="gray", ls="", marker="o", mfc="none", label="1 MHz band, transistors"),
+             matplotlib.lines.Line2D([], [], color="gray", ls="", marker="s", mfc="none", label="100 kHz band, transistors")]
+    axes.legend(handles=keys, fontsize=7, ncol=2)
+
+    axes.axhline(5, color="gray", ls=":")
+    axes.axhline(-5, color="gray", ls=":")
+    axes.set_xscale("log")
+    axes.set_xticks([0.02, 0.05, 0.1, 0.2, 0.5, 1, 2, 5])
+    axes.xaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set(xlabel="frequency of the 20 uA peak sine (MHz)", ylabel="RMS output error (%)", xlim=(0.015, 6))
+    blocks = views_text(views).replace("extracted", "schematic blocks with the extracted tl_core")
+    transistors = f"markers: transistors at {corners_text(measured)}" if measured else "no transistor points in this run"
+    axes.set_title(f"RMS error against frequency in both bands\nlines: model at {corners_text(modelled)}\n{transistors}",
+                   fontsize=8)
+    footer = (f"Lines: records/rms_frequency_C.csv and records/{BAND_RECORD}_C.csv from python3 -m records.run (make records), "
+              f"{failed} failed points left out.")
+    if measured:
+        footer += f" Markers: the CI rows in {run}, {blocks}."
+    finish(figure, out / "datasheet_rms_bands.png", footer)
 
 
 # CREST SET
@@ -384,6 +632,9 @@ def main(argv=None):
                      lambda peak, hertz: peak if hertz == 1e6 else None, (0, 42))
             plot_rms(out, entries, run, "rms_frequency", "frequency_hz", 1e6, "frequency of the 20 uA peak sine (MHz)",
                      "frequency", lambda peak, hertz: hertz / 1e6 if peak == 20 else None, (0.08, 6))
+            plot_wake_bands(out, Path(arguments.samples), run)
+            plot_switch(out, Path(arguments.samples), run)
+            plot_band_frequency(out, entries, run)
         if "tables" in parts:
             plot_wake(out, Path(arguments.samples), run)
             write_table(out, entries, arguments.values, run)

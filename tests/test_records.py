@@ -467,6 +467,128 @@ def test_datasheet_mismatch_needs_every_sample(datasheet, tmp_path):
         datasheet.write_samples(tmp_path, tmp_path, "signoff run signoff/legrms.toml")
 
 
+# DATASHEET IN BOTH BANDS
+
+SHEET = ROOT / "tests" / "cases" / "datasheet"
+SHEET_RUN = "signoff run signoff/legrms.toml"
+
+
+@pytest.fixture
+def drawn(datasheet, monkeypatch):
+    """The figures that the datasheet finishes, with their footers, still written to disk."""
+    monkeypatch.setattr(datasheet, "corners", lambda: ["tt"])
+    found = {}
+    finish = datasheet.finish
+
+    def keep(figure, path, footer):
+        found[path.name] = (figure, footer)
+        finish(figure, path, footer)
+
+    monkeypatch.setattr(datasheet, "finish", keep)
+    return found
+
+
+def test_datasheet_wake_in_both_bands(datasheet, drawn, tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "benches", lambda: {"band": {"post": "python3 -m measure converter --stop 300e-6 --window 20e-6"}})
+    datasheet.plot_wake_bands(tmp_path, SHEET / "spec", SHEET_RUN)
+    figure, footer = drawn["datasheet_wake_bands.png"]
+    assert (tmp_path / "datasheet_wake_bands.png").stat().st_size < 100_000
+    assert SHEET_RUN in footer and "wake and band" in footer and "last 10 us (wake) and 20 us (band)" in footer
+    assert "schematic blocks" in figure._suptitle.get_text() and "extracted" not in figure._suptitle.get_text()
+    fast, slow = (axes.get_lines()[0] for axes in figure.axes)
+    # EN rises over the sample step ahead of 5 us, 250 ns in wake and 1 us in band, where IOUT starts
+    for line, tau, enable, last in ((fast, 2.0, 4.875, 49.0), (slow, 20.0, 4.5, 299.0)):
+        since, percent = line.get_data()
+        assert since[0] == pytest.approx(0.5) and since[-1] == pytest.approx(last - enable + 0.5, abs=0.01)
+        assert percent[-1] == pytest.approx(100, abs=1e-3)
+        at = np.searchsorted(since, 3 * tau)
+        assert percent[at] == pytest.approx(100 * (1 - np.exp(-(since[at] + enable - 5) / tau)), abs=1)
+
+
+def test_datasheet_wake_needs_both_bands(datasheet, drawn, tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "wake").symlink_to(SHEET / "spec" / "wake")
+    with pytest.raises(datasheet.DatasheetError, match="no band run"):
+        datasheet.plot_wake_bands(tmp_path, tmp_path / "spec", SHEET_RUN)
+
+
+def test_datasheet_wake_in_both_bands_needs_whole_runs(datasheet, drawn, tmp_path):
+    (tmp_path / "wake").symlink_to(SHEET / "spec" / "wake")
+    (tmp_path / "band" / "tt").mkdir(parents=True)
+    lines = (SHEET / "spec" / "band" / "tt" / "wave.dat").read_text().splitlines()
+    (tmp_path / "band" / "tt" / "wave.dat").write_text("\n".join(lines[:20]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="ends at 18 us, before its stop time 300 us"):
+        datasheet.plot_wake_bands(tmp_path, tmp_path, SHEET_RUN)
+
+
+def test_datasheet_switch_shades_the_high_band(datasheet, drawn, tmp_path):
+    datasheet.plot_switch(tmp_path, SHEET / "spec", SHEET_RUN)
+    figure, footer = drawn["datasheet_switch.png"]
+    axes = figure.axes[0]
+    assert SHEET_RUN in footer
+    assert [text.get_text() for text in axes.get_legend().get_texts()] == ["tt, 2.00%"]
+    spans = [patch.get_x() for patch in axes.patches], [patch.get_width() for patch in axes.patches]
+    assert spans[0] == pytest.approx([29.875]) and spans[1] == pytest.approx([50.0])
+    time, means = axes.get_lines()[0].get_data()
+    assert time[0] == pytest.approx(20.5) and means.max() == pytest.approx(7.14, abs=1e-3)
+
+
+def test_datasheet_switch_needs_a_change_of_band(datasheet, drawn, tmp_path):
+    folder = tmp_path / "switch" / "tt"
+    folder.mkdir(parents=True)
+    text = (SHEET / "spec" / "switch" / "tt" / "wave.dat").read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    (folder / "wave.dat").write_text("\n".join([text[0]] + [" ".join(row[:4] + ["0"] + row[5:]) for row in rows]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="band never passes"):
+        datasheet.plot_switch(tmp_path, tmp_path, SHEET_RUN)
+
+
+def band_entries(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nrms_1mhz,tt,-0.5,%,configured\nrms_3mhz,tt,-2.4,%,configured\n"
+                    "band_rms,tt,-3.2,%,configured\nband_range,tt ipk=10u,-1.1,%,configured\n"
+                    "band_low,tt fsig=50k,-4.0,%,configured\nband_mismatch,\"tt, sigma of 16 samples\",1.0,%,configured\n"
+                    "band_own,tt,-2.0,%,configured\n")
+    return values.read(path)
+
+
+@pytest.fixture
+def band_rows(datasheet, monkeypatch):
+    rows = [{"name": "band_rms", "figure": "band.rms_err_pct"}, {"name": "band_range", "figure": "band.rms_err_pct"},
+            {"name": "band_low", "figure": "band.rms_err_pct"}, {"name": "band_settle", "figure": "band.settle_us"},
+            {"name": "band_mismatch", "figure": "band.rms_err_pct", "statistic": "sigma"},
+            {"name": "band_own", "figure": "band50k.rms_err_pct"}]
+    monkeypatch.setattr(datasheet, "spec_rows", lambda: rows)
+    monkeypatch.setattr(datasheet, "benches", lambda: {"band50k": {"deck": str(SHEET / "band50k.sp")}})
+
+
+def test_datasheet_band_points_follow_the_deck_and_condition(datasheet, band_rows, tmp_path):
+    points = datasheet.band_points(band_entries(tmp_path), "tt")
+    assert [(hertz, entry["row"]) for hertz, entry in points] == [(20e3, "band_own"), (50e3, "band_low"), (100e3, "band_rms")]
+    assert datasheet.band_points(band_entries(tmp_path), "ss_hot") == []
+    assert datasheet.spice_number("1meg") == 1e6 and datasheet.spice_number("20u") == pytest.approx(20e-6)
+
+
+def test_datasheet_rms_in_both_bands(datasheet, drawn, band_rows, tmp_path, monkeypatch):
+    monkeypatch.setattr(records_run, "FOLDER", SHEET / "records")
+    datasheet.plot_band_frequency(tmp_path, band_entries(tmp_path), SHEET_RUN)
+    figure, footer = drawn["datasheet_rms_bands.png"]
+    assert "2 failed points" in footer and SHEET_RUN in footer
+    wide, narrow, sine, band = figure.axes[0].get_lines()[:4]
+    assert wide.get_data()[0].tolist() == pytest.approx([0.1, 1, 3])
+    assert narrow.get_data()[0].tolist() == pytest.approx([0.02, 0.05, 0.1, 0.5])
+    assert narrow.get_linestyle() == "--"
+    assert sine.get_data()[1].tolist() == [-0.5, -2.4] and sine.get_marker() == "o"
+    assert band.get_data()[0].tolist() == pytest.approx([0.02, 0.05, 0.1]) and band.get_marker() == "s"
+
+
+def test_datasheet_rms_in_both_bands_needs_the_band_record(datasheet, drawn, band_rows, tmp_path, monkeypatch):
+    (tmp_path / "rms_frequency_tt.csv").write_text((SHEET / "records" / "rms_frequency_tt.csv").read_text())
+    monkeypatch.setattr(records_run, "FOLDER", tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="rms_band_frequency_tt.csv is missing"):
+        datasheet.plot_band_frequency(tmp_path, band_entries(tmp_path), SHEET_RUN)
+
+
 # CREST SET AGAINST TRANSISTORS
 
 def test_crest_check_puts_transistor_beside_model(stand_in):
