@@ -49,10 +49,13 @@ XOM OMID GOUT VDD VDD sg13_lv_pmos w=29.92u l=8u ng=16 ; 16 MF fingers 6.5% narr
 XOC IOUT GOUT OMID VDD sg13_lv_pmos w=179.52u l=1u ng=16 ; 16 MC fingers narrowed by the same 6.5%
 * The squarer reads about 3 points lower at 100 to 300 kHz than at 1 MHz (-3.2% against -0.5% in
 * the 1 MHz band at tt), so the 100 kHz band's output carries 3% more through XOT/XOU, and a
-* 1 MHz signal reads that much higher in the 100 kHz band.
+* 1 MHz signal reads that much higher in the 100 kHz band. XOT/XOU conduct in both bands, because
+* switching them on moved the charge of their channels onto GOUT, and IOUT stood 7.9% high for a
+* microsecond after a change to the 100 kHz band.
 XOT OTM GOUT VDD VDD sg13_lv_pmos w=0.9u l=8u          ; 3% of XOM
 XOU OTD GOUT OTM VDD sg13_lv_pmos w=5.4u l=1u          ; 3% of XOC
-XOS IOUT FAST OTD VDD sg13_lv_pmos w=1u l=0.5u         ; into IOUT in the 100 kHz band only
+XOS IOUT FAST OTD VDD sg13_lv_pmos w=1u l=0.5u         ; into IOUT in the 100 kHz band
+XOD OTD FAST VSS VSS sg13_hv_nmos w=1u l=0.5u          ; to VSS in the 1 MHz band; hv, an lv device would leak some nA of IOUT at ff_hot
 XRO1 GATE GM VSS rhigh w=0.5u l=46u b=0                ; 150 kOhm at tt
 XRO2 GM GOUT VSS rhigh w=0.5u l=416u b=0               ; 1.35 MOhm at tt, ten times XRO1 in all
 XOBN GM FAST GOUT VSS sg13_lv_nmos w=1u l=0.13u        ; shorts XRO2 in the 1 MHz band

@@ -5,10 +5,10 @@ legrms-wake is a current-mode RMS-to-DC detector for IHP SG13G2, built as the le
 The converter is implicit. A two-quadrant squarer/divider on an electronically simulated MOS translinear loop forms Iin²/(4·Id), a current-mode low-pass averages it, and a copy of the low-pass output plus a small floor current is fed back as the divisor. In steady state Iout·(Iout + Ifloor) = ⟨Iin²⟩/4. On enable the filter node is preset to the nominal output, and the divisor never falls below the floor, so the loop starts in strong inversion instead of crawling up from zero.
 
 ```
-              IREF              EN
-                |                |
+              IREF              EN  BAND
+                |                |   |
             +-------+  VNB VNC  +--------+
-            | bias  |  VPB VPC  |  wake  |  ENA/ENB to every block
+            | bias  |  VPB VPC  |  wake  |  ENA/ENB to every block, FAST/SLOW to lpf
             +-------+---------->+--------+
                 | floor (into ID)     | preset
        INP  +---v------------------+  | OUT  +----v-----+
@@ -25,9 +25,9 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 | `tl_drive` | Follower shunts and reference; gate drives of M1 and M2 (a common-gate sense device at 3 uA holding the pin, a source follower at 3 uA to the gate, 1.7 pF with an 8 kOhm zero); the drain hold of M3; the excess copies and pedestal returns; the overload spill path that lets an overloaded cell give a large output, returned to the master through two mirrors; power-down switches. |
 | `cm_ctrl` | Cascoded divisor input; the replica common-mode amplifier (a copy of the gate follower into a PMOS copy of M3 at 4/21, biased at 4 Id/7 taken back from the master); the excess master with its 0.25 uA pedestal, which a PMOS copy returns to the master's node; the output copy at 3/16. |
 | `sqdiv` | Wiring of `tl_core`, `tl_drive` and `cm_ctrl`. |
-| `lpf` | Common-gate stage from OUT, self-cascoded filter device with 20 pF of cap_cmim, the divisor copy at N = 16 and the output mirror, 6.5% narrower to centre the squarer's law and tracking errors. |
+| `lpf` | Common-gate stage from OUT in ten units, self-cascoded filter device with 20 pF of cap_cmim, the divisor copy at N = 16 and the output mirror, 6.5% narrower to centre the squarer's law and tracking errors, behind a second pole of its own. In the 100 kHz band nine common-gate units drain into a diode node of their own, a filter device at a tenth of the unit takes the rest, the output pole is ten times slower, and a switched copy adds 3% to the output. |
 | `bias` | IREF diode stack, unit gate voltages (1 uA units) and cascode voltages, the PMOS reference leg, the 40 nA floor, power-down switches. |
-| `wake` | Enable buffer, supply-good detector (one PMOS diode against a half-unit sink, so IREF·R does not set the threshold), fallback delay that fires the preset if the flag never sets, start latch, preset one-shot, preset replica and switch, power-down clamps. |
+| `wake` | Enable buffer, supply-good detector (one PMOS diode against a half-unit sink, so IREF·R does not set the threshold), fallback delay that fires the preset if the flag never sets, start latch, preset one-shot, preset replica and switch, power-down clamps.; the band buffer, which holds the 1 MHz band in power-down. |
 | `legrms` | Top level, wiring only. |
 
 ## Ports
@@ -38,7 +38,12 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 | INP, INN | input | differential signal current, positive into INP |
 | IREF | input | 10 uA reference, sourced into the pin |
 | EN | input | high is on, low is power-down (INP and INN are then clamped to VSS) |
+| BAND | input | low is the 1 MHz band, high the 100 kHz band; CMOS level, ignored in power-down |
 | IOUT | output | sourced current, Irms/2, into an NMOS mirror |
+
+## Bands
+
+The pin BAND chooses the averaging constant. Both bands use the same 20 pF, and in the 100 kHz band the filter device carries a tenth of the current at the same density, so the time constant is ten times longer (43 to 66 us over the corners against 4.4 to 6.9 us, `lpf` bench). Each band has a second pole on the output mirror alone, about ten times faster than the filter, which halves the ripple at half the band's frequency, while the divisor copy stays on the filter node and the loop keeps its one pole. The filter node's voltage gives the same output in both bands, so the wake-up preset serves both, and BAND can change while the converter runs. The squarer reads about 3 points lower at 100 to 300 kHz than at 1 MHz, so the 100 kHz band's output is 3% higher, and a 1 MHz signal reads that much higher in that band. The 1 MHz band serves signals from 0.5 MHz up and the 100 kHz band from 50 kHz to about 0.5 MHz.
 
 ## Results
 

@@ -76,6 +76,15 @@ Figures in this section come from scratch schematic runs (a copy of `benches/sd_
 
   The settling was 5.43 to 6.86 us before. It is now longer at ss_hot and ff_hot, where FILT is still settling from above when the switch opens. We have not traced the 2.8 to 4.0% that is left at ss_cold, ss_hot and ff_hot. After a 200 ns EN glitch the overshoot is 5.0 to 12.3% against 13.9 to 38.1% before (crossing runs, section Crossing 7). The power-down current at ff_hot is 90.4 nA against 86.4 nA (`pd` in the same run, limit 100 nA). We did not separate the new devices' shares of that increase. Every other row of those benches is met: `range_rms` -3.70 to +1.85%, `range_settle` 6.84 to 20.18 us, `quiet_settle` 7.82 to 12.40 us, `startup` 6.34 to 6.91 us, `supply_good` at most 0.946 V, `supply_iref_high` 142.0 uA and `settle_low_supply` 18.15 us. `range_rms_5u` is still missed at ff_hot (-37.0%) and ff_cold (-6.77%), as before. Over 16 mismatch samples at tt (`signoff sim signoff/legrms.toml wake --corner tt --samples 16 -j 1`) the RMS error reads -2.45 to +2.92% with a sigma of 1.77% (limit 2.5%), and all 16 are within 5%. The sigma was 1.46% in `make signoff` on commit a4e19da, and we have not traced the increase.
 
+## The 100 kHz band
+
+The band shares C_F. In the 100 kHz band nine of the ten common-gate units from OUT drain into a node FD of their own, and only a tenth of the current reaches FILT, where a filter device at a tenth of the unit's W/L takes it at the same density. FILT and GATE then sit at the same voltage for the same output in both bands, so the divisor copy and the output mirror need no switch, and gm, with it 1/tau, falls by ten. The lpf bench reads tau 5.50 us and 53.7 us at tt (`signoff sim signoff/legrms.toml lpf --corner tt --at band=0,1`, schematic). The band's failures so far:
+
+- **Nine units draining to VDD took 7% from the tenth.** In a first cut FD was tied to VDD in the 100 kHz band. The kit's NMOS gains about 1% of current for 0.1 V more drain voltage at L = 20 and 40 um (DC runs of single devices at tt, ss -20 C and ff 85 C), so the nine units took 0.8% more and the tenth 7.5% less, and the band's output read 5.4% low in the lpf bench. FD is now a diode node of its own in the 100 kHz band: the 1 MHz band's filter devices XMF/XMC take their gate from FD through a follower XDF at the density of XSF, so FD sits where FILT sits. The 0.2 pF on FD keeps that local loop's crossover near 2.5 MHz, below the follower's pole.
+- **A long device is not a tenth of the unit.** The slow filter device XSM, the unit's 2 by 8 um at ten times the length, carries 0.969 to 0.978 of a tenth of the unit at the same gate voltage (tt, ss -20 C, ff 85 C), and a stack of ten unit devices 1.016 to 1.019. XSM is a single 80 um device made 2.5% wider.
+- **The band read 3 to 4 points low.** With the ratios right, the 100 kHz sine of 20 uA peak read -3.21% at tt, -3.27% at ss_cold, -4.10% at ff_cold and -3.97% at ff_hot (`band` bench, schematic blocks with the extracted core). The band is not the cause. The same circuit in the 100 kHz band reads 0.13% above the 1 MHz band with a 1 MHz sine (`switch` bench at tt), and in the 1 MHz band a 300 kHz sine reads -2.71% against -0.49% at 1 MHz (-2.08% against -0.11% on the circuit before the band). The squarer reads about 3 points lower at 100 to 300 kHz than at 1 MHz, and the output trim of the 1 MHz band is centred at 1 MHz. The 100 kHz band's output therefore carries 3% more through a small switched copy of the output mirror (XOT, XOU and XOS), which moves the same runs to -0.08% at tt and +1.26% at ss_hot. A 1 MHz signal reads that much higher in the 100 kHz band, and the switch bench sees it.
+- **The band runs stopped at the end of the preset.** With the step limited to 50 ns at 100 kHz, ngspice stopped for too small a step about 3.8 us after EN (ss_hot at 20 uA peak with a 20 ns first step, tt at 10 uA peak with a 2 ns first step, "trouble with node inn"). Allowing 100 Newton iterations a step did not help. A tighter truncation error (`option trtol=1` in the band decks) passes both, with 20% more steps.
+
 ## Layout
 
 The core is drawn by `layout/tl_core.tcl` from the kit's Magic generators. Each outer well holds four fingers each of M1 and M2 (M1 M2 M2 M1 M1 M2 M2 M1) and the middle well the eight fingers of M3, so the three centroids coincide. Every well ends in dummies tied to its source. The followers sit above them in the same wells, five fingers of XFA in each outer well and the five of XFB in the middle one, and each column joins its source tracks with a metal3 spine. The follower senses at the junction of the spine with the loop devices' source track, and the current from the SA or SB port enters at the lower end of the spine, outside that junction.
