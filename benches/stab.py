@@ -13,8 +13,17 @@ LOOPS = {
     "fb": ("tl_drive", "XSB", "YB"),
     "g1": ("tl_drive", "XB1", "D1"),
     "g2": ("tl_drive", "XB2", "D2"),
+    "filt": ("lpf", "XSF", "FILT"),
+    "fd": ("lpf", "XDF", "FD"),
 }
 GATE = 2                    # word index of the gate in "X d g s b model"
+
+# band: (FAST and SLOW of lpf, loops, suffix of their figures)
+BANDS = {
+    "1m": ("ENA ENB", ["cm", "fa", "fb", "g1", "g2", "filt"], ""),
+    "100k": ("ENB ENA", ["filt", "fd"], "100k"),
+}
+IMPEDANCE_BAND = "1m"
 
 POINTS = {"0": 0.0, "p20": 20e-6, "n20": -20e-6}    # DC current into INP
 SOURCE_OHM = 100e3
@@ -22,6 +31,12 @@ DIVISOR_A = 7.07e-6
 REFERENCE_A = 10e-6
 
 SWEEP = "dec 50 1k 1g"
+# The lpf loops start at 1 Hz, because the filter loop crosses near 1/(2 pi tau), a few kHz in
+# the 100 kHz band, and an idle loop's peak gain is its gain at DC.
+SWEEPS = {"filt": "dec 50 1 1g", "fd": "dec 50 1 1g"}
+# At zero input lpf carries only leakage (FILT near VDD), so its loops may have no gain above 1
+# there. Their peak gain is printed in place of a margin.
+IDLE = {("filt", "0"), ("fd", "0")}
 ZIN_SWEEP = "dec 1 1k 1meg"
 ZIN_POINTS = {"dc": 1e3, "1m": 1e6}
 PARALLEL = 2
@@ -32,6 +47,12 @@ TROUBLE = re.compile(r"error|stepping failed|no convergence|too small|aborted|no
 
 class BenchError(Exception):
     pass
+
+
+class BelowUnity(BenchError):
+    def __init__(self, message, peak):
+        super().__init__(message)
+        self.peak = peak
 
 
 def environment(name):
@@ -105,24 +126,29 @@ def break_loop(lines, loop):
     return new
 
 
-def leaf_instances(sqdiv):
-    """Instance name of each leaf cell inside sqdiv."""
-    instances = {}
+def instance_paths(sqdiv):
+    """Path of each broken cell in the deck: lpf at the top, the others inside sqdiv."""
+    paths = {"lpf": "xlpf"}
     for line in logical_lines(sqdiv.read_text()):
         nodes = [word for word in words(line) if "=" not in word]
         if nodes and nodes[0][0] in "xX":
-            instances[nodes[-1].lower()] = nodes[0].lower()
+            paths[nodes[-1].lower()] = f"xsd.{nodes[0].lower()}"
     for cell, _, _ in LOOPS.values():
-        if cell not in instances:
+        if cell not in paths:
             raise BenchError(f"{sqdiv} has no instance of {cell}")
-    return instances
+    return paths
+
+
+def figure_name(loop, band):
+    return loop + BANDS[band][2]
 
 
 # DECK
 
-def deck(point, current, header, netlist, sqdiv, probes):
+def deck(band, point, current, header, netlist, sqdiv, probes):
+    switches = BANDS[band][0]
     lines = [
-        f"* stab, Iin {point}",
+        f"* stab, band {band}, Iin {point}",
         f".include {header}",
         f".include {netlist}",
         f".include {sqdiv}",
@@ -141,7 +167,7 @@ def deck(point, current, header, netlist, sqdiv, probes):
         f"RSRC INP INN {SOURCE_OHM}",
         f"ISIG INN INP dc {current} ac 0",
         "",
-        "XLPF VDD 0 OUT LID IOUT FILT VNB VNC VPB VPC ENA ENB ENA ENB lpf",
+        f"XLPF VDD 0 OUT LID IOUT FILT VNB VNC VPB VPC ENA ENB {switches} lpf",
         "VLID LID 0 0.4",
         "VIOUT IOUT LOAD 0",
         "XLOAD LOAD LOAD 0 0 sg13_lv_nmos w=4u l=1u",
@@ -153,27 +179,32 @@ def deck(point, current, header, netlist, sqdiv, probes):
         f"save {LOGGED} " + " ".join(f"v({gate}) i({source})" for gate, source, _ in probes.values()),
         "op",
         f"print {LOGGED} " + " ".join(f"v({gate})" for gate, _, _ in probes.values()),
-        "",
-        "* INPUT IMPEDANCE",
-        "alter @isig[acmag]=1",
-        f"ac {ZIN_SWEEP}",
-        "let zr = real(v(inp) - v(inn))",
-        "let zi = imag(v(inp) - v(inn))",
-        "wrdata zin.dat zr zi",
-        "alter @isig[acmag]=0",
     ]
+    if band == IMPEDANCE_BAND:
+        lines += [
+            "",
+            "* INPUT IMPEDANCE",
+            "alter @isig[acmag]=1",
+            f"ac {ZIN_SWEEP}",
+            "let zr = real(v(inp) - v(inn))",
+            "let zi = imag(v(inp) - v(inn))",
+            "wrdata zin.dat zr zi",
+            "alter @isig[acmag]=0",
+        ]
 
-    # plot ac1 is the impedance, then two plots a loop
+    # plot ac1 is the impedance where there is one, then two plots a loop
+    first = 2 if band == IMPEDANCE_BAND else 1
     for number, (loop, (gate, source, sink)) in enumerate(probes.items()):
-        voltage_plot = f"ac{2 * number + 2}"
+        voltage_plot = f"ac{2 * number + first}"
+        sweep = SWEEPS.get(loop, SWEEP)
         lines += [
             "",
             f"* LOOP {loop.upper()}",
             f"alter @{source}[acmag]=1",
-            f"ac {SWEEP}",
+            f"ac {sweep}",
             f"alter @{source}[acmag]=0",
             f"alter @{sink}[acmag]=1",
-            f"ac {SWEEP}",
+            f"ac {sweep}",
             f"alter @{sink}[acmag]=0",
             f"let vr = real({voltage_plot}.v({gate}))",
             f"let vi = imag({voltage_plot}.v({gate}))",
@@ -244,7 +275,8 @@ def margin(frequency, gain):
     crossings = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0))
     if crossings.size == 0:
         if level.max() < 0:
-            raise BenchError(f"the loop gain stays below 1 from {frequency[0]:.3g} Hz (at most {np.exp(level.max()):.3g})")
+            peak = np.exp(level.max())
+            raise BelowUnity(f"the loop gain stays below 1 from {frequency[0]:.3g} Hz (at most {peak:.3g})", peak)
         raise BenchError(f"the loop gain does not fall through 1 below {frequency[-1]:.3g} Hz")
 
     log_frequency = np.log(frequency)
@@ -285,42 +317,53 @@ def main():
 
     # probes
     lines = logical_lines(source.read_text())
-    instances = leaf_instances(sqdiv)
+    paths = instance_paths(sqdiv)
     probes = {}
     for loop, (cell, _, _) in LOOPS.items():
         gate = break_loop(lines, loop)
-        path = f"xsd.{instances[cell]}"
+        path = paths[cell]
         probes[loop] = (f"{path}.{gate}".lower(), f"v.{path}.vstab{loop}", f"i.{path}.istab{loop}")
     netlist = work / "cells.stab.spice"
     netlist.write_text("\n".join(lines) + "\n")
 
     # decks
     folders = {}
-    for point, current in POINTS.items():
-        folder = work / f"iin_{point}"
-        folder.mkdir(exist_ok=True)
-        for old in folder.glob("*.dat"):
-            old.unlink()
-        (folder / "stab.sp").write_text(deck(point, current, header, netlist, sqdiv, probes))
-        folders[point] = folder
+    for band, (_, loops, suffix) in BANDS.items():
+        for point, current in POINTS.items():
+            folder = work / "_".join(filter(None, ["iin", point, suffix]))
+            folder.mkdir(exist_ok=True)
+            for old in folder.glob("*.dat"):
+                old.unlink()
+            chosen = {loop: probes[loop] for loop in loops}
+            (folder / "stab.sp").write_text(deck(band, point, current, header, netlist, sqdiv, chosen))
+            folders[band, point] = folder
     failures = simulate(folders.values())
 
     # figures
     errors = []
     margins = []
-    for point, folder in folders.items():
+    for (band, point), folder in folders.items():
         if folder in failures:
-            errors.append(f"Iin {point}: ngspice failed ({' / '.join(failures[folder])}), see {folder}/ngspice.log")
+            errors.append(f"band {band}, Iin {point}: ngspice failed ({' / '.join(failures[folder])}), see {folder}/ngspice.log")
             continue
-        for loop in LOOPS:
+        for loop in BANDS[band][1]:
+            name = figure_name(loop, band)
             try:
                 unity, phase_margin = margin(*loop_gain(folder / f"{loop}.dat"))
+            except BelowUnity as error:
+                if (loop, point) in IDLE:
+                    print(f"gain_{name}_{point}_db = {20 * np.log10(error.peak):.2f}")
+                else:
+                    errors.append(f"loop {name} at Iin {point}: {error}")
+                continue
             except BenchError as error:
-                errors.append(f"loop {loop} at Iin {point}: {error}")
+                errors.append(f"loop {name} at Iin {point}: {error}")
                 continue
             margins.append(phase_margin)
-            print(f"pm_{loop}_{point}_deg = {phase_margin:.2f}")
-            print(f"ugf_{loop}_{point}_mhz = {unity / 1e6:.4g}")
+            print(f"pm_{name}_{point}_deg = {phase_margin:.2f}")
+            print(f"ugf_{name}_{point}_mhz = {unity / 1e6:.4g}")
+        if band != IMPEDANCE_BAND:
+            continue
         try:
             for name, value in impedance(folder / "zin.dat").items():
                 print(f"zin_{point}_{name}_ohm = {value:.4g}")
