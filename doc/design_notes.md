@@ -40,6 +40,16 @@ Figures in this section come from scratch schematic runs (a copy of `benches/sd_
 - **Doubling the follower bias left the shunt in triode.** SA rose to within 30 mV of VDD because the follower reference still ran at 4 uA. The reference now runs at the follower's density, with half the resistor.
 - **Doubling the gate follower current cost 5 to 30% of sd_dc at ff_hot.** Its larger VGS pushed the drive node into the PMOS load's triode region on the low-current side. The gate follower stays at 4 uA, and its width was chosen so that its VGS fits the drive window at every corner (0.44 to 0.5 V needed at ss_cold, under 0.35 V at ff_hot).
 
+- **The loops of lpf.** `stab` breaks the filter loop at the gate of XSF (FILT) in both bands, and the FD loop at the gate of XDF (FD) in the 100 kHz band, where lpf runs with SLOW high and FAST low. Their figures carry the loop name `filt` in the 1 MHz band and `filt100k` and `fd100k` in the 100 kHz band. At zero input lpf carries only leakage (FILT within 20 mV of VDD at tt), so these loops have no gain above 1 there, and the bench prints their peak gain in place of a margin (-1.0 to -7.9 dB over the corners). At +20 and -20 uA, with the bench's fixed 7.07 uA divisor, lpf carries 14 uA and both points give the same figures:
+
+  | Loop | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | filt | 87.1 deg, 42.0 kHz | 87.3 deg, 42.1 kHz | 86.8 deg, 32.8 kHz | 86.9 deg, 51.5 kHz | 86.8 deg, 41.9 kHz |
+  | filt100k | 91.0 deg, 4.22 kHz | 91.6 deg, 4.23 kHz | 125.8 deg, 2.70 kHz | 90.1 deg, 5.18 kHz | 90.5 deg, 4.21 kHz |
+  | fd100k | 75.6 deg, 2.81 MHz | 76.9 deg, 2.85 MHz | 95.9 deg, 1.20 MHz | 73.5 deg, 3.41 MHz | 74.5 deg, 2.76 MHz |
+
+  The figures are margin and unity-gain frequency from `signoff sim signoff/legrms.toml stab --corner C --samples 0` on commit c93b4ba (schematic blocks with the extracted core). The least margin of every corner is unchanged, since the new loops stay above 73 deg. The margins above 90 deg at ss_hot come from a low gain at DC. The filter loop has 4.5 dB there in the 100 kHz band, against 27.5 dB at tt and 54 to 62 dB in the 1 MHz band, and the FD loop has 27 dB against 46 dB at tt. At ss_hot XCGA has 0.11 V across it (OUT 0.446 V, FILT 0.558 V on 1.08 V), and in this band its source sees XCGB rather than the high output resistance of sqdiv alone. We take that as the likely cause, but have not confirmed it with a run. A scratch copy of the bench with the loops of sqdiv also broken in the 100 kHz band gave the same margins as in the 1 MHz band at tt to the printed digits.
+
 ## Power-down
 
 - **19 uA at ff_hot with EN low.** The followers' bias went off, SA fell to 0.5 V, and YA, pulled to VDD, forward-biased the drain of follower A into the SA well, feeding M1/M2 into the clamped inputs. In power-down SA and SB now go to VDD, YA and YB to VSS, and the loop gates to VDD.
@@ -337,6 +347,8 @@ This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-
 - **CI ran for 90 minutes.** `.ci/run` on a clean clone of commit bb8c184 took 5409 s, against 60 minutes on 8 cores. Every converter bench held its step to 2 ns, so 50 us took 25,200 steps, and the 33 runs of `wake` (corners, amplitudes, crossings and 16 mismatch samples) alone took about half of the 7.4 hours of simulation. The converter benches now limit the step to 200 a period of the sine (5 ns at 1 MHz, 1.67 ns at 3 MHz), and `start` to 5 ns. The model bench's top run follows `wake`. `.ci/run` on a clean clone of commit 206fe81 then took 3244 s (54 minutes), of which the specification rows took 2451 s and the planted faults 684 s. The table below compares the decks of the last sign-off run with copies limited to 5 ns (scratch runs at the same corner). At 3 MHz a 5 ns step is 67 points a period and moved the RMS error by 0.29 points, which is why the limit follows the period. The 2 ns times come from the sign-off run, which had eight runs at a time, and the 5 ns runs had two to five.
 - **The spill fault left `quiet` at tt.** With the spill devices returned to VSS (`tests/cases/faults/spill_to_ground.patch`) the resized cell still climbs out of the floor at tt (14.4 us against 9.4 us), ss_cold (8.8 us) and ss_hot (14.4 us). At ff_cold and ff_hot it stays dead, and `quiet` reads -97.0% and -95.7% with no settling time, so the fault is still caught there (`signoff sim signoff/legrms.toml quiet --corner C` on a patched scratch copy, 5 ns step).
 - **CI with the square bench.** With the `square` bench and the `wake_overshoot` row added, `.ci/run` on a clean clone of commit f072e1e took 3192 s (53 minutes), the specification rows 2286 s and the planted faults 795 s, while up to eight transistor runs of the records shared the machine for its first 18 minutes.
+
+- **stab with the lpf loops.** The three decks of the 100 kHz band and the filter loop in the 1 MHz decks lengthen `stab` from 93 to 148 s a corner to 120 to 223 s (tt 144 to 162 s, ss_cold 148 to 223 s, ss_hot 93 to 120 s, ff_cold 129 to 174 s, ff_hot 102 to 168 s). These are single-corner runs of `signoff sim signoff/legrms.toml stab --corner C --samples 0 -j 1`, the bench running two ngspice processes, on a machine shared with other runs. An earlier run of the new bench at tt took 194 s, so the load alone moves these times by some tens of seconds.
 
 | Run | Time, 5 ns (2 ns) | RMS error, 5 ns (2 ns) | Ripple, 5 ns (2 ns) | Settling, 5 ns (2 ns) |
 |---|---|---|---|---|
