@@ -18,8 +18,10 @@ VEN ENS 0 PULSE(0 {vdd} 5u 10n 10n 1 2)
 .control
 set num_threads=1
 save i(viout) i(vdd) v(en) v(band) v(vdd)
-* 200 steps a period of the sine at most, as the 1 MHz decks. A first step of 20 ns at 100 kHz
-* stopped at ss_hot with too small a step just after the preset.
+* 200 steps a period of the sine at most, as the 1 MHz decks. With 50 ns steps at 100 kHz the run
+* stopped for too small a step at the end of the preset (ss_hot, and tt at 10 uA peak, even with
+* a 2 ns first step and 100 iterations a step); the tighter truncation error passes it.
+option trtol=1
 tran 2n $&tstop 0 $&tmax
 let iout = i(viout)
 let isig = ipk*sin(2*pi*fsig*time)
