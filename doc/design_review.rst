@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Rows 17 to 21 were found while the model, the noise estimate and the records were built. Rows 22 to 25 are the review of the converter with its core drawn (held on commit c40894c), and rows 22 and 23 were answered by the resizing recorded in the design notes, section Matching and the supply range. Rows 26 to 29 were found when the crest-factor set, the unipolar square and the 3 MHz sine were run on transistors. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Rows 17 to 21 were found while the model, the noise estimate and the records were built. Rows 22 to 25 are the review of the converter with its core drawn (held on commit c40894c), and rows 22 and 23 were answered by the resizing recorded in the design notes, section Matching and the supply range. Rows 26 to 29 were found when the crest-factor set, the unipolar square and the 3 MHz sine were run on transistors, and rows 30 to 33 when the 100 kHz band was built. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
 
 .. list-table::
    :header-rows: 1
@@ -133,10 +133,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Decision 15, with the fix of row 19. After a 200 ns EN glitch at 40 us, IOUT runs 5.0 to 12.3% above its final value (1 us means) at the five corners, against 13.9 to 38.1% before, and is back within 2% 5.1 to 6.2 us after EN returns. The delay node is discharged from VNB, which is back within 0.1 us of the glitch, because a delay charged from VPB kept the switch open for about 1 us at ss_cold while the squarer pulled the filter node down (+38.7%).
      - the EN glitch crossing (``benches/glitch.sp``, ``doc/crossings.md``), outside CI
    * - 25
-     - Ripple below 1 MHz: a 0.5 MHz sine gives 6.87% peak to peak at ff_cold against 4%, and no bench runs below 1 MHz.
+     - Ripple below 1 MHz: a 0.5 MHz sine gives 6.87% peak to peak at ff_cold against 4%, and no bench runs below 1 MHz (finding 19 of the review of the drawn converter).
      - medium
-     - Open. Decision 16 (an output pole and the 100 kHz band) is later work.
-     - open
+     - Decision 16. The output mirror takes its gate through 150 kOhm against its own gate capacitance, a second pole on the output alone, while the divisor copy stays on the filter node. The 0.5 MHz sine's ripple is 1.20 to 2.75% at the five corners (``signoff sim`` of ``wake`` at 500 kHz, schematic blocks with the extracted core). Below 0.5 MHz the 100 kHz band serves (rows 30 to 33).
+     - own row ``ripple_500k`` (``wake`` at 500 kHz, every corner); the band's rows
    * - 26
      - The bipolar square of the crest set (20 ns edges, at the RMS of the 20 uA sine) reads -0.36% (ff_cold) to -14.98% (ss_hot) on transistors. The gate drives D1 and D2 are class A and rise at about 1.8 V/us on their 3 uA sense loads into 1.7 pF, so after each edge the pin of the side that takes over is up to 0.5 V above its level for about half of the half period, the escape path opens and the excess master turns off.
      - high
@@ -157,3 +157,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - A sense current of 5 uA reads -1.92% at 3 MHz at tt with 149.0 uA of supply at IREF 12 uA and 54.5 deg of margin (scratch copy, design notes, section The 3 MHz stretch row). It is not made in this cell, because its margin on the supply row is 1 uA and it does not bring the square within its row.
      - ``wake3m`` at every corner (``rms_3mhz``, stretch); scratch block runs at 1, 2 and 3 MHz
+   * - 30
+     - The 100 kHz band needs a time constant of at least 40 us from the same 20 pF. A first cut that sent nine of the ten common-gate units to VDD in that band took 7% of the current from the tenth, because the kit's NMOS gains about 1% for 0.1 V more drain voltage, and the band read 5.4% low in the lpf bench.
+     - high
+     - The nine units drain into FD, which the 1 MHz band's filter devices hold at the filter node's voltage through a follower of their own. The slow filter device is 2.5% wider than a tenth by length. The lpf bench reads tau 43.4 to 66.3 us in the 100 kHz band and 4.40 to 6.92 us in the 1 MHz band.
+     - own row ``band_tau`` (``lpf`` with BAND high, every corner); the planted fault ``band_slow_fingers``
+   * - 31
+     - The squarer reads about 3 points lower at 100 to 300 kHz than at 1 MHz, and the output trim is centred at 1 MHz, so the 100 kHz band read -3.2 to -4.1% at 20 uA peak.
+     - medium
+     - A switched copy adds 3% to the output in the 100 kHz band. The band reads -3.46 to +2.68% at 10, 20 and 30 uA peak and the 50 kHz ripple is at most 3.21%, while a 1 MHz signal reads 3% higher in that band.
+     - own rows ``band_rms``, ``band_range_rms``, ``band_ripple``, ``band_ripple_50k``, ``band_settle``, ``band_range_settle``, ``band_supply`` and ``band_pd`` at every corner
+   * - 32
+     - A change of band moved IOUT by 7.5 to 8.0% (1 us means), because switching the trim copy on moved the charge of its channels onto the output mirror's gate, which sits behind 1.5 MOhm in the 100 kHz band.
+     - medium
+     - The trim copy conducts in both bands, and its drain is steered to VSS in the 1 MHz band. The largest deviation after a change is 2.93 to 3.55% at the five corners, of which 3 points are the trim.
+     - own row ``band_switch`` (``switch``, every corner)
+   * - 33
+     - At ss_hot in the 100 kHz band the common-gate unit that feeds the filter node has 0.11 V across it (OUT 0.446 V, FILT 0.558 V), and the filter loop's gain at DC is 4.5 dB against 27.5 dB at tt, so the 1:9 split there leans on a unit near the edge of saturation. The band still reads +1.26% at 20 uA peak there.
+     - low
+     - Not changed. More headroom would come from a lower OUT level or a larger follower shift in the lpf. It was not tried.
+     - ``stab`` at every corner (printed ``pm_filt100k_*``, ``pm_fd100k_*``); ``band`` at ss_hot

@@ -15,7 +15,19 @@ The IP has no synthesised logic. Its sequencing (enable buffer, supply-good flag
 | INP, INN | input | differential signal current, positive into INP, from a source of at least 100 kOhm |
 | IREF | input | 10 uA reference, sourced into the pin |
 | EN | input | CMOS level, high is on, low is power-down (INP and INN are then clamped to VSS) |
+| BAND | input | CMOS level, low is the 1 MHz band, high the 100 kHz band; ignored in power-down, where it draws no current even when left open |
 | IOUT | output | sourced current, Irms/2, into an NMOS diode-connected mirror input |
+
+## Bands
+
+BAND chooses the averaging constant, and with it the frequency range. Both bands use the same 20 pF. In the 100 kHz band the filter device carries a tenth of the current at the same density, so the filter's time constant is ten times longer, and the output mirror's own pole, which halves the ripple at half the band's frequency, is ten times slower as well. The filter node's voltage gives the same output in both bands, so the wake-up preset serves both and BAND may change while the converter runs.
+
+| Signal frequency | Band | Why |
+|---|---|---|
+| 0.5 MHz and above | BAND low (1 MHz band) | ripple at most 4% from 0.5 MHz (row `ripple_500k`), settling to 2% in under 25 us |
+| 50 kHz to 0.5 MHz | BAND high (100 kHz band) | ripple at most 4% from 50 kHz (rows `band_ripple` and `band_ripple_50k`), settling to 2% in under 250 us |
+
+The squarer reads about 3 points lower at 100 to 300 kHz than at 1 MHz, so the 100 kHz band's output is trimmed 3% higher. A 1 MHz signal therefore reads about 3% higher with BAND high than with BAND low.
 
 ## Operating conditions
 
@@ -25,7 +37,7 @@ The IP has no synthesised logic. Its sequencing (enable buffer, supply-good flag
 | Temperature | -20 to 85 C |
 | Process corners | tt, ss, ff, with the typical, worst and best passives (wcs with ss, bcs with ff) |
 | Reference current | 10 uA (the supply-good threshold is checked at 8 to 12 uA) |
-| Signal | 1 MHz nominal, 5 to 30 uA peak sine; 3 MHz is a stretch row |
+| Signal | 1 MHz nominal, 5 to 30 uA peak sine; 3 MHz is a stretch row; 50 kHz to 0.5 MHz in the 100 kHz band |
 | Load | NMOS diode 4/1 um through a 0 V source |
 
 ## Characteristics
