@@ -21,6 +21,12 @@ ENABLE = 5e-6
 STOP = 50e-6
 WINDOW = 10e-6
 
+# BAND RUN
+BAND = "100k"
+BAND_FREQUENCY = 100e3
+BAND_STOP = 300e-6
+BAND_WINDOW = 20e-6
+
 # SQUARE WAVE
 SQUARE_HIGH = 15e-6
 DUTIES = (0.5, 0.6, 0.7, 0.8, 0.9)
@@ -73,6 +79,47 @@ def top_deck(header, netlist):
     return "\n".join(lines)
 
 
+def band_deck(header, netlist):
+    lines = [
+        "* legrms in the 100 kHz band with a 100 kHz sine, for the model",
+        *header_lines(header, netlist, fit.SQDIV, LEGRMS),
+        "",
+        "VDD VDD 0 {vdd}",
+        "VREF REFS 0 {vdd}",
+        "IREF REFS IREF 10u",
+        "VBAND BAND 0 {vdd}",
+        "",
+        f"ISIG INN SIGM SIN(0 {PEAK:g} {BAND_FREQUENCY:g} 0 0 0)",
+        "VSIG SIGM INP 0",
+        "RSRC INN INP 100k",
+        "",
+        f"VEN ENS 0 PULSE(0 {{vdd}} {ENABLE:g} 10n 10n 1 2)",
+        "REN ENS EN 1k",
+        "",
+        "VIOUT IOUT IOD 0",
+        "XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u",
+        "",
+        "XDUT VDD 0 INP INN IREF EN BAND IOUT legrms",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(viout) i(vdd) v(en) v(band) v(vdd)",
+        f"tran {1 / (500 * BAND_FREQUENCY):g} {BAND_STOP:g} 0 {1 / (200 * BAND_FREQUENCY):g}",
+        "let iout = i(viout)",
+        f"let isig = {PEAK:g}*sin({2 * math.pi * BAND_FREQUENCY:.9g}*time)",
+        "let en = v(en)",
+        "let band = v(band)",
+        "let idd = -i(vdd)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.dat iout isig en band vdd idd",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def sine(phase):
     return PEAK * np.sin(2 * np.pi * phase)
 
@@ -92,6 +139,12 @@ def fit_figures(parameters):
     for label, scale, offset in zip(fit.DIVISORS, parameters.scale, parameters.offset):
         figures[f"fit_scale_{label}"] = scale
         figures[f"fit_offset_{label}_na"] = 1e9 * offset
+    slow = parameters.in_band(BAND)
+    figures[f"fit_tau_{BAND}_us"] = 1e6 * float(loop.time_constant(slow, 7.07e-6))
+    figures[f"fit_output_gain_{BAND}"] = float(np.interp(7.07e-6, slow.gain_currents, slow.output_gain))
+    figures[f"fit_divisor_gain_{BAND}"] = float(np.interp(7.07e-6, slow.gain_currents, slow.divisor_gain))
+    figures["fit_output_pole_us"] = 1e6 * float(loop.output_pole(parameters, 7.07e-6))
+    figures[f"fit_output_pole_{BAND}_us"] = 1e6 * float(loop.output_pole(slow, 7.07e-6))
     figures["fit_lag_time_ns"] = 1e9 * parameters.lag_time
     figures["fit_lag_span"] = parameters.lag_span
     for label, frequency, excess in zip(fit.LAG_FREQUENCIES, parameters.lag_frequencies, parameters.lag_excess):
@@ -119,6 +172,11 @@ def sine_figures(parameters):
         figures[f"{name}_rms_err_pct"] = 100 * (mean - true) / true
     settled = loop.steady(parameters, sine, FREQUENCY)
     figures["model_ripple_pct"] = 100 * (settled.iout.max() - settled.iout.min()) / settled.mean
+
+    settled = loop.steady(parameters, sine, BAND_FREQUENCY, band=BAND)
+    figures["model_band_iout_ua"] = 1e6 * settled.mean
+    figures["model_band_rms_err_pct"] = 100 * (settled.mean - true) / true
+    figures["model_band_ripple_pct"] = 100 * (settled.iout.max() - settled.iout.min()) / settled.mean
     return figures
 
 
@@ -170,6 +228,22 @@ def top_figures(parameters, folder):
     return figures
 
 
+def band_figures(folder):
+    path = Path(folder) / "wave.dat"
+    try:
+        measured = converter(read(path, ["time", "iout", "isig", "en", "vdd", "idd"]), BAND_STOP, BAND_WINDOW, "en")
+    except MeasureError as error:
+        raise ModelError(f"{path}: {error}") from None
+    figures = {
+        "transistor_band_iout_ua": measured["iout_ua"],
+        "transistor_band_rms_err_pct": measured["rms_err_pct"],
+        "transistor_band_ripple_pct": measured["ripple_pct"],
+    }
+    if measured["settle_us"] is not None:
+        figures["transistor_band_settle_us"] = measured["settle_us"]
+    return figures
+
+
 # MAIN
 
 def main():
@@ -180,18 +254,25 @@ def main():
         if not path.is_file():
             raise ModelError(f"{path} is missing (the bench runs from the project root)")
 
-    # The top run takes longest, so it starts first and the block runs share the other slots.
+    # The top run takes longest, so it starts first and the block runs share the other slots. The
+    # band run goes beside the block runs and must end before the two noise runs start, so that a
+    # corner never holds more than three ngspice runs.
     top = Run(work / "top", "top", top_deck(header, netlist)).start()
+    band = Run(work / "band", "band", band_deck(header, netlist))
     try:
+        band.start()
         parameters = fit.fit_corner(header, netlist, work / "blocks")
         figures = fit_figures(parameters) | square_figures(parameters) | sine_figures(parameters)
+        band.finish()
         figures |= noise.estimate(header, netlist, work / "noise", environment("SIGNOFF_CORNER"))
         top.finish()
     finally:
         top.stop()
-    figures |= top_figures(parameters, top.folder)
-    model, transistors = figures["model_iout_ua"], figures["transistor_iout_ua"]
-    figures["agree_pct"] = 100 * abs(model - transistors) / transistors
+        band.stop()
+    figures |= top_figures(parameters, top.folder) | band_figures(band.folder)
+    for label, name in (("", "agree_pct"), ("band_", "band_agree_pct")):
+        model, transistors = figures[f"model_{label}iout_ua"], figures[f"transistor_{label}iout_ua"]
+        figures[name] = 100 * abs(model - transistors) / transistors
     parameters.save(work / "parameters.json")
 
     missing = [name for name, value in figures.items() if not math.isfinite(value)]

@@ -8,7 +8,7 @@ from measure import MeasureError, read
 from measure.figures import average, tail
 
 from . import loop
-from .parameters import ModelError, Parameters
+from .parameters import BANDS, ModelError, Parameters
 from .spice import Run, header_lines, run_all
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,7 +28,8 @@ SCALE = 16                  # OUT carries the output at 1/16
 FILTER_CURRENTS = {"0u7": 0.7e-6, "1u": 1e-6, "1u4": 1.4e-6, "2u": 2e-6, "2u8": 2.8e-6, "4u": 4e-6, "5u6": 5.6e-6,
                    "7u": 7.07e-6, "10u": 10e-6, "14u": 14.14e-6, "20u": 20e-6}
 GAIN_SWEEP = (0.02e-6, 1.3e-6, 0.01e-6)     # OUT current
-AC_SWEEP = "dec 50 100 100meg"
+AC_SWEEP = "dec 50 10 100meg"      # from 10 Hz for the 100 kHz band's corners near 1 kHz
+BAND_PORTS = {"1m": "ENA ENB", "100k": "ENB ENA"}   # FAST SLOW of the lpf
 
 # FLOOR RUN
 FLOOR_WINDOW = (3e-6, 4e-6)
@@ -128,9 +129,9 @@ def lag_deck(header, netlist, frequency):
     return "\n".join(lines)
 
 
-def filter_deck(header, netlist):
+def filter_deck(header, netlist, band="1m"):
     lines = [
-        "* lpf DC gains and time constant against the filter current",
+        f"* lpf DC gains, time constant and output pole against the filter current, {band} band",
         *header_lines(header, netlist),
         "",
         *SUPPLIES,
@@ -146,7 +147,7 @@ def filter_deck(header, netlist):
         "XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u",
         "",
         "XBIAS VDD 0 IREF ENA ENB VNB VNC VPB VPC FLR bias",
-        "XLPF VDD 0 OUT IDC IOUT FILT VNB VNC VPB VPC ENA ENB ENA ENB lpf",
+        f"XLPF VDD 0 OUT IDC IOUT FILT VNB VNC VPB VPC ENA ENB {BAND_PORTS[band]} lpf",
         "",
         ".control",
         "set num_threads=1",
@@ -163,7 +164,8 @@ def filter_deck(header, netlist):
             f"alter @ioutc[dc]={_number(current / SCALE)}",
             f"ac {AC_SWEEP}",
             "let gain = mag(i(viout))",
-            f"wrdata ac_{label}.dat gain",
+            "let copy = mag(i(vidl))",
+            f"wrdata ac_{label}.dat gain copy",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -262,10 +264,8 @@ def ratio_grid():
     return np.linspace(-RATIO_LIMIT, RATIO_LIMIT, 2 * count + 1)
 
 
-def time_constant(path):
-    """tau = 1/(2 pi f_3dB) of IOUT for a small current at OUT, in s."""
-    columns = _columns(path, ["frequency", "gain"])
-    frequency, gain = columns["frequency"], columns["gain"]
+def corner_time(frequency, gain, path):
+    """1/(2 pi f_3dB) of a falling response, in s."""
     if gain[0] <= 0:
         raise ModelError(f"{path}: the gain at {frequency[0]:.3g} Hz is not positive")
     level = np.log(gain / (gain[0] / np.sqrt(2)))
@@ -278,8 +278,21 @@ def time_constant(path):
     return float(1 / (2 * np.pi * corner))
 
 
+def time_constant(path):
+    """Loop time constant tau and output pole tau_o for a small current at OUT, in s.
+
+    tau comes from the divisor copy, which sees the filter node alone, and tau_o from IOUT over
+    the copy, which leaves the mirror's own pole.
+    """
+    columns = _columns(path, ["frequency", "gain", "copy"])
+    frequency, gain, copy = columns["frequency"], columns["gain"], columns["copy"]
+    if np.any(copy <= 0):
+        raise ModelError(f"{path}: the divisor copy's gain is not positive")
+    return corner_time(frequency, copy, path), corner_time(frequency, gain / copy, path)
+
+
 def fit_filter(folder):
-    """tau at each filter current, and the DC gains of IOUT and of the divisor copy against If."""
+    """tau and tau_o at each filter current, and the DC gains of IOUT and of the divisor copy against If."""
     folder = Path(folder)
     columns = _columns(folder / "gains.dat", ["i-sweep", "iout", "icopy"])
     current = SCALE * _rising(columns["i-sweep"], "the sweep", folder / "gains.dat")
@@ -287,8 +300,8 @@ def fit_filter(folder):
     divisor_gain = columns["icopy"] / current
     if np.any(output_gain <= 0) or np.any(divisor_gain <= 0):
         raise ModelError(f"{folder / 'gains.dat'}: IOUT or the divisor copy is not positive over the sweep")
-    constants = [time_constant(folder / f"ac_{label}.dat") for label in FILTER_CURRENTS]
-    return current, output_gain, divisor_gain, constants
+    constants, poles = zip(*(time_constant(folder / f"ac_{label}.dat") for label in FILTER_CURRENTS))
+    return current, output_gain, divisor_gain, list(constants), list(poles)
 
 
 def fit_floor(folder):
@@ -343,7 +356,7 @@ def fit_lag(folder, parameters):
 
     def misses(values):
         trial = dataclasses.replace(table, lag_time=np.exp(values[0]), lag_span=np.exp(values[1]),
-                                    lag_top=max(LAG_FREQUENCIES.values()))
+                                    lag_top=max(LAG_FREQUENCIES.values()), lag_bottom=min(LAG_FREQUENCIES.values()))
         return [lag_excess(trial, frequency) - measured for frequency, measured in zip(LAG_FREQUENCIES.values(), excess)]
 
     bounds = np.log(np.array(LAG_BOUNDS).T)
@@ -368,11 +381,16 @@ def corner_name(header):
     return first.lstrip("*").strip() or Path(header).stem
 
 
+def filter_folder(band):
+    return "lpf" if band == "1m" else f"lpf_{band}"
+
+
 def decks(header, netlist, folder):
     folder = Path(folder)
     runs = {label: Run(folder / f"sqdiv_{label}", "sqdiv", squarer_deck(header, netlist, divisor))
             for label, divisor in DIVISORS.items()}
-    runs["lpf"] = Run(folder / "lpf", "lpf", filter_deck(header, netlist))
+    for band in BANDS:
+        runs[filter_folder(band)] = Run(folder / filter_folder(band), "lpf", filter_deck(header, netlist, band))
     runs["floor"] = Run(folder / "floor", "floor", floor_deck(header, netlist))
     for label, frequency in LAG_FREQUENCIES.items():
         runs[f"lag_{label}"] = Run(folder / f"lag_{label}", "lag", lag_deck(header, netlist, frequency))
@@ -400,7 +418,14 @@ def fit_folder(corner, folder):
         rows.append(row.tolist())
         scales.append(scale)
         offsets.append(offset)
-    gain_currents, output_gain, divisor_gain, constants = fit_filter(folder / "lpf")
+    filters, sweeps = {}, []
+    for band in BANDS:
+        gain_currents, output_gain, divisor_gain, constants, poles = fit_filter(folder / filter_folder(band))
+        sweeps.append(gain_currents)
+        filters[band] = {"time_constants": constants, "output_gain": output_gain.tolist(),
+                         "divisor_gain": divisor_gain.tolist(), "output_poles": poles}
+    if any(len(sweep) != len(sweeps[0]) or not np.allclose(sweep, sweeps[0], rtol=1e-9, atol=0) for sweep in sweeps):
+        raise ModelError(f"{folder}: the lpf runs of the bands swept different currents")
     static = Parameters(
         corner=corner,
         divisors=list(DIVISORS.values()),
@@ -409,10 +434,9 @@ def fit_folder(corner, folder):
         scale=scales,
         offset=offsets,
         filter_currents=list(FILTER_CURRENTS.values()),
-        time_constants=constants,
         gain_currents=gain_currents.tolist(),
-        output_gain=output_gain.tolist(),
-        divisor_gain=divisor_gain.tolist(),
+        **filters["1m"],
         floor=fit_floor(folder / "floor"),
+        other_bands={band: tables for band, tables in filters.items() if band != "1m"},
     )
     return fit_lag(folder, static)

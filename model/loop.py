@@ -31,10 +31,12 @@ class Tables:
     gain_currents: np.ndarray
     output_gain: np.ndarray
     divisor_gain: np.ndarray
+    log_output_poles: np.ndarray  # None without an output pole
     floor: float
     lag_time: float             # None without a lag term
     lag_span: float
     lag_top: float              # highest frequency of the lag runs
+    lag_bottom: float           # lowest
 
 
 def tables(parameters):
@@ -64,10 +66,12 @@ def tables(parameters):
         gain_currents=np.array(parameters.gain_currents),
         output_gain=np.array(parameters.output_gain),
         divisor_gain=np.array(parameters.divisor_gain),
+        log_output_poles=None if parameters.output_poles is None else np.log(parameters.output_poles),
         floor=float(parameters.floor),
         lag_time=parameters.lag_time,
         lag_span=parameters.lag_span,
         lag_top=max(parameters.lag_frequencies) if parameters.lag_frequencies else None,
+        lag_bottom=min(parameters.lag_frequencies) if parameters.lag_frequencies else None,
     )
     return made
 
@@ -148,6 +152,20 @@ def time_constant(parameters, filter_current):
     table = tables(parameters)
     current = np.log(np.maximum(filter_current, 1e-15))
     return np.exp(np.interp(current, table.log_filter_currents, table.log_time_constants))
+
+
+def output_pole(parameters, filter_current):
+    """Time constant tau_o(If) of the output mirror's own pole, in s, 0 in a fit without one.
+
+    The mirror's gate is GATE through a resistor, so IOUT follows g_o(If) If through
+    tau_o dIout/dt = g_o If - Iout, while the divisor copy and the loop see no such pole. tau_o is
+    linear in log-log between the lpf runs and held outside them.
+    """
+    table = tables(parameters)
+    if table.log_output_poles is None:
+        return np.zeros_like(np.asarray(filter_current, float))
+    current = np.log(np.maximum(filter_current, 1e-15))
+    return np.exp(np.interp(current, table.log_filter_currents, table.log_output_poles))
 
 
 def lag(parameters, target, squarer_output, divisor):
@@ -305,7 +323,42 @@ def _range_notes(parameters, iin, filter_current, frequency):
     if table.lag_time is not None and frequency > table.lag_top * (1 + 1e-9):
         notes.append(f"{frequency / 1e6:.4g} MHz is above the squarer lag's runs (up to {table.lag_top / 1e6:.4g} MHz), "
                      "so its fitted lag is carried past them")
+    if table.lag_time is not None and frequency < table.lag_bottom * (1 - 1e-9):
+        notes.append(f"{frequency / 1e6:.4g} MHz is below the squarer lag's runs (from {table.lag_bottom / 1e6:.4g} MHz), "
+                     "so its fitted lag is carried below them")
     return notes
+
+
+def _periodic_pole(iout, frequency, pole):
+    """One period of Iout through a first-order pole, from the samples at the nodes (the last one repeats the first)."""
+    if pole <= 0:
+        return iout
+    count = len(iout) - 1
+    harmonics = np.fft.rfft(iout[:-1])
+    harmonics /= 1 + 2j * np.pi * frequency * pole * np.arange(len(harmonics))
+    filtered = np.fft.irfft(harmonics, count)
+    return np.append(filtered, filtered[0])
+
+
+def _pole_trace(iout, filter_current, step, parameters):
+    """Iout through the output pole from rest at its first value, exact for an input held over each step."""
+    poles = output_pole(parameters, filter_current)
+    if not np.any(poles > 0):
+        return iout
+    keep = np.exp(-step / np.maximum(poles, 1e-30))
+    traced = np.empty_like(iout)
+    traced[0] = iout[0]
+    for k in range(1, len(iout)):
+        traced[k] = keep[k] * traced[k - 1] + (1 - keep[k]) * iout[k]
+    return traced
+
+
+def _band(parameters, band):
+    if band is None:
+        return parameters
+    if isinstance(parameters, Tables):
+        raise ModelError("a band can be chosen from a Parameters object only")
+    return parameters.in_band(band)
 
 
 @dataclasses.dataclass
@@ -318,8 +371,13 @@ class Steady:
     notes: list             # ranges that the fit does not cover
 
 
-def steady(parameters, waveform, frequency, form="transfer", steps=STEPS):
-    """The periodic solution, from the loop state that one period brings back to itself (Newton's method)."""
+def steady(parameters, waveform, frequency, form="transfer", steps=STEPS, band=None):
+    """The periodic solution, from the loop state that one period brings back to itself (Newton's method).
+
+    band picks the lpf tables of that band (model.parameters.BANDS), None those in place. The
+    output pole is taken at the mean filter current, and it moves no mean.
+    """
+    parameters = _band(parameters, band)
     if form not in FORMS:
         raise ModelError(f"form must be one of {', '.join(FORMS)}")
     if not frequency > 0:
@@ -339,17 +397,17 @@ def steady(parameters, waveform, frequency, form="transfer", steps=STEPS):
         start = _periodic(rates, inputs, start, step, current)
 
     path = _integrate(rates, inputs, start, step)
-    iout = output(table, path[:, 0])
+    iout = _periodic_pole(output(table, path[:, 0]), frequency, float(output_pole(table, np.mean(path[:-1, 0]))))
     return Steady(mean=float(np.mean(iout[:-1])), time=np.arange(steps + 1) * step, iout=iout,
                   notes=_range_notes(table, inputs[:, 0], path[:-1, 0], frequency))
 
 
-def mean_output(parameters, waveform, frequency, form="transfer"):
+def mean_output(parameters, waveform, frequency, form="transfer", band=None):
     """Steady-state mean Iout in A for a periodic input; waveform(phase) gives Iin in A for phase in [0, 1).
 
-    A RangeWarning is issued for every range of the fit that the solution leaves.
+    band as in steady(). A RangeWarning is issued for every range of the fit that the solution leaves.
     """
-    result = steady(parameters, waveform, frequency, form)
+    result = steady(parameters, waveform, frequency, form, band=band)
     for note in result.notes:
         warnings.warn(note, RangeWarning, stacklevel=2)
     return result.mean
@@ -389,12 +447,14 @@ def filter_current_for(parameters, iout):
     return float(current)
 
 
-def wake(parameters, waveform, frequency, start_output, stop, form="transfer", steps=STEPS):
+def wake(parameters, waveform, frequency, start_output, stop, form="transfer", steps=STEPS, band=None):
     """Iout against time from Iout = start_output at t = 0, with the input at phase 0, until stop (s).
 
-    The squarer's output starts at its DC value. Returns (time, iout) in s and A. A RangeWarning is
-    issued for every range of the fit that the run leaves.
+    The squarer's output and the output pole start at rest at their DC values. band as in
+    steady(). Returns (time, iout) in s and A. A RangeWarning is issued for every range of the fit
+    that the run leaves.
     """
+    parameters = _band(parameters, band)
     if not frequency > 0 or not stop > 0:
         raise ModelError("the frequency and the stop time must be positive")
     if not start_output >= 0:
@@ -409,4 +469,5 @@ def wake(parameters, waveform, frequency, start_output, stop, form="transfer", s
     path = _integrate(_loop_rates(table, form), inputs[:count], start, step)
     for note in _range_notes(table, inputs[:count, 0], path[:-1, 0], frequency):
         warnings.warn(note, RangeWarning, stacklevel=2)
-    return np.arange(count + 1) * step, output(table, path[:, 0])
+    iout = _pole_trace(output(table, path[:, 0]), path[:, 0], step, table)
+    return np.arange(count + 1) * step, iout

@@ -4,6 +4,10 @@ import math
 from pathlib import Path
 
 
+BANDS = ("1m", "100k")      # BAND low (FAST high) and BAND high (SLOW high)
+LPF_TABLES = ("time_constants", "output_gain", "divisor_gain", "output_poles")
+
+
 class ModelError(Exception):
     """A fit or a model run that cannot give a result."""
 
@@ -47,6 +51,11 @@ class Parameters:
     lag_frequencies: list = None  # sine frequencies of the runs
     lag_excess: list = None     # measured mean of F over the DC transfer's, less one
 
+    # bands
+    output_poles: list = None   # tau_o(If) of the output mirror's own pole, absent in older fits
+    band: str = "1m"            # band of the lpf tables above
+    other_bands: dict = None    # band: {LPF_TABLES name: list} of the lpf runs in that band
+
     def __post_init__(self):
         self.check()
 
@@ -75,6 +84,10 @@ class Parameters:
             if not len(self.lag_frequencies) == len(self.lag_excess) >= 1:
                 raise ModelError("the squarer lag needs one excess for each of its frequencies")
             numbers += [self.lag_time, self.lag_span, *self.lag_frequencies, *self.lag_excess]
+        if self.output_poles is not None:
+            if len(self.output_poles) != len(self.filter_currents):
+                raise ModelError("the output pole needs one value for each filter current")
+            numbers += self.output_poles
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
             raise ModelError("a parameter is not a finite number")
         for name in ("divisors", "ratios", "filter_currents", "gain_currents"):
@@ -87,6 +100,31 @@ class Parameters:
             raise ModelError("the lpf gains must be positive and the floor not negative")
         if self.lag_time is not None and not (self.lag_time > 0 and self.lag_span > 0 and min(self.lag_frequencies) > 0):
             raise ModelError("the squarer lag's time, span and frequencies must be positive")
+        if self.output_poles is not None and min(self.output_poles) <= 0:
+            raise ModelError("the output poles must be positive")
+
+        # BANDS
+        others = self.other_bands or {}
+        if self.band not in BANDS or any(band not in BANDS or band == self.band for band in others):
+            raise ModelError(f"the bands must be distinct and among {', '.join(BANDS)}")
+        for band, given in others.items():
+            if not isinstance(given, dict) or not {"time_constants", "output_gain", "divisor_gain"} <= given.keys() \
+                    or given.keys() - set(LPF_TABLES):
+                raise ModelError(f"the {band} band needs time_constants, output_gain and divisor_gain, "
+                                 "and may have output_poles")
+            self.in_band(band)
+
+    def bands(self):
+        return [self.band, *(self.other_bands or {})]
+
+    def in_band(self, band):
+        """The same fit with the lpf tables of the band in place, and no other band."""
+        if band == self.band:
+            return dataclasses.replace(self, other_bands=None)
+        if band not in (self.other_bands or {}):
+            raise ModelError(f"the fit of {self.corner} has no lpf runs in the {band} band")
+        tables = {name: None for name in LPF_TABLES} | self.other_bands[band]
+        return dataclasses.replace(self, **tables, band=band, other_bands=None)
 
     def save(self, path):
         Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")

@@ -15,8 +15,10 @@ MODEL_VIEW = "model, fitted to the model bench at the same corner"
 SWEEP_TABLES = (
     ("rms_amplitude", "RMS output error against the amplitude of a 1 MHz sine", sweeps.amplitude,
      ["ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
-    ("rms_frequency", "RMS output error against the frequency of a 20 uA peak sine", sweeps.frequency,
+    ("rms_frequency", "RMS output error against the frequency of a 20 uA peak sine, 1 MHz band", sweeps.frequency,
      ["ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
+    ("rms_band_frequency", "RMS output error against the frequency of a 20 uA peak sine, 100 kHz band",
+     sweeps.band_frequency, ["ipk_ua", "frequency_hz", "irms_ua", "iout_ua", "rms_err_pct", "note"]),
     ("wake_amplitude", "Wake-up time from the preset output into the 2% band, against the amplitude of a 1 MHz sine",
      sweeps.wake, ["ipk_ua", "frequency_hz", "start_ua", "band_pct", "iout_ua", "settle_us", "note"]),
 )

@@ -14,7 +14,8 @@ UNIPOLAR_HIGH = 15e-6
 DUTIES = (0.5, 0.7, 0.9)
 PRESET_OUTPUT = NOMINAL_PEAK / math.sqrt(2) / 2     # the wake block presets FILT to this output
 AMPLITUDES = (2e-6, 3e-6, 5e-6, 7e-6, 10e-6, 15e-6, 20e-6, 25e-6, 30e-6, 35e-6, 40e-6)
-FREQUENCIES = (100e3, 200e3, 500e3, 1e6, 2e6, 3e6, 5e6)
+FREQUENCIES = (20e3, 50e3, 100e3, 200e3, 300e3, 500e3, 1e6, 2e6, 3e6, 5e6)
+BAND = "100k"               # BAND high; the records' other sweeps are in the 1 MHz band
 # The loop slows as the output falls, so the smallest sines need far longer than the 50 us of the
 # wake bench.
 WAKE_STOP = 400e-6
@@ -127,6 +128,19 @@ def frequency(model, parameters):
         row.update(error_point(model, parameters, sine(NOMINAL_PEAK), hertz, NOMINAL_PEAK / math.sqrt(2)))
         rows.append(row)
     return rows
+
+
+def band_frequency(model, parameters, band=BAND):
+    """The frequency sweep with the lpf tables of the band, every point failed if the fit has none."""
+    if isinstance(model, Unavailable):
+        return frequency(model, parameters)
+    try:
+        banded = parameters.in_band(band)
+    except (model.ModelError, AttributeError) as error:
+        reason = _failed(RecordError(f"no {band} band in the model parameters ({error})"))
+        return [{"ipk_ua": 1e6 * NOMINAL_PEAK, "frequency_hz": hertz, "irms_ua": 1e6 * NOMINAL_PEAK / math.sqrt(2),
+                 "status": reason} for hertz in FREQUENCIES]
+    return frequency(model, banded)
 
 
 def crest_shapes(folder=crest.FOLDER):

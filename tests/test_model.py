@@ -10,6 +10,8 @@ from model import fit, loop, spice
 PEAK = 20e-6
 FREQUENCY = 1e6
 TAU = 5e-6
+POLE = 0.5e-6
+SLOW = 10                   # tau and tau_o of the 100 kHz band over those of the 1 MHz band
 DIVISORS = [1e-6, 2e-6, 5e-6, 7.07e-6, 10e-6, 14.14e-6]
 LAG_TIME = 40e-9
 LAG_SPAN = 1.0
@@ -42,6 +44,15 @@ def lagging(lag_time=LAG_TIME, lag_span=LAG_SPAN, **given):
     """The ideal circuit with a squarer lag."""
     return dataclasses.replace(ideal(**given), lag_time=lag_time, lag_span=lag_span,
                                lag_frequencies=list(fit.LAG_FREQUENCIES.values()), lag_excess=[0.0, 0.0])
+
+
+def banded(pole=POLE, **given):
+    """The ideal circuit with an output pole, and the 100 kHz band at ten times its tau and pole."""
+    parameters = ideal(**given)
+    count = len(parameters.filter_currents)
+    slow = {"time_constants": [SLOW * TAU] * count, "output_gain": parameters.output_gain,
+            "divisor_gain": parameters.divisor_gain, "output_poles": [SLOW * pole] * count}
+    return dataclasses.replace(parameters, output_poles=[pole] * count, other_bands={"100k": slow})
 
 
 def sine(phase):
@@ -170,6 +181,7 @@ def test_lag_lifts_the_loop_output():
     assert loop.mean_output(lagging(), sine, FREQUENCY) > static * 1.01
 
 
+@pytest.mark.filterwarnings("ignore::model.RangeWarning")
 @pytest.mark.parametrize("duty, frequency", [(0.5, 1e6), (0.9, 1e6), (0.5, 100e3)])
 def test_lag_stays_finite_for_ideal_edges(duty, frequency):
     static = loop.mean_output(ideal(), square(15e-6, duty), frequency)
@@ -193,16 +205,74 @@ def test_frequency_above_the_lag_runs_is_flagged():
         loop.mean_output(lagging(), sine, 2e6)
 
 
+def test_frequency_below_the_lag_runs_is_flagged():
+    with pytest.warns(RangeWarning, match="below the squarer lag"):
+        loop.mean_output(lagging(), sine, 100e3)
+
+
+# BANDS
+
+def test_band_swaps_the_lpf_tables():
+    parameters = banded()
+    slow = parameters.in_band("100k")
+    assert slow.band == "100k" and slow.other_bands is None
+    assert loop.time_constant(slow, 7e-6) == pytest.approx(SLOW * TAU)
+    assert loop.output_pole(slow, 7e-6) == pytest.approx(SLOW * POLE)
+    assert parameters.in_band("1m").time_constants == parameters.time_constants
+    assert parameters.bands() == ["1m", "100k"]
+
+
+def test_missing_band_fails():
+    with pytest.raises(ModelError, match="no lpf runs in the 100k band"):
+        ideal().in_band("100k")
+    with pytest.raises(ModelError):
+        Parameters(**{**banded().__dict__, "band": "10k"})
+    with pytest.raises(ModelError):
+        Parameters(**{**banded().__dict__, "other_bands": {"100k": {"time_constants": [TAU]}}})
+
+
+def test_either_band_reads_half_the_rms():
+    true = PEAK / (2 * np.sqrt(2))
+    assert loop.mean_output(banded(), sine, FREQUENCY, band="1m") == pytest.approx(true, rel=1e-3)
+    assert loop.mean_output(banded(), sine, 100e3, band="100k") == pytest.approx(true, rel=1e-3)
+
+
+def test_slow_band_settles_ten_times_later():
+    def settled(band, frequency, stop):
+        time, iout = loop.wake(banded(), sine, frequency, 5e-6, stop, steps=100, band=band)
+        final = loop.mean_output(banded(), sine, frequency, band=band)
+        return time[np.flatnonzero(np.abs(iout - final) > 0.02 * final)[-1]]
+
+    fast, slow = settled("1m", FREQUENCY, 60e-6), settled("100k", 100e3, 600e-6)
+    assert slow == pytest.approx(SLOW * fast, rel=0.05)
+
+
+def test_output_pole_moves_no_mean_and_cuts_the_ripple():
+    without, with_pole = loop.steady(ideal(), sine, 300e3), loop.steady(banded(pole=1e-6), sine, 300e3)
+    assert with_pole.mean == pytest.approx(without.mean, rel=1e-9)
+    ripple = [np.ptp(result.iout) for result in (without, with_pole)]
+    # the ripple is at twice the frequency
+    expected = ripple[0] / np.hypot(1, 2 * np.pi * 600e3 * 1e-6)
+    assert ripple[1] == pytest.approx(expected, rel=0.02)
+
+
+def test_wake_starts_the_output_pole_at_rest():
+    time, iout = loop.wake(banded(pole=2e-6), sine, FREQUENCY, 5e-6, 10e-6)
+    assert iout[0] == pytest.approx(5e-6)
+    assert np.all(np.isfinite(iout))
+
+
 # PARAMETERS
 
 def test_parameters_round_trip(tmp_path):
-    parameters = ideal(offset=3e-9, floor=40e-9)
+    parameters = banded(offset=3e-9, floor=40e-9)
     parameters.preset_output = 7.1e-6
     loop.mean_output(parameters, sine, FREQUENCY)
     parameters.save(tmp_path / "parameters.json")
     loaded = Parameters.load(tmp_path / "parameters.json")
     assert loaded == parameters
     assert loop.mean_output(loaded, sine, FREQUENCY) == loop.mean_output(parameters, sine, FREQUENCY)
+    assert loaded.in_band("100k") == parameters.in_band("100k")
 
 
 @pytest.mark.parametrize("text", ["", "[1, 2]", '{"corner": "tt"}', '{"colour": 1}'])
@@ -240,11 +310,14 @@ def fake_runs(folder):
             iin = sign * np.arange(121) * 0.05 * divisor
             write(folder / f"sqdiv_{label}" / f"{name}.dat", ["i-sweep", "iout"], [iin, iin**2 / (4 * divisor)])
     current = np.arange(0.02e-6, 1.3e-6, 0.01e-6)
-    write(folder / "lpf" / "gains.dat", ["i-sweep", "iout", "icopy"], [current, 16 * current, 16 * current])
-    frequency = np.logspace(2, 8, 301)
-    for label, current in fit.FILTER_CURRENTS.items():
-        gain = 16 / np.abs(1 + 2j * np.pi * frequency * TAU)
-        write(folder / "lpf" / f"ac_{label}.dat", ["frequency", "gain"], [frequency, gain])
+    frequency = np.logspace(1, 8, 351)
+    for band, slower in (("1m", 1), ("100k", SLOW)):
+        lpf = folder / fit.filter_folder(band)
+        write(lpf / "gains.dat", ["i-sweep", "iout", "icopy"], [current, 16 * current, 16 * current])
+        copy = 16 / np.abs(1 + 2j * np.pi * frequency * slower * TAU)
+        gain = copy / np.abs(1 + 2j * np.pi * frequency * slower * POLE)
+        for label in fit.FILTER_CURRENTS:
+            write(lpf / f"ac_{label}.dat", ["frequency", "gain", "copy"], [frequency, gain, copy])
     time = np.linspace(0, 4e-6, 401)
     write(folder / "floor" / "floor.dat", ["time", "floor"], [time, np.full(time.shape, 40e-9)])
     for label, frequency in fit.LAG_FREQUENCIES.items():
@@ -261,6 +334,10 @@ def test_fit_of_an_ideal_circuit(tmp_path):
     assert parameters.scale == pytest.approx([1] * len(fit.DIVISORS), rel=1e-6)
     assert max(map(abs, parameters.offset)) < 1e-15
     assert parameters.time_constants == pytest.approx([TAU] * len(fit.FILTER_CURRENTS), rel=2e-3)
+    assert parameters.output_poles == pytest.approx([POLE] * len(fit.FILTER_CURRENTS), rel=2e-3)
+    slow = parameters.in_band("100k")
+    assert slow.time_constants == pytest.approx([SLOW * TAU] * len(fit.FILTER_CURRENTS), rel=2e-3)
+    assert slow.output_poles == pytest.approx([SLOW * POLE] * len(fit.FILTER_CURRENTS), rel=2e-3)
     assert parameters.floor == pytest.approx(40e-9)
     assert parameters.lag_time == pytest.approx(LAG_TIME, rel=1e-2)
     assert parameters.lag_span == pytest.approx(LAG_SPAN, rel=1e-2)
@@ -287,7 +364,8 @@ def test_fit_of_broken_output_fails(tmp_path, damage):
         fit.fit_folder("broken", tmp_path)
 
 
-@pytest.mark.parametrize("path", ["lpf/ac_7u.dat", "lpf/gains.dat", "floor/floor.dat", "lag_1m/wave.dat"])
+@pytest.mark.parametrize("path", ["lpf/ac_7u.dat", "lpf/gains.dat", "lpf_100k/ac_7u.dat", "lpf_100k/gains.dat",
+                                  "floor/floor.dat", "lag_1m/wave.dat"])
 def test_fit_of_empty_block_output_fails(tmp_path, path):
     fake_runs(tmp_path)
     (tmp_path / path).write_text("")
@@ -331,3 +409,30 @@ def test_failed_ngspice_run_raises(tmp_path, line):
     runs = [spice.Run(tmp_path / name, name, deck) for name in ("first", "second")]
     with pytest.raises(ModelError, match="ngspice failed"):
         spice.run_all(runs, 2)
+
+
+def test_fit_of_bands_with_different_sweeps_fails(tmp_path):
+    fake_runs(tmp_path)
+    path = tmp_path / "lpf_100k" / "gains.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:-5]) + "\n")
+    with pytest.raises(ModelError, match="different currents"):
+        fit.fit_folder("uneven", tmp_path)
+
+
+# DECKS
+
+def test_filter_decks_tie_the_band_ports(tmp_path):
+    fast, slow = (fit.filter_deck(tmp_path / "header.spice", tmp_path / "cells.spice", band) for band in ("1m", "100k"))
+    assert "FILT VNB VNC VPB VPC ENA ENB ENA ENB lpf" in fast
+    assert "FILT VNB VNC VPB VPC ENA ENB ENB ENA lpf" in slow
+    assert "wrdata ac_7u.dat gain copy" in slow
+
+
+def test_band_deck_runs_the_top_in_the_100k_band(tmp_path):
+    from model import bench
+
+    deck = bench.band_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert "XDUT VDD 0 INP INN IREF EN BAND IOUT legrms" in deck and "VBAND BAND 0 {vdd}" in deck
+    assert "ISIG INN SIGM SIN(0 2e-05 100000 0 0 0)" in deck
+    assert "save i(viout) i(vdd) v(en) v(band) v(vdd)" in deck
+    assert "tran 2e-08 0.0003 0 5e-08" in deck and "set num_threads=1" in deck
