@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -104,7 +105,10 @@ def band_deck(header, netlist):
         ".control",
         "set num_threads=1",
         "save i(viout) i(vdd) v(en) v(band) v(vdd)",
-        f"tran {1 / (500 * BAND_FREQUENCY):g} {BAND_STOP:g} 0 {1 / (200 * BAND_FREQUENCY):g}",
+        # With a 20 ns first step the run stopped for too small a step at the end of the preset
+        # at ss_cold, and the tighter truncation error passes it.
+        "option trtol=1",
+        f"tran 2n {BAND_STOP:g} 0 {1 / (200 * BAND_FREQUENCY):g}",
         "let iout = i(viout)",
         f"let isig = {PEAK:g}*sin({2 * math.pi * BAND_FREQUENCY:.9g}*time)",
         "let en = v(en)",
@@ -244,6 +248,51 @@ def band_figures(folder):
     return figures
 
 
+def check_figures(parameters, folder):
+    measured, modelled = fit.check_excess(folder, parameters)
+    label = f"{fit.CHECK_FREQUENCY / 1e3:g}k"
+    return {f"check_lag_excess_{label}_pct": 100 * measured, f"model_lag_excess_{label}_pct": 100 * modelled}
+
+
+class Side:
+    """Runs in a slot of their own, one after another, beside the block runs."""
+
+    def __init__(self, runs):
+        self.runs = runs
+        self.failures = []
+        self.lock = threading.Lock()
+        self.cancelled = False
+        self.thread = threading.Thread(target=self._run)
+
+    def _run(self):
+        for run in self.runs:
+            with self.lock:
+                if self.cancelled:
+                    return
+                run.start()
+            try:
+                run.finish()
+            except ModelError as error:
+                self.failures.append(str(error))
+
+    def start(self):
+        self.thread.start()
+        return self
+
+    def finish(self):
+        self.thread.join()
+        if self.failures:
+            raise ModelError("; ".join(self.failures))
+
+    def stop(self):
+        with self.lock:
+            self.cancelled = True
+        for run in self.runs:
+            run.stop()
+        if self.thread.ident is not None:
+            self.thread.join()
+
+
 # MAIN
 
 def main():
@@ -255,20 +304,23 @@ def main():
             raise ModelError(f"{path} is missing (the bench runs from the project root)")
 
     # The top run takes longest, so it starts first and the block runs share the other slots. The
-    # band run goes beside the block runs and must end before the two noise runs start, so that a
-    # corner never holds more than three ngspice runs.
+    # band run and the lag check go beside the block runs and must end before the two noise runs
+    # start, so that a corner never holds more than three ngspice runs.
     top = Run(work / "top", "top", top_deck(header, netlist)).start()
     band = Run(work / "band", "band", band_deck(header, netlist))
+    check = Run(work / "lag_check", "lag", fit.check_deck(header, netlist))
+    side = Side([band, check])
     try:
-        band.start()
+        side.start()
         parameters = fit.fit_corner(header, netlist, work / "blocks")
         figures = fit_figures(parameters) | square_figures(parameters) | sine_figures(parameters)
-        band.finish()
+        side.finish()
+        figures |= check_figures(parameters, check.folder)
         figures |= noise.estimate(header, netlist, work / "noise", environment("SIGNOFF_CORNER"))
         top.finish()
     finally:
         top.stop()
-        band.stop()
+        side.stop()
     figures |= top_figures(parameters, top.folder) | band_figures(band.folder)
     for label, name in (("", "agree_pct"), ("band_", "band_agree_pct")):
         model, transistors = figures[f"model_{label}iout_ua"], figures[f"transistor_{label}iout_ua"]

@@ -43,6 +43,11 @@ LAG_STEP = 2e-9
 LAG_START = (50e-9, 1.0)    # tau_q and k
 LAG_BOUNDS = ((5e-9, 1e-6), (0.05, 20.0))
 LAG_MISS = 0.01             # largest miss of a measured excess that the fit may leave
+# A lag run in the 100 kHz band's range, not fitted. Two periods at 1000 steps keep it near the
+# length of the 1 MHz run.
+CHECK_FREQUENCY = 100e3
+CHECK_PERIODS = 2
+CHECK_STEP = 5e-9
 
 SUPPLIES = [
     "VDD VDD 0 {vdd}",
@@ -109,7 +114,7 @@ def squarer_deck(header, netlist, divisor):
     return "\n".join(lines)
 
 
-def lag_deck(header, netlist, frequency):
+def lag_deck(header, netlist, frequency, periods=LAG_PERIODS, step=LAG_STEP):
     title = f"* sqdiv output under a {_number(LAG_PEAK)} A sine at {_number(frequency)} Hz, Id held"
     source = f"SIN(0 {_number(LAG_PEAK)} {_number(frequency)} 0 0 0)"
     lines = [
@@ -119,7 +124,7 @@ def lag_deck(header, netlist, frequency):
         "set wr_singlescale",
         "set wr_vecnames",
         "save i(voutm)",
-        f"tran {_number(LAG_STEP)} {_number(LAG_PERIODS / frequency)} 0 {_number(LAG_STEP)}",
+        f"tran {_number(step)} {_number(periods / frequency)} 0 {_number(step)}",
         f"let iout = {SCALE}*i(voutm)",
         "wrdata wave.dat iout",
         ".endc",
@@ -321,12 +326,12 @@ def lag_sine(phase):
     return LAG_PEAK * np.sin(2 * np.pi * phase)
 
 
-def measured_excess(folder, parameters, frequency):
+def measured_excess(folder, parameters, frequency, periods=LAG_PERIODS):
     """Mean of F = 16 I(OUT) over the last period of a lag run, against the DC transfer's mean, less one."""
     path = Path(folder) / "wave.dat"
     columns = _columns(path, ["time", "iout"])
     time = _rising(columns["time"], "time", path)
-    stop = LAG_PERIODS / frequency
+    stop = periods / frequency
     if time[-1] < stop * (1 - 1e-6):
         raise ModelError(f"{path}: the run ends at {time[-1]:.4g} s, before {stop:.4g} s")
     mean = average(*tail(time, columns["iout"], stop - 1 / frequency))
@@ -395,6 +400,16 @@ def decks(header, netlist, folder):
     for label, frequency in LAG_FREQUENCIES.items():
         runs[f"lag_{label}"] = Run(folder / f"lag_{label}", "lag", lag_deck(header, netlist, frequency))
     return runs
+
+
+def check_deck(header, netlist):
+    return lag_deck(header, netlist, CHECK_FREQUENCY, CHECK_PERIODS, CHECK_STEP)
+
+
+def check_excess(folder, parameters):
+    """Measured and modelled excess of the squarer's mean at CHECK_FREQUENCY, from the check run in folder."""
+    measured = measured_excess(folder, parameters, CHECK_FREQUENCY, CHECK_PERIODS)
+    return measured, lag_excess(parameters, CHECK_FREQUENCY)
 
 
 def fit_corner(header, netlist, folder):

@@ -88,8 +88,10 @@ def load_model(corner):
         return sweeps.Unavailable(f"no model parameters at {corner} ({error})"), None
 
 
-def model_sweeps(corner, command, model, parameters, tables=SWEEP_TABLES):
+def model_sweeps(corner, command, model, parameters, tables=SWEEP_TABLES, records=None):
     for record, title, sweep, columns in tables:
+        if records is not None and record not in records:
+            continue
         rows = sweep(model, parameters)
         for row in rows:
             row["view"] = "model"
@@ -176,6 +178,7 @@ def main(argv=None):
     parser.add_argument("--only", default=",".join(PARTS), help=f"parts, with commas between them: {', '.join(PARTS)}")
     parser.add_argument("--values", default=str(CI_VALUES), help="spec/values.csv of a signoff run, for the CI points")
     parser.add_argument("--bench", help="records steps to simulate, with commas between them (default: every step)")
+    parser.add_argument("--record", help="model sweep records to write, with commas between them (default: every one)")
     arguments = parser.parse_args(argv)
 
     known = corners()
@@ -184,8 +187,10 @@ def main(argv=None):
     benches = arguments.bench.split(",") if arguments.bench else [one.bench for one in runs.STEPS]
     unknown = [name for name in chosen if name not in known] + [name for name in parts if name not in PARTS]
     unknown += [name for name in benches if name not in [one.bench for one in runs.STEPS]]
+    records = arguments.record.split(",") if arguments.record else None
+    unknown += [name for name in records or [] if name not in [table[0] for table in SWEEP_TABLES]]
     if unknown:
-        parser.error(f"unknown corner or part: {', '.join(unknown)}")
+        parser.error(f"unknown corner, part, bench or record: {', '.join(unknown)}")
     command = " ".join(["python3 -m records.run", *map(shlex.quote, argv)])
 
     if "runs" in parts:
@@ -198,7 +203,7 @@ def main(argv=None):
             if isinstance(model, sweeps.Unavailable):
                 print(f"records: {corner}: {model.reason}", flush=True)
             if "model" in parts:
-                model_sweeps(corner, command, model, parameters)
+                model_sweeps(corner, command, model, parameters, records=records)
             if "check" in parts:
                 model_check(corner, command, model, parameters, Path(arguments.values))
             if "crest" in parts:

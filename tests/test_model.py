@@ -321,11 +321,16 @@ def fake_runs(folder):
     time = np.linspace(0, 4e-6, 401)
     write(folder / "floor" / "floor.dat", ["time", "floor"], [time, np.full(time.shape, 40e-9)])
     for label, frequency in fit.LAG_FREQUENCIES.items():
-        time, output, _ = loop.squarer_response(lagging(), sine, frequency, fit.LAG_DIVISOR)
-        starts = np.arange(fit.LAG_PERIODS)[:, None] / frequency
-        time = np.append((starts + time[:-1]).ravel(), fit.LAG_PERIODS / frequency)
-        output = np.append(np.tile(output[:-1], fit.LAG_PERIODS), output[-1])
-        write(folder / f"lag_{label}" / "wave.dat", ["time", "iout"], [time, output])
+        write(folder / f"lag_{label}" / "wave.dat", ["time", "iout"], lag_run(frequency, fit.LAG_PERIODS))
+    write(folder / "lag_check" / "wave.dat", ["time", "iout"], lag_run(fit.CHECK_FREQUENCY, fit.CHECK_PERIODS))
+
+
+def lag_run(frequency, periods):
+    time, output, _ = loop.squarer_response(lagging(), sine, frequency, fit.LAG_DIVISOR)
+    starts = np.arange(periods)[:, None] / frequency
+    time = np.append((starts + time[:-1]).ravel(), periods / frequency)
+    output = np.append(np.tile(output[:-1], periods), output[-1])
+    return time, output
 
 
 def test_fit_of_an_ideal_circuit(tmp_path):
@@ -411,6 +416,14 @@ def test_failed_ngspice_run_raises(tmp_path, line):
         spice.run_all(runs, 2)
 
 
+def test_lag_check_reads_the_excess_of_its_run(tmp_path):
+    fake_runs(tmp_path)
+    parameters = fit.fit_folder("ideal", tmp_path)
+    measured, modelled = fit.check_excess(tmp_path / "lag_check", parameters)
+    assert measured == pytest.approx(block_excess(lagging(), fit.CHECK_FREQUENCY), abs=1e-5)
+    assert modelled == pytest.approx(measured, abs=1e-4)
+
+
 def test_fit_of_bands_with_different_sweeps_fails(tmp_path):
     fake_runs(tmp_path)
     path = tmp_path / "lpf_100k" / "gains.dat"
@@ -435,4 +448,27 @@ def test_band_deck_runs_the_top_in_the_100k_band(tmp_path):
     assert "XDUT VDD 0 INP INN IREF EN BAND IOUT legrms" in deck and "VBAND BAND 0 {vdd}" in deck
     assert "ISIG INN SIGM SIN(0 2e-05 100000 0 0 0)" in deck
     assert "save i(viout) i(vdd) v(en) v(band) v(vdd)" in deck
-    assert "tran 2e-08 0.0003 0 5e-08" in deck and "set num_threads=1" in deck
+    assert "tran 2n 0.0003 0 5e-08" in deck and "option trtol=1" in deck and "set num_threads=1" in deck
+
+
+def test_side_runs_go_one_after_another_and_report_failures(tmp_path):
+    from model import bench
+
+    good = "* good deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    bad = "* broken deck\nV1 a 0 1\nR2 a\n.control\nop\n.endc\n.end\n"
+    runs = [spice.Run(tmp_path / name, name, deck) for name, deck in (("first", bad), ("second", good))]
+    side = bench.Side(runs).start()
+    with pytest.raises(ModelError, match="first: ngspice failed"):
+        side.finish()
+    assert runs[1].process.returncode == 0
+
+
+def test_stopped_side_starts_nothing_more(tmp_path):
+    from model import bench
+
+    deck = "* good deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    runs = [spice.Run(tmp_path / name, name, deck) for name in ("first", "second")]
+    side = bench.Side(runs)
+    side.stop()
+    side.start().finish()
+    assert all(run.process is None for run in runs)

@@ -517,3 +517,11 @@ def test_unipolar_sweep_is_judged_against_its_own_rms(stand_in):
     rows = sweeps.unipolar(model, StandInParameters())
     assert [row["duty_pct"] for row in rows] == [50, 70, 90]
     assert all(row["rms_err_pct"] == pytest.approx(0.0, abs=1e-3) for row in rows)
+
+
+def test_record_option_writes_only_the_records_asked_for(stand_in):
+    records_run.main(["--corner", "tt", "--only", "model", "--record", "rms_frequency,rms_band_frequency"])
+    written = sorted(path.name for path in (stand_in / "records").iterdir())
+    assert written == ["rms_band_frequency_tt.csv", "rms_frequency_tt.csv"]
+    with pytest.raises(SystemExit):
+        records_run.main(["--corner", "tt", "--only", "model", "--record", "rms_nothing"])
