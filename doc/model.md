@@ -2,10 +2,10 @@
 
 The model integrates the converter's loop in the filter current If, counted at output scale (16 times the current at OUT), and in the squarer's output F on the same scale:
 
-    tau(If) * dIf/dt = F - If,    Id = g_d(If) * If + Ifloor,    Iout = g_o(If) * If
+    tau(If) * dIf/dt = F - If,    Id = g_d(If) * If + Ifloor,    tau_o(If) * dIout/dt = g_o(If) * If - Iout
     dF/dt = K/tau_q * (exp((F_dc(Iin(t), Id) - F)/K) - 1),    K = k * Id
 
-F_dc is the squarer's measured DC transfer, tau the lpf's time constant, g_o and g_d the DC gains of the output mirror and of the divisor copy, and Ifloor the floor current from the bias block. The second equation is the squarer's lag, with its time tau_q and its span K. A single filter node on C_F gives the first equation exactly, because dIf/dt = gm_F/C_F * dV(FILT)/dt and tau = C_F/gm_F. With an ideal squarer that follows its input (F = Iin²/(4 Id)) and a constant tau it reduces to the loop equation of the architecture (section Verification), tau/2 * d(Iout²)/dt = ⟨Iin²⟩/4 - Iout * (Iout + Ifloor).
+F_dc is the squarer's measured DC transfer, tau the lpf's time constant, g_o and g_d the DC gains of the output mirror and of the divisor copy, tau_o the output mirror's own pole, and Ifloor the floor current from the bias block. The output pole sits on IOUT alone (the mirror's gate is GATE through a resistor), so it moves no mean and only filters the ripple and the wake-up. tau, g_o, g_d and tau_o are fitted in each band, and the squarer terms are shared. The second equation is the squarer's lag, with its time tau_q and its span K. A single filter node on C_F gives the first equation exactly, because dIf/dt = gm_F/C_F * dV(FILT)/dt and tau = C_F/gm_F. With an ideal squarer that follows its input (F = Iin²/(4 Id)) and a constant tau it reduces to the loop equation of the architecture (section Verification), tau/2 * d(Iout²)/dt = ⟨Iin²⟩/4 - Iout * (Iout + Ifloor).
 
 The code is the `model` package. Each term is one function of `model.loop`, with its equation and units in its docstring:
 
@@ -15,7 +15,8 @@ The code is the `model` package. Each term is one function of `model.loop`, with
 | `square_law` | F_dc = s(Id) * Iin²/(4 Id) + o(Id), the fitted law | A |
 | `lag` | dF/dt = K/tau_q * (exp((F_dc - F)/K) - 1), K = k * Id | A/s |
 | `divisor` | Id = g_d(If) * If + Ifloor | A |
-| `output` | Iout = g_o(If) * If | A |
+| `output` | Iout = g_o(If) * If at DC | A |
+| `output_pole` | tau_o(If) | s |
 | `time_constant` | tau(If) | s |
 | `slope` | dIf/dt | A/s |
 
@@ -28,12 +29,14 @@ Nothing is typed in. `model.fit.fit_corner(header, netlist, folder)` runs the bl
 | Run | Circuit | Gives |
 |---|---|---|
 | `sqdiv_1u` to `sqdiv_14u` | sqdiv as in the `sd_dc` bench (Id from the bench, floor and lpf divisor copy into dummy diodes, OUT into the lpf), Id = 1, 2, 5, 7.07, 10 and 14.14 uA, Iin swept from 0 to +6 Id and from 0 to -6 Id in steps of 0.05 Id | F_dc on the grid Iin/Id = -6 to 6, and s, o by least squares over 1 <= \|Iin\|/Id <= 3 |
-| `lpf` | lpf as in the `lpf` bench, OUT current swept 0.02 to 1.3 uA at DC, then AC at If = 0.7 to 20 uA (11 points) | g_o(If), g_d(If), and tau = 1/(2 pi f_3dB) of IOUT |
+| `lpf`, `lpf_100k` | lpf as in the `lpf` bench with band=0 and band=1 (FAST and SLOW at VDD and 0, then the other way round), OUT current swept 0.02 to 1.3 uA at DC, then AC from 10 Hz at If = 0.7 to 20 uA (11 points) | for each band g_o(If), g_d(If), tau = 1/(2 pi f_3dB) of the divisor copy, and tau_o from f_3dB of IOUT over the copy |
 | `floor` | bias and wake as in the `floor` bench, EN high | Ifloor, the mean from 3 to 4 us |
 | `lag_500k`, `lag_1m` | sqdiv as in the sqdiv runs, Id = 7.07 uA, a sine of 20 uA peak at 500 kHz and at 1 MHz, three periods in steps of 2 ns | the excess of the mean of F over the last period above the mean of F_dc, and from the two excesses tau_q and k |
+| `lag_check` | as the lag runs at 100 kHz, two periods in steps of 5 ns | the excess at 100 kHz, printed beside the model's and not fitted |
 | `top` | the whole legrms as in the `wake` bench (1 MHz sine of 20 uA peak, EN at 5 us, 50 us, steps of at most 5 ns) | the preset delay from EN and the IOUT at which the preset switch opens (PB high), and the transistor figures |
+| `band` | the whole legrms as in the `band` deck (BAND high from the start, 100 kHz sine of 20 uA peak, EN at 5 us, 300 us, steps of at most 50 ns, `option trtol=1`) | the transistor figures in the 100 kHz band, from the final 20 us |
 
-Between the sqdiv runs F_dc/Id is interpolated linearly in log(Id), and tau log-log between the lpf runs.
+Between the sqdiv runs F_dc/Id is interpolated linearly in log(Id), and tau and tau_o log-log between the lpf runs. tau used to be read from IOUT, which with the output pole reads it 0.5% long (5.50 against 5.48 us at 7.07 uA, and 53.8 against 53.6 us in the 100 kHz band, from the lpf runs of the model bench at tt in the section The 100 kHz band).
 
 tau_q and k are solved by least squares so that the model's squarer, run alone with Id held as in the lag runs (`model.loop.squarer_response`), gives both measured excesses. Two parameters meet two excesses, and at every corner the fit meets them to 1e-5 points. The fit fails if a measured excess is not positive, because the term can only raise the mean, or if it misses one by more than 1 point. The first period of a lag run is left out because it starts from the DC operating point. In scratch runs at tt the second and third periods agreed to 0.01%, and steps of 0.5 ns gave the same mean at 1 MHz as steps of 2 ns.
 
@@ -42,29 +45,30 @@ tau_q and k are solved by least squares so that the model's squarer, run alone w
 - The output copy cannot sink current the wrong way, so F_dc is never negative. A negative offset becomes a dead zone around zero input, as in the circuit.
 - Past |Iin| = 6 Id one loop device is cut off and the cell is linear (the architecture, section Design decisions, decision 10). The model continues the transfer beyond the sweep with its slope over the last half Id. Note that at 14.14 uA the measured transfer already bends below the square law from about 4.5 Id, and the model follows it there.
 - Outside 1 to 14.14 uA of Id the transfer of the nearest run is held, and outside 0.7 to 20 uA of If the nearest time constant.
-- The lag is fitted at 500 kHz and 1 MHz with Id = 7.07 uA. K follows Id, and tau_q is held at other divisors. Above 1 MHz the fitted lag is carried on, although the cell does something else there (section Squarer lag).
+- The lag is fitted at 500 kHz and 1 MHz with Id = 7.07 uA. K follows Id, and tau_q is held at other divisors. Above 1 MHz the fitted lag is carried on, although the cell does something else there (section Squarer lag). Below 500 kHz it is carried down, and the `lag_check` run at 100 kHz shows how far that holds (section The 100 kHz band).
 - Past a shortfall of three spans (F_dc - F > 3 K) the rise of F goes on linearly with its slope there, which bounds the number of steps that an ideal edge needs. The sine runs reach at most 0.8 spans. The square waves of the bench reach 1.4 to 2.3 spans at tt and more at ff_cold, where K is smallest, and moving the limit from 2 to 5 spans moves their errors at ff_cold by 0.12 point at most (scratch script on the bench's parameters).
 
-Where a run leaves any of these ranges, `mean_output` and `wake` issue a `model.RangeWarning` that names the range, and `model.loop.steady` lists the same notes in its result. For the lag this is a fundamental frequency above the highest lag run.
+Where a run leaves any of these ranges, `mean_output` and `wake` issue a `model.RangeWarning` that names the range, and `model.loop.steady` lists the same notes in its result. For the lag this is a fundamental frequency above the highest lag run or below the lowest.
 
 ## Interface
 
 | Call | Returns |
 |---|---|
 | `model.Parameters.load(path)`, `.save(path)` | one corner's fit, JSON |
+| `model.Parameters.in_band(band)` | the fit with the lpf tables of band `1m` or `100k` in place |
 | `model.fit.fit_corner(header, netlist, folder)` | `Parameters`, or `model.ModelError` on any ngspice failure or failed fit |
 | `model.loop.mean_output(parameters, waveform, frequency)` | steady-state mean Iout in A, `waveform(phase)` giving Iin in A for phase in [0, 1) |
 | `model.loop.wake(parameters, waveform, frequency, start_output, stop)` | (time, iout) from Iout = start_output at t = 0, input at phase 0, F at F_dc |
 | `model.loop.steady(parameters, waveform, frequency)` | one settled period with its mean and range notes |
 | `model.loop.squarer_response(parameters, waveform, frequency, divisor)` | one settled period of the squarer alone with Id held, (time, F, F_dc) |
 
-A parameter file without the four lag entries gives the model without its lag, with F = F_dc.
+`mean_output`, `steady` and `wake` also take `band="1m"` or `band="100k"`. Without it they use the tables in place, which are those of the 1 MHz band in a fitted parameter file. A parameter file without the four lag entries gives the model without its lag, with F = F_dc, and one without `output_poles` gives Iout = g_o(If) If at every instant.
 
 The periodic solution is found by Newton's method on the map of one period in (If, F), integrated by RK4 with 1000 steps a period, or more where the fastest rise of the lag term (tau_q e^-3) needs them. The quasi-static balance (If held over the period) gives the start, and one period at that If settles F. Going to 4000 steps moves the 1 MHz sine and the 50% and 90% square waves at tt by less than 0.1 ppm. A mean takes about 1 s.
 
 ## Bench
 
-`signoff sim signoff/legrms.toml model --corner C --samples 0` runs `python3 -m model`. The top run starts first, and the block runs (one at a time) and the model fit run beside it, so a corner takes about as long as the top run. The noise decks that follow run two at a time beside the top run. The bench writes `parameters.json` in its run folder and prints the fit (`fit_*`, with `fit_lag_time_ns`, `fit_lag_span` and the measured `fit_lag_excess_500k_pct` and `fit_lag_excess_1m_pct`, and the model's own `model_lag_excess_*` beside them), the square-wave errors (`square_err_50_pct` to `square_err_90_pct`, and `square_err_pct`, their largest magnitude), the model's and the transistors' output for the sine (`model_iout_ua`, `transistor_iout_ua`, their RMS errors and ripple), and `agree_pct`. It also runs `wake` from the measured preset output, in phase with the top run, and prints the settling time from EN of both (`model_settle_us`, `transistor_settle_us`). It then prints the noise estimate of `model.noise` (section Noise). Any ngspice failure, failed fit or missing figure ends the bench with a message on stderr and a non-zero exit.
+`signoff sim signoff/legrms.toml model --corner C --samples 0` runs `python3 -m model`. The top run starts first, and the block runs (one at a time) and the model fit run beside it, so a corner takes about as long as the top run. The band run and then the lag check take a third slot beside the block runs. The noise decks follow once both slots are done and run two at a time beside the top run, so a corner holds three ngspice runs at most. Several corners at once (`-j`) multiply that. The bench writes `parameters.json` in its run folder and prints the fit (`fit_*`, with `fit_lag_time_ns`, `fit_lag_span` and the measured `fit_lag_excess_500k_pct` and `fit_lag_excess_1m_pct`, and the model's own `model_lag_excess_*` beside them), the square-wave errors (`square_err_50_pct` to `square_err_90_pct`, and `square_err_pct`, their largest magnitude), the model's and the transistors' output for the sine (`model_iout_ua`, `transistor_iout_ua`, their RMS errors and ripple), and `agree_pct`. The same figures of the 100 kHz band carry `band` in their names (`model_band_iout_ua`, `transistor_band_iout_ua` and so on), and `band_agree_pct` is the distance of the two outputs over the transistors', as `agree_pct`. The band's fit is printed as `fit_tau_100k_us`, `fit_output_gain_100k`, `fit_divisor_gain_100k` and `fit_output_pole_100k_us`, beside `fit_output_pole_us` of the 1 MHz band, and the lag check as `check_lag_excess_100k_pct` beside `model_lag_excess_100k_pct`. It also runs `wake` from the measured preset output, in phase with the top run, and prints the settling time from EN of both (`model_settle_us`, `transistor_settle_us`). It then prints the noise estimate of `model.noise` (section Noise). Any ngspice failure, failed fit or missing figure ends the bench with a message on stderr and a non-zero exit.
 
 In the runs of the section Results the block runs ended 133 to 186 s after the top run started, of which the two lag runs took 60 to 85 s. The noise runs ended 264 to 357 s after it and the top run 332 to 374 s after it. The margin is smallest at ff_cold, where the noise runs ended 3 s before the top run.
 
@@ -107,6 +111,44 @@ The lag fit, same runs:
 | ss_hot | +4.71% | +8.55% | 128.4 ns | 2.204 |
 | ff_cold | +1.47% | +8.14% | 14.7 ns | 0.169 |
 | ff_hot | +2.69% | +8.49% | 50.7 ns | 0.911 |
+
+## The 100 kHz band
+
+With BAND high the lpf keeps its filter node, its 20 pF and its copies, so the model keeps its equations and swaps only the lpf tables of the band (`band="100k"`). The squarer, its lag and the floor are shared, because the sqdiv and floor runs do not depend on the band. The figures below come from one model bench run a corner on commit 3c66f05 (`signoff sim signoff/legrms.toml model --corner C --samples 0 --out build/signoff/model2_C`, one corner at a time), fitted from schematic blocks with the extracted core. The transistor figures come from the bench's own top runs, also schematic with the extracted core.
+
+The fit at 7.07 uA of filter current:
+
+| Corner | tau, 1 MHz band | tau, 100 kHz band | tau_o, 1 MHz band | tau_o, 100 kHz band | g_o, 1 MHz / 100 kHz | g_d, 1 MHz / 100 kHz |
+|---|---|---|---|---|---|---|
+| tt | 5.48 us | 53.6 us | 0.39 us | 3.76 us | 0.9335 / 0.9397 | 0.9932 / 1.0040 |
+| ss_cold | 5.47 us | 53.1 us | 0.60 us | 5.19 us | 0.9335 / 0.9369 | 0.9937 / 1.0002 |
+| ss_hot | 6.89 us | 66.1 us | 0.44 us | 3.98 us | 0.9339 / 0.9421 | 0.9945 / 1.0055 |
+| ff_cold | 4.37 us | 43.2 us | 0.33 us | 3.25 us | 0.9334 / 0.9378 | 0.9915 / 1.0019 |
+| ff_hot | 5.44 us | 53.6 us | 0.26 us | 2.48 us | 0.9338 / 0.9433 | 0.9928 / 1.0095 |
+
+Both gains are 0.4 to 1.7% higher in the 100 kHz band. Because Iout scales as g_o/sqrt(g_d) in the loop, the two shifts mostly cancel in the output.
+
+The 100 kHz sine of 20 uA peak in the 100 kHz band (`band_agree_pct`, target at most 2), with the 1 MHz rows of the same runs:
+
+| Corner | RMS error, model | RMS error, transistors | band_agree_pct | Ripple, model / transistors | Excess at 100 kHz, lag check / model | square_err_pct (max 5) | agree_pct (max 2) | Run time |
+|---|---|---|---|---|---|---|---|---|
+| tt | -3.79% | -3.21% | 0.60 | 0.62 / 0.63% | +0.01 / +0.11% | 2.53 | 0.32 | 8 min 11 s |
+| ss_cold | -3.94% | -3.27% | 0.69 | 0.46 / 0.47% | 0.00 / +0.14% | 3.09 | 0.35 | 6 min 52 s |
+| ss_hot | -3.48% | -1.86% | 1.65 | 0.47 / 0.49% | +0.06 / +0.29% | 2.93 | 0.16 | 6 min 22 s |
+| ff_cold | -4.64% | -4.10% | 0.56 | 0.88 / 0.90% | +0.00 / +0.05% | 2.63 | 0.05 | 7 min 26 s |
+| ff_hot | -3.97% | -3.97% | 0.00 | 0.90 / 0.90% | +0.06 / +0.11% | 2.75 | 0.06 | 6 min 45 s |
+
+The run time is the wall time of `signoff sim` on a machine shared with other sign-off runs. The bench without the band (commit a33b1d1, `signoff sim signoff/legrms.toml model --corner tt --samples 0` from an export of that commit, run straight after these) took 7 min 6 s at tt against 8 min 11 s, with the same square-wave error and agreement to 0.001 points. At tt the band run took 3 min 26 s and the lag check 49 s after it, and the two ended 36 s after the block runs (3 min 49 s from the start, against 3 min 30 s without the band). The noise runs therefore start about a minute later, and the bench ends a minute later.
+
+The model shows where the low reading comes from. At 1 MHz the squarer's mean lies 9.2% above its DC transfer at tt (section Squarer lag), which lifts the output by 3.8 points (the model without its lag reads -3.95% at 1 MHz at tt, a scratch run on the bench's parameters). The lag check finds no such excess at 100 kHz (0.06% at most over the corners), so the output there is what the DC transfer gives, 3.5 to 4.6% low in the model. The frequency records say the same for either band. At tt the model reads -0.17% at 1 MHz, -3.37% at 300 kHz and -4.25% at 100 kHz in the 1 MHz band, and -3.79% at 100 kHz and -3.98% at 20 kHz in the 100 kHz band (records/rms_frequency_tt.csv and records/rms_band_frequency_tt.csv, `python3 -m records.run --corner C --only model --record rms_frequency,rms_band_frequency` on the parameters of the runs above). Below 100 kHz the 1 MHz band falls further (-8.9% at 20 kHz), because its filter is too fast for the signal and the output ripples by 91% peak to peak (same scratch run), while the 100 kHz band stays within 0.2 points of its 100 kHz reading.
+
+The model cannot say the following:
+
+- Between 100 and 500 kHz the excess comes from the fitted lag form alone, which gives +0.11% at 100 kHz at tt against +0.01% measured. The records' points from 200 to 300 kHz are therefore an interpolation, and every point below 500 kHz carries a note.
+- At ss_hot the model reads 1.62 points below the transistors in the 100 kHz band, against 0.15 at 1 MHz. The squarer's lag is not the cause (+0.06% measured at 100 kHz), and the mean of the transistor output moves by less than 0.01% from 220 to 300 us, so the run has settled. We have not traced the rest.
+- The change of band itself (benches/switch.sp), the FD node and its follower, and the wake-up in the 100 kHz band are not in the model. The model's wake-up is compared in the 1 MHz band only.
+
+The output pole also brings the model's ripple down to the transistors'. In the 100 kHz band the two agree within 0.02 points, and in the 1 MHz band the model is 0.01 to 0.23 points above (0.47 against 0.36% at tt).
 
 ## Squarer lag
 
