@@ -40,16 +40,15 @@ def environment(name):
     return value
 
 
-def top_deck(header, netlist):
-    lines = [
-        "* legrms wake-up with a 1 MHz sine, for the model",
-        *header_lines(header, netlist, fit.SQDIV, LEGRMS),
-        "",
+def circuit_lines(frequency, band):
+    """The top on its bench with a 20 uA peak sine, in the 100 kHz band if band is set."""
+    return [
         "VDD VDD 0 {vdd}",
         "VREF REFS 0 {vdd}",
         "IREF REFS IREF 10u",
+        *(["VBAND BAND 0 {vdd}"] if band else []),
         "",
-        f"ISIG INN SIGM SIN(0 {PEAK:g} {FREQUENCY:g} 0 0 0)",
+        f"ISIG INN SIGM SIN(0 {PEAK:g} {frequency:g} 0 0 0)",
         "VSIG SIGM INP 0",
         "RSRC INN INP 100k",
         "",
@@ -59,7 +58,16 @@ def top_deck(header, netlist):
         "VIOUT IOUT IOD 0",
         "XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u",
         "",
-        "XDUT VDD 0 INP INN IREF EN 0 IOUT legrms",
+        f"XDUT VDD 0 INP INN IREF EN {'BAND' if band else '0'} IOUT legrms",
+    ]
+
+
+def top_deck(header, netlist):
+    lines = [
+        "* legrms wake-up with a 1 MHz sine, for the model",
+        *header_lines(header, netlist, fit.SQDIV, LEGRMS),
+        "",
+        *circuit_lines(FREQUENCY, band=False),
         "",
         ".control",
         "set num_threads=1",
@@ -85,22 +93,7 @@ def band_deck(header, netlist):
         "* legrms in the 100 kHz band with a 100 kHz sine, for the model",
         *header_lines(header, netlist, fit.SQDIV, LEGRMS),
         "",
-        "VDD VDD 0 {vdd}",
-        "VREF REFS 0 {vdd}",
-        "IREF REFS IREF 10u",
-        "VBAND BAND 0 {vdd}",
-        "",
-        f"ISIG INN SIGM SIN(0 {PEAK:g} {BAND_FREQUENCY:g} 0 0 0)",
-        "VSIG SIGM INP 0",
-        "RSRC INN INP 100k",
-        "",
-        f"VEN ENS 0 PULSE(0 {{vdd}} {ENABLE:g} 10n 10n 1 2)",
-        "REN ENS EN 1k",
-        "",
-        "VIOUT IOUT IOD 0",
-        "XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u",
-        "",
-        "XDUT VDD 0 INP INN IREF EN BAND IOUT legrms",
+        *circuit_lines(BAND_FREQUENCY, band=True),
         "",
         ".control",
         "set num_threads=1",
