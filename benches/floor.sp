@@ -11,14 +11,14 @@ VFLR FLR FLD 0
 XDIV FLD FLD 0 0 sg13_lv_nmos w=7u l=4u ng=7
 
 XBIAS VDD 0 IREF ENA ENB VNB VNC VPB VPC FLR bias
-XWAKE VDD 0 EN ENA ENB FILT VNB VNC VPB VPC wake
+XWAKE VDD 0 EN ENA ENB FILT VNB VNC VPB VPC 0 FAST SLOW wake
 
 * FILTER AS THE PRESET LOAD
 IOUTC OUT 0 0.4419u
 XIDD IDL IDL 0 0 sg13_lv_nmos w=7u l=4u ng=7
 VIOUT IOUT IOD 0
 XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u
-XLPF VDD 0 OUT IDL IOUT FILT VNB VNC VPB VPC ENA ENB lpf
+XLPF VDD 0 OUT IDL IOUT FILT VNB VNC VPB VPC ENA ENB FAST SLOW lpf
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ REN VDD EN 1k
 
 XFLD FLR FLR 0 0 sg13_lv_nmos w=7u l=4u ng=7
 XBIAS VDD 0 IREF ENA ENB VNB VNC VPB VPC FLR bias
-XWAKE VDD 0 EN ENA ENB FILT VNB VNC VPB VPC wake
+XWAKE VDD 0 EN ENA ENB FILT VNB VNC VPB VPC 0 FAST SLOW wake
 
 * FILTER AS THE PRESET LOAD
 * The load current follows the supply, so that no current is forced out of an unpowered node at t = 0.
@@ -18,7 +18,7 @@ IOUTC OUT 0 PWL(0 0 50u 0.4419u)
 XIDD IDL IDL 0 0 sg13_lv_nmos w=7u l=4u ng=7
 VIOUT IOUT IOD 0
 XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u
-XLPF VDD 0 OUT IDL IOUT FILT VNB VNC VPB VPC ENA ENB lpf
+XLPF VDD 0 OUT IDL IOUT FILT VNB VNC VPB VPC ENA ENB FAST SLOW lpf
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ XLOAD IOD IOD 0 0 sg13_lv_nmos w=4u l=1u
 
 XBIAS VDD 0 IREF ENA ENB VNB VNC VPB VPC FLR bias
 XSQ VDD 0 INP INN ID OUT VNB VNC VPB VPC ENA ENB sqdiv
-XLPF VDD 0 OUTL IDL IOUT FILT VNB VNC VPB VPC ENA ENB lpf
+XLPF VDD 0 OUTL IDL IOUT FILT VNB VNC VPB VPC ENA ENB ENA ENB lpf
 
 .control
 set num_threads=1

@@ -95,6 +95,7 @@ The band shares C_F. In the 100 kHz band nine of the ten common-gate units from 
 - **The band read 3 to 4 points low.** With the ratios right, the 100 kHz sine of 20 uA peak read -3.21% at tt, -3.27% at ss_cold, -4.10% at ff_cold and -3.97% at ff_hot (`band` bench, schematic blocks with the extracted core). The band is not the cause. The same circuit in the 100 kHz band reads 0.13% above the 1 MHz band with a 1 MHz sine (`switch` bench at tt), and in the 1 MHz band a 300 kHz sine reads -2.71% against -0.49% at 1 MHz (-2.08% against -0.11% on the circuit before the band). The squarer reads about 3 points lower at 100 to 300 kHz than at 1 MHz, and the output trim of the 1 MHz band is centred at 1 MHz. The 100 kHz band's output therefore carries 3% more through a small switched copy of the output mirror (XOT, XOU and XOS), which moves the same runs to -0.08% at tt and +1.26% at ss_hot. A 1 MHz signal reads that much higher in the 100 kHz band, and the switch bench sees it.
 - **A change of band moved IOUT by 7.5 to 8.0%.** The first trim copy was switched on with its drain, and at a change to the 100 kHz band the charge of its channels went onto GOUT, which sits behind 1.5 MOhm in that band. The 1 us mean of IOUT stood 7.9% above its final value and fell back with the output pole's time constant (`switch` at the five corners, schematic blocks with the extracted core). The copy now conducts in both bands and its drain is steered to VSS in the 1 MHz band, and the same run at tt reads 3.33%, of which 3.0 points are the trim and 0.3 points the band's ratio.
 - **Mismatch in both bands.** Over 16 fixed-seed samples at tt the 1 MHz sine reads -2.77 to +2.34% with a sigma of 1.38%, all 16 within 5% (`signoff sim signoff/legrms.toml wake --corner tt --samples 16`), and the 100 kHz sine in the 100 kHz band reads -1.93 to +3.81% with a sigma of 1.55% (a scratch row of 16 samples on `benches/band.sp`, same seeds), both on commit 71e7d60 with schematic blocks and the extracted core. The 1:9 split of the common-gate stage and the trim copy add little to the spread of the 1 MHz band.
+- **Three decks kept the old port lists.** The `sd_dc`, `floor` and `good` decks instantiate `lpf` and `wake` on their own, and they were not given the new ports, so in the clean-clone run of `.ci/run` on commit acb156e every run of `sd_dc_error`, `sd_mismatch`, `sd_dc_supply`, `divisor_floor` and `supply_good` stopped with "Too few parameters for subcircuit". They tie the lpf to the 1 MHz band (FAST to ENA, SLOW to ENB) and BAND to VSS now, and a script that counted the ports of every instance of our cells in the tracked files found no other.
 - **The band runs stopped at the end of the preset.** With the step limited to 50 ns at 100 kHz, ngspice stopped for too small a step about 3.8 us after EN (ss_hot at 20 uA peak with a 20 ns first step, tt at 10 uA peak with a 2 ns first step, "trouble with node inn"). Allowing 100 Newton iterations a step did not help. A tighter truncation error (`option trtol=1` in the band decks) passes both, with 20% more steps.
 
 ## Layout
