@@ -533,7 +533,7 @@ def row_view(row, entries, known):
         return "model"
     if "deck" in bench:
         text = Path(bench["deck"]).read_text()
-        holds_core = any(name in text for name in ("sqdiv", "converter.inc", "harness.inc"))
+        holds_core = any(name in text for name in ("sqdiv", "converter.inc", "harness.inc", "band.inc", "top.inc"))
     else:
         holds_core = "tl_core" in bench.get("cell", [])
     extracted = any(entry["view"] == "extracted" for entry in entries)

@@ -43,66 +43,81 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 
 ## Bands
 
-The pin BAND chooses the averaging constant. Both bands use the same 20 pF, and in the 100 kHz band the filter device carries a tenth of the current at the same density, so the time constant is ten times longer (43 to 66 us over the corners against 4.4 to 6.9 us, `lpf` bench). Each band has a second pole on the output mirror alone, about ten times faster than the filter, which halves the ripple at half the band's frequency, while the divisor copy stays on the filter node and the loop keeps its one pole. The filter node's voltage gives the same output in both bands, so the wake-up preset serves both, and BAND can change while the converter runs. The squarer reads about 3 points lower at 100 to 300 kHz than at 1 MHz, so the 100 kHz band's output is 3% higher, and a 1 MHz signal reads that much higher in that band. The 1 MHz band serves signals from 0.5 MHz up and the 100 kHz band from 50 kHz to about 0.5 MHz.
+The pin BAND chooses the averaging constant. Both bands use the same 20 pF, and in the 100 kHz band the filter device carries a tenth of the current at the same density, so the time constant is ten times longer (43.4 to 66.3 us over the corners against 4.40 to 6.92 us, `lpf` bench in the CI run of section Results, schematic). Each band has a second pole on the output mirror alone, about ten times faster than the filter, which halves the ripple at half the band's frequency, while the divisor copy stays on the filter node and the loop keeps its one pole. The filter node's voltage gives the same output in both bands, so the wake-up preset serves both, and BAND can change while the converter runs. The squarer reads about 3 points lower at 100 to 300 kHz than at 1 MHz, so the 100 kHz band's output is 3% higher, and a 1 MHz signal reads that much higher in that band. The 1 MHz band serves signals from 0.5 MHz up and the 100 kHz band from 50 kHz to about 0.5 MHz.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit f072e1e (`make test`, which runs `signoff run signoff/legrms.toml`), at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit. The whole run took 53 minutes on 8 cores, of which the first 18 shared the machine with up to eight transistor runs of `make records`.
+The figures below come from one run of `.ci/run` on a clean clone of commit acb156e (`make test`, which runs `signoff run signoff/legrms.toml`), at the five locked corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), the last four with wcs or bcs passives. In that run the decks of `sd_dc`, `floor` and `good` still had the old port lists of `lpf` and `wake` and gave no value, so the run failed. Their rows come from `signoff sim signoff/legrms.toml sd_dc floor good --samples 30` on commit 4cf10a3, which mends those three decks and changes nothing else; no whole `.ci/run` has been made on it yet. In every bench `tl_core` is its extracted layout (capacitance only) and the other blocks are their schematics; the view column says so. "Worst" is the corner farthest from the limit.
 
 Rows of the specification:
 
 | Row | Limit | Worst (corner) | Range over corners | View | Bench |
 |---|---|---|---|---|---|
-| DC error of sqdiv, 10 to 30 uA, Id = 10 uA | at most 5% | 3.92% (ff_hot) | 2.01 to 3.92% | schematic, core extracted | `sd_dc` |
-| RMS error at tt, 1 MHz sine of 20 uA peak | within 5% | -0.11% (tt) | | schematic, core extracted | `wake` |
-| RMS error, 1 MHz sine of 20 uA peak | within 5% | -0.98% (ff_cold) | -0.98 to -0.11% | schematic, core extracted | `wake` |
-| Settling to 2% after enable | at most 25 us | 7.23 us (ss_hot) | 3.95 to 7.23 us | schematic, core extracted | `wake` |
-| Ripple, peak to peak over mean | at most 4% | 2.71% (ff_cold) | 1.06 to 2.71% | schematic, core extracted | `wake` |
-| Supply current with the sine | at most 150 uA, tt | 134.8 uA (tt) | | schematic, core extracted | `wake` |
-| Power-down current | at most 100 nA, ff_hot | 90.3 nA (ff_hot) | | schematic, core extracted | `pd` |
-| Divisor floor current | at most 70.7 nA | 46.7 nA (ff_cold) | 40.5 to 46.7 nA | schematic | `floor` |
-| Filter time constant | at least 4 us | 4.45 us (ff_cold) | 4.45 to 6.97 us | schematic | `lpf` |
-| Least phase margin, every loop | at least 45 deg | 51.0 deg (ff_cold) | 51.0 to 60.4 deg | schematic, core extracted | `stab` |
-| Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 6.92 us (ss_hot) | 6.34 to 6.92 us | schematic, core extracted | `start` |
-| RMS error at 3 MHz (stretch) | within 5% | -42.8% (ss_cold), missed | -42.8 to -2.39% | schematic, core extracted | `wake3m` |
-| Mismatch sigma of the DC error at 15 uA (stretch) | at most 2% | 5.92% at tt (30 samples), missed | | schematic, core extracted | `sd_dc` |
-| Square-wave duty error, 15 uA unipolar, 50 to 90% | at most 5% | 3.11% (ff_cold) | 2.37 to 3.11% | model | `model` |
-| Model against transistors, RMS output of the 20 uA sine | at most 2% | 0.36% (tt) | 0.07 to 0.36% | model | `model` |
+| DC error of sqdiv, 10 to 30 uA, Id = 10 uA (\*) | at most 5% | 4.11% (ss_hot) | 2.01 to 4.11% | schematic, core extracted | `sd_dc` |
+| RMS error at tt, 1 MHz sine of 20 uA peak | within 5% | -0.49% (tt) | | schematic, core extracted | `wake` |
+| RMS error, 1 MHz sine of 20 uA peak | within 5% | -1.55% (ff_cold) | -1.55 to -0.49% | schematic, core extracted | `wake` |
+| Settling to 2% after enable | at most 25 us | 9.32 us (ss_hot) | 6.84 to 9.32 us | schematic, core extracted | `wake` |
+| Ripple, peak to peak over mean | at most 4% | 0.59% (ff_cold) | 0.20 to 0.59% | schematic, core extracted | `wake` |
+| Supply current with the sine | at most 150 uA, tt | 135.9 uA (tt) | | schematic, core extracted | `wake` |
+| Power-down current | at most 100 nA, ff_hot | 92.3 nA (ff_hot) | | schematic, core extracted | `pd` |
+| Divisor floor current (\*) | at most 70.7 nA | 46.6 nA (ff_cold) | 40.5 to 46.6 nA | schematic | `floor` |
+| Filter time constant | at least 4 us | 4.40 us (ff_cold) | 4.40 to 6.92 us | schematic | `lpf` |
+| Least phase margin, every loop | at least 45 deg | 51.0 deg (ff_cold) | 51.0 to 60.2 deg | schematic, core extracted | `stab` |
+| Start-up with EN tied to VDD, from VDD at 90% | at most 25 us | 7.10 us (ss_hot) | 5.12 to 7.10 us | schematic, core extracted | `start` |
+| RMS error at 3 MHz (stretch) | within 5% | -42.8% (ss_cold), missed | -42.8 to -2.61% | schematic, core extracted | `wake3m` |
+| Mismatch sigma of the DC error at 15 uA (stretch) (\*) | at most 2% | 5.92% at tt (30 samples), missed | | schematic, core extracted | `sd_dc` |
+| Square-wave duty error, 15 uA unipolar, 50 to 90% | at most 5% | 3.09% (ss_cold) | 2.53 to 3.09% | model | `model` |
+| Model against transistors, RMS output of the 20 uA sine | at most 2% | 0.35% (ss_cold) | 0.05 to 0.35% | model | `model` |
 
-Own rows of `signoff/legrms.toml`, each guarding a finding of the design review:
+Own rows of the 1 MHz band (\* from the run on commit 4cf10a3):
 
 | Row | Limit | Worst (corner) | Range over corners | View | Bench |
 |---|---|---|---|---|---|
-| Settling of a sine that starts 35 us after enable | at most 25 us | 12.4 us (ff_hot) | 7.8 to 12.4 us | schematic, core extracted | `quiet` |
-| RMS error of that sine | within 5% | -0.98% (ff_cold) | -0.98 to -0.11% | schematic, core extracted | `quiet` |
-| Largest 1 us mean of IOUT after enable, over its final value | at most 20% | 3.96% (ss_hot) | 0.00 to 3.96% | schematic, core extracted | `wake` |
-| RMS error, 10 and 30 uA peak | within 5% | -3.70% (ss_hot, 30 uA) | -3.70 to +1.85% | schematic, core extracted | `wake` |
-| RMS error, 5 uA peak | within 5% | -37.0% (ff_hot), missed, out of reach | -37.0 to +0.69% | schematic, core extracted | `wake5` |
-| Settling, 10 and 30 uA peak | at most 25 us | 20.2 us (ff_hot, 10 uA) | 6.8 to 20.2 us | schematic, core extracted | `wake` |
-| Mismatch sigma of the RMS error, 16 samples at tt | at most 2.5% | 1.77% | | schematic, core extracted | `wake` |
+| Settling of a sine that starts 35 us after enable | at most 25 us | 11.7 us (ss_hot) | 7.2 to 11.7 us | schematic, core extracted | `quiet` |
+| RMS error of that sine | within 5% | -1.55% (ff_cold) | -1.55 to -0.49% | schematic, core extracted | `quiet` |
+| Largest 1 us mean of IOUT after enable, over its final value | at most 20% | 7.31% (tt) | 2.15 to 7.31% | schematic, core extracted | `wake` |
+| RMS error, 10 and 30 uA peak | within 5% | -4.19% (ff_hot, 10 uA) | -4.19 to +1.45% | schematic, core extracted | `wake` |
+| RMS error, 5 uA peak | within 5% | -37.7% (ff_hot), missed, out of reach | -37.7 to +0.28% | schematic, core extracted | `wake5` |
+| Settling, 10 and 30 uA peak | at most 25 us | 19.7 us (ss_hot, 10 uA) | 5.2 to 19.7 us | schematic, core extracted | `wake` |
+| Ripple of a 0.5 MHz sine | at most 4% | 2.75% (ff_cold) | 1.20 to 2.75% | schematic, core extracted | `wake` |
+| Mismatch sigma of the RMS error, 16 samples at tt | at most 2.5% | 1.38% | | schematic, core extracted | `wake` |
 | Share of those 16 samples within 5% | at least 0.93 | 1.00 (16 of 16) | | schematic, core extracted | `wake` |
-| DC error of sqdiv at 1.08 and 1.32 V, every corner | at most 5% | 4.73% (ss_hot, 1.32 V) | 1.78 to 4.73% | schematic, core extracted | `sd_dc` |
-| Power-down current at every corner | at most 100 nA | 90.3 nA (ff_hot) | 0.92 to 90.3 nA | schematic, core extracted | `pd` |
-| Supply-good threshold, IREF 8 to 12 uA | at most 0.98 V | 0.946 V (ss_hot, 12 uA) | 0.70 to 0.95 V | schematic | `good` |
-| Supply current with IREF at 12 uA (\*) | at most 150 uA, tt | 142.0 uA (tt) | | schematic, core extracted | `wake` |
-| Settling of the 10 uA sine at ff_hot and 1.08 V (\*) | at most 25 us | 18.2 us (ff_hot) | | schematic, core extracted | `wake` |
-| RMS error, bipolar square of the crest set, 20 ns edges | within 5% | -14.98% (ss_hot), missed, out of reach | -14.98 to -0.36% | schematic, core extracted | `square` |
+| DC error of sqdiv at 1.08 and 1.32 V, every corner (\*) | at most 5% | 4.74% (ss_hot, 1.32 V) | 1.78 to 4.74% | schematic, core extracted | `sd_dc` |
+| Power-down current at every corner | at most 100 nA | 92.3 nA (ff_hot) | 0.96 to 92.3 nA | schematic, core extracted | `pd` |
+| Supply-good threshold, IREF 8 to 12 uA (\*) | at most 0.98 V | 0.946 V (ss_hot, 12 uA) | 0.70 to 0.95 V | schematic | `good` |
+| Supply current with IREF at 12 uA | at most 150 uA, tt | 143.3 uA (tt) | | schematic, core extracted | `wake` |
+| Settling of the 10 uA sine at ff_hot and 1.08 V | at most 25 us | 16.9 us (ff_hot) | | schematic, core extracted | `wake` |
+| RMS error, bipolar square of the crest set, 20 ns edges | within 5% | -15.19% (ss_hot), missed, out of reach | -15.19 to -1.74% | schematic, core extracted | `square` |
 
-(\*) Rows kept from the crossing runs.
+Own rows of the 100 kHz band, every corner unless the limit names one:
 
-The verdict of `signoff/legrms.toml` is `SIGNOFF OPEN`: everything that fails is on `signoff/pending`. The stretch rows gate nothing. Its two planted faults are `tests/cases/faults/spill_to_ground.patch` (the spill path returned to VSS instead of the excess master), judged by the `quiet` settling row, and `tests/cases/faults/output_mirror_fingers.patch` (the output mirror drawn with 12 fingers instead of 16), judged by the model's square-wave row. The run above caught both. The spill fault leaves the converter dead at ff_cold and ff_hot, where the quiet sine reads about -96% and never settles (design notes, section Sign-off run time).
+| Row | Limit | Worst (corner) | Range over corners | View | Bench |
+|---|---|---|---|---|---|
+| Filter time constant with BAND high (`band_tau`) | at least 40 us | 43.4 us (ff_cold) | 43.4 to 66.3 us | schematic | `lpf` |
+| RMS error, 100 kHz sine of 20 uA peak (`band_rms`) | within 5% | +1.26% (ss_hot) | -0.93 to +1.26% | schematic, core extracted | `band` |
+| RMS error, 10 and 30 uA peak (`band_range_rms`) | within 5% | -3.46% (ff_hot, 10 uA) | -3.46 to +2.68% | schematic, core extracted | `band` |
+| Ripple at 100 kHz (`band_ripple`) | at most 4% | 0.88% (ff_hot) | 0.46 to 0.88% | schematic, core extracted | `band` |
+| Ripple at 50 kHz (`band_ripple_50k`) | at most 4% | 3.21% (ff_cold) | 1.76 to 3.21% | schematic, core extracted | `band50k` |
+| Settling from enable, 20 uA peak (`band_settle`) | at most 250 us | 48.6 us (ss_hot) | 23.3 to 48.6 us | schematic, core extracted | `band` |
+| Settling from enable, 10 and 30 uA peak (`band_range_settle`) | at most 250 us | 176.4 us (ss_hot, 10 uA) | 57.6 to 176.4 us | schematic, core extracted | `band` |
+| Supply current (`band_supply`) | at most 150 uA, tt | 133.5 uA (tt) | | schematic, core extracted | `band` |
+| Power-down current with BAND high (`band_pd`) | at most 100 nA | 92.7 nA (ff_hot) | 0.96 to 92.7 nA | schematic, core extracted | `pd` |
+| Change of band with the 1 MHz sine, 1 us means (`band_switch`) | at most 5% | 3.55% (ff_cold) | 2.93 to 3.55% | schematic, core extracted | `switch` |
+| Model against transistors in the band (`band_agreement`) | at most 2% | 1.65% (ss_hot) | 0.00 to 1.65% | model | `model` |
 
-Mismatch. In 16 samples at tt the RMS error spreads from -2.45% to +2.92% (mean +0.66%), and every sample is within 5%. The run before the preset change read -3.32 to +1.73% on the same seeds, although the change touches no matched device; we have not traced the difference. The followers run in weak inversion over sinks built from strings of bias units, and the loop devices, the 3·Id sinks and the output copies were enlarged, after a table of contributions by device group (design notes, section Matching and the supply range).
+The planted faults of `signoff/legrms.toml` are `spill_to_ground` (row `quiet_settle`), `output_mirror_fingers` (row `square_duty`, through the model) and `band_slow_fingers` (two fingers of the slow filter device, row `band_tau`). On a patched scratch copy the last reads band_tau 32.0 us at ff_cold and 40.06 us at tt (`signoff sim signoff/legrms.toml lpf --corner tt,ff_cold`), so it is caught at ff_cold.
+
+Mismatch. In 16 samples at tt the RMS error of the 1 MHz sine spreads from -2.77% to +2.34%, and every sample is within 5%. In the 100 kHz band the same seeds give -1.93 to +3.81% (sigma 1.55%, a scratch row on commit 71e7d60). The followers run in weak inversion over sinks built from strings of bias units, and the loop devices, the 3·Id sinks and the output copies were enlarged, after a table of contributions by device group (design notes, section Matching and the supply range).
 
 Margins at tt, same run:
 
 | Figure | tt | Target |
 |---|---|---|
-| Supply current with the 1 MHz sine | 134.8 uA | at most 135 uA |
-| RMS error over the corners | -0.98 to -0.11% | within 2.5% |
+| Supply current with the 1 MHz sine | 135.9 uA | at most 135 uA |
+| RMS error over the corners | -1.55 to -0.49% | within 2.5% |
 | Least phase margin | 51.0 deg (ff_cold) | at least 50 deg |
-| Filter time constant | 5.55 us | |
-| Settling to 2% | 3.95 us | |
+| Filter time constant | 5.50 us | |
+| Settling to 2% | 8.28 us | |
 
 ## Drawn core
 
@@ -159,7 +174,7 @@ make records                     # long sweeps and the crest set on transistors,
 make datasheet                   # the datasheet's plots and tables, from make signoff and make records
 ```
 
-`.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`. It takes about 55 minutes on 8 cores.
+`.ci/run` installs the Python packages, runs `make test` and prints `signoff/pending`. Its last run, on commit acb156e, took 78 minutes on 8 cores and was not a whole run (design notes, section Sign-off run time); a whole run is expected to take longer.
 
 ## Layout of the repository
 

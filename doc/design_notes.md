@@ -96,6 +96,7 @@ The band shares C_F. In the 100 kHz band nine of the ten common-gate units from 
 - **A change of band moved IOUT by 7.5 to 8.0%.** The first trim copy was switched on with its drain, and at a change to the 100 kHz band the charge of its channels went onto GOUT, which sits behind 1.5 MOhm in that band. The 1 us mean of IOUT stood 7.9% above its final value and fell back with the output pole's time constant (`switch` at the five corners, schematic blocks with the extracted core). The copy now conducts in both bands and its drain is steered to VSS in the 1 MHz band, and the same run at tt reads 3.33%, of which 3.0 points are the trim and 0.3 points the band's ratio.
 - **Mismatch in both bands.** Over 16 fixed-seed samples at tt the 1 MHz sine reads -2.77 to +2.34% with a sigma of 1.38%, all 16 within 5% (`signoff sim signoff/legrms.toml wake --corner tt --samples 16`), and the 100 kHz sine in the 100 kHz band reads -1.93 to +3.81% with a sigma of 1.55% (a scratch row of 16 samples on `benches/band.sp`, same seeds), both on commit 71e7d60 with schematic blocks and the extracted core. The 1:9 split of the common-gate stage and the trim copy add little to the spread of the 1 MHz band.
 - **Three decks kept the old port lists.** The `sd_dc`, `floor` and `good` decks instantiate `lpf` and `wake` on their own, and they were not given the new ports, so in the clean-clone run of `.ci/run` on commit acb156e every run of `sd_dc_error`, `sd_mismatch`, `sd_dc_supply`, `divisor_floor` and `supply_good` stopped with "Too few parameters for subcircuit". They tie the lpf to the 1 MHz band (FAST to ENA, SLOW to ENB) and BAND to VSS now, and a script that counted the ports of every instance of our cells in the tracked files found no other.
+- **The output-mirror fault no longer applied.** `tests/cases/faults/output_mirror_fingers.patch` was made again for the band's lpf before the trim copy was added below the output mirror, so its context no longer matched and `signoff run` reported the fault as an error in the same clean-clone run. It is made again from the present cell, and `git apply --check` passes for every fault patch.
 - **The band runs stopped at the end of the preset.** With the step limited to 50 ns at 100 kHz, ngspice stopped for too small a step about 3.8 us after EN (ss_hot at 20 uA peak with a 20 ns first step, tt at 10 uA peak with a 2 ns first step, "trouble with node inn"). Allowing 100 Newton iterations a step did not help. A tighter truncation error (`option trtol=1` in the band decks) passes both, with 20% more steps.
 
 ## Layout
@@ -361,6 +362,8 @@ This follows from the cell's levels. D1 sits one loop VSG below SA and one gate-
 - **CI with the square bench.** With the `square` bench and the `wake_overshoot` row added, `.ci/run` on a clean clone of commit f072e1e took 3192 s (53 minutes), the specification rows 2286 s and the planted faults 795 s, while up to eight transistor runs of the records shared the machine for its first 18 minutes.
 
 - **stab with the lpf loops.** The three decks of the 100 kHz band and the filter loop in the 1 MHz decks lengthen `stab` from 93 to 148 s a corner to 120 to 223 s (tt 144 to 162 s, ss_cold 148 to 223 s, ss_hot 93 to 120 s, ff_cold 129 to 174 s, ff_hot 102 to 168 s). These are single-corner runs of `signoff sim signoff/legrms.toml stab --corner C --samples 0 -j 1`, the bench running two ngspice processes, on a machine shared with other runs. An earlier run of the new bench at tt took 194 s, so the load alone moves these times by some tens of seconds.
+
+- **CI with the 100 kHz band.** `.ci/run` on a clean clone of commit acb156e took 4689 s (78 minutes) on 8 cores, and for its last 7 minutes it shared the machine with up to five ngspice runs of ours (the reruns of the three mended decks). It failed, and it ran short of a whole run: the `sd_dc`, `floor` and `good` decks stopped at once, and the `output_mirror_fingers` fault, which reruns the model bench at five corners, did not run. The model bench now takes 6.4 to 8.2 minutes a corner with its run in the 100 kHz band, and `band` (15 runs of 300 us), `band50k`, `switch` (75 us at 5 ns steps) and `wake` at 500 kHz add about 25 runs. A whole run is therefore expected to exceed the 75 minutes that the band was given. The cheapest mends are a shorter `switch` run and a fault on a shorter row than `square_duty`; neither is made yet.
 
 | Run | Time, 5 ns (2 ns) | RMS error, 5 ns (2 ns) | Ripple, 5 ns (2 ns) | Settling, 5 ns (2 ns) |
 |---|---|---|---|---|
