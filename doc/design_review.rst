@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 19
      - At the start of the preset the replica's gate slews from VDD while its 15 uA sink already pulls the filter node, so FILT undershoots by 0.24 V and IOUT reaches 20.4 uA at ff_cold for about 0.5 us.
      - medium
-     - The replica now starts with PULSE, and the switch waits on a delay node discharged by an NMOS unit, so it closes about 0.54 us later (tt) on a replica node that has settled. RD carries 3 pF, which stops the replica ringing while the switch is open, and the replica follower runs at twice its bias, so RG comes down from VDD in about 0.2 us. The largest 1 us mean of IOUT after EN is 0.0 to 4.0% over its final value at the five corners, against 0.0 to 50.1% before.
+     - The replica now starts with PULSE, and the switch waits on a delay node discharged by an NMOS unit, so it closes about 0.54 us later (tt) on a replica node that has settled. RD carries 3 pF, which stops the replica ringing while the switch is open, and the replica follower runs at twice its bias, so RG comes down from VDD in about 0.2 us. The largest 1 us mean of IOUT after EN is 0.0 to 4.0% over its final value at the five corners, against 0.0 to 50.1% before. With the lpf of the 100 kHz band (a larger common-gate stage and the output pole) it is 2.2 to 7.3% (the clean-clone run of ``.ci/run`` on commit acb156e).
      - own row ``wake_overshoot`` (``wake.overshoot_pct``) at every corner
    * - 20
      - The output noise of the reading was not known, and ngspice's devices are silent in transient.
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - 22
      - Mismatch: in 16 fixed-seed samples of ``wake`` at tt the RMS error spread from -11.7 to +24.7% (σ 9.92%), so 3 of 16 parts met the 5% row untrimmed, and the DC error at 15 uA had σ 23.1%. The squared term is 1/k² of the loop current, so ratio errors between the common-mode and Id_core paths are multiplied by 9.
      - high
-     - The contribution table was measured again (followers and their sinks 77% of the DC variance). Followers of 400 and 200 um2 in weak inversion over sinks of four bias units in series, loop devices of 84 um2, 3·Id sinks of 756 um2, and the master and its copies of 0.3/7 um units. The units are smaller than the 8 um2 of decision 14, because the master's node must stay fast for the common-mode loop. The pedestal is returned into VX, the escape current enters VX through mirrors, and the loops are compensated again. In the whole ``make signoff`` on commit a4e19da (extracted core) the 16 samples read -3.32 to +1.72% with σ 1.46%, all 16 within 5%. The DC error at 15 uA has σ 5.92% (stretch target 2%, missed).
+     - The contribution table was measured again (followers and their sinks 77% of the DC variance). Followers of 400 and 200 um2 in weak inversion over sinks of four bias units in series, loop devices of 84 um2, 3·Id sinks of 756 um2, and the master and its copies of 0.3/7 um units. The units are smaller than the 8 um2 of decision 14, because the master's node must stay fast for the common-mode loop. The pedestal is returned into VX, the escape current enters VX through mirrors, and the loops are compensated again. In the whole ``make signoff`` on commit a4e19da (extracted core) the 16 samples read -3.32 to +1.72% with σ 1.46%, all 16 within 5%. In the clean-clone run on commit acb156e they read -2.77 to +2.34% with σ 1.38%. The DC error at 15 uA has σ 5.92% (stretch target 2%, missed).
      - own rows ``rms_mismatch`` and ``rms_yield`` (16 samples of ``wake`` at tt); ``sd_mismatch`` (stretch, printed)
    * - 23
      - DC error across the supply and temperature range: 4.67% at ff_hot and 5.82% at ff, 85 C, 1.08 V, almost all zero-input offset, and 5.17% and 5.09% with IREF at 12 uA.

@@ -116,6 +116,18 @@ The lag fit, same runs:
 
 With BAND high the lpf keeps its filter node, its 20 pF and its copies, so the model keeps its equations and swaps only the lpf tables of the band (`band="100k"`). The squarer, its lag and the floor are shared, because the sqdiv and floor runs do not depend on the band. The figures below come from one model bench run a corner on commit 3c66f05 (`signoff sim signoff/legrms.toml model --corner C --samples 0 --out build/signoff/model2_C`, one corner at a time), fitted from schematic blocks with the extracted core. The transistor figures come from the bench's own top runs, also schematic with the extracted core.
 
+The tables of this section come from commit 3c66f05, before the 100 kHz band's output was trimmed 3% higher. The clean-clone run of `.ci/run` on commit acb156e, with the trim, gives these figures of the same bench:
+
+| Corner | RMS error, model | RMS error, transistors | band_agree_pct | tau, 100 kHz band | tau_o, 100 kHz band | g_o, 100 kHz band |
+|---|---|---|---|---|---|---|
+| tt | -0.69% | -0.09% | 0.60 | 53.6 us | 3.87 us | 0.9700 |
+| ss_cold | -0.88% | -0.18% | 0.69 | 53.1 us | 5.35 us | 0.9668 |
+| ss_hot | -0.41% | +1.26% | 1.65 | 66.1 us | 4.09 us | 0.9720 |
+| ff_cold | -1.48% | -0.93% | 0.56 | 43.2 us | 3.35 us | 0.9688 |
+| ff_hot | -0.83% | -0.84% | 0.00 | 53.6 us | 2.56 us | 0.9742 |
+
+The trim moves the model and the transistors alike, so the agreement is the same to the printed digits.
+
 The fit at 7.07 uA of filter current:
 
 | Corner | tau, 1 MHz band | tau, 100 kHz band | tau_o, 1 MHz band | tau_o, 100 kHz band | g_o, 1 MHz / 100 kHz | g_d, 1 MHz / 100 kHz |
