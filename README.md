@@ -105,7 +105,7 @@ Own rows of the 100 kHz band, every corner unless the limit names one:
 | Change of band with the 1 MHz sine, 1 us means (`band_switch`) | at most 5% | 3.55% (ff_cold) | 2.93 to 3.55% | schematic, core extracted | `switch` |
 | Model against transistors in the band (`band_agreement`) | at most 2% | 1.65% (ss_hot) | 0.00 to 1.65% | model | `model` |
 
-The planted faults of `signoff/legrms.toml` are `spill_to_ground` (row `quiet_settle`), `output_mirror_fingers` (row `square_duty`, through the model) and `band_slow_fingers` (two fingers of the slow filter device, row `band_tau`). On a patched scratch copy the last reads band_tau 32.0 us at ff_cold and 40.06 us at tt (`signoff sim signoff/legrms.toml lpf --corner tt,ff_cold`), so it is caught at ff_cold.
+The planted faults of `signoff/legrms.toml` are `spill_to_ground` (row `quiet_settle`), `output_mirror_fingers` (row `square_duty`, through the model) and `band_slow_fingers` (two fingers of the slow filter device, row `band_tau`). In `signoff run signoff/legrms.toml --only faults` on commit b851377 each is caught: `quiet_settle` has no settling time at ff_cold and ff_hot, `square_duty` reads 26.7 to 27.3% at every corner, and `band_tau` reads 32.0 us at ff_cold and 39.97 us at ss_cold (40.06 to 50.0 us elsewhere), so the band's fault is caught at two corners only. That run was stopped before its clean reference pass ended and printed no verdict.
 
 Mismatch. In 16 samples at tt the RMS error of the 1 MHz sine spreads from -2.77% to +2.34%, and every sample is within 5%. In the 100 kHz band the same seeds give -1.93 to +3.81% (sigma 1.55%, a scratch row on commit 71e7d60). The followers run in weak inversion over sinks built from strings of bias units, and the loop devices, the 3·Id sinks and the output copies were enlarged, after a table of contributions by device group (design notes, section Matching and the supply range).
 
