@@ -52,21 +52,19 @@ def window_means(time, values, start, window=MEAN_WINDOW):
     return starts, (integral(time, values, starts + window) - integral(time, values, starts)) / window
 
 
+def crossings(time, values, level, rises_only=False):
+    """Times at which the waveform passes through level, either way or rising only."""
+    above = values >= level
+    passes = np.flatnonzero((~above[:-1] & above[1:]) if rises_only else (above[:-1] != above[1:]))
+    return [float(time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i])) for i in passes]
+
+
 def rising(time, values, level, last=False):
     """First time the waveform rises through level, or None; the last time if last is set."""
-    above = values >= level
-    rises = np.flatnonzero(~above[:-1] & above[1:])
-    if rises.size == 0:
+    rises = crossings(time, values, level, rises_only=True)
+    if not rises:
         return None
-    i = rises[-1] if last else rises[0]
-    return float(time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i]))
-
-
-def crossings(time, values, level):
-    """Times at which the waveform passes through level, either way."""
-    above = values >= level
-    passes = np.flatnonzero(above[:-1] != above[1:])
-    return [float(time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i])) for i in passes]
+    return rises[-1] if last else rises[0]
 
 
 def settling(time, values, final, start):

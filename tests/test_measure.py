@@ -280,3 +280,36 @@ def test_command_fails(tmp_path, case, arguments, message):
     assert done.stdout == ""
     assert done.stderr.startswith("measure: ") and done.stderr.count("\n") == 1
     assert message in done.stderr
+
+
+def test_switch_pct_takes_the_largest_mean_after_each_change_of_band():
+    time = np.linspace(0, 50e-6, 50001)
+    iout = np.full_like(time, 7e-6)
+    iout[(time >= 20e-6) & (time < 22e-6)] = 7.7e-6      # +10% for 2 us after BAND rises
+    iout[(time >= 30e-6) & (time < 31e-6)] = 6.65e-6     # -5% for 1 us after BAND falls
+    wave = {
+        "time": time,
+        "iout": iout,
+        "isig": 14e-6 * np.sin(2 * np.pi * 1e6 * time),
+        "vdd": np.full_like(time, 1.2),
+        "idd": np.full_like(time, 100e-6),
+        "en": np.where(time >= 1e-6, 1.2, 0.0),
+        "band": np.where((time >= 20e-6) & (time < 30e-6), 1.2, 0.0),
+    }
+    figures = converter(wave, 50e-6)
+    assert figures["switch_pct"] == pytest.approx(10, abs=0.05)
+
+
+def test_a_band_that_never_changes_is_an_error():
+    time = np.linspace(0, 40e-6, 4001)
+    wave = {
+        "time": time,
+        "iout": np.full_like(time, 7e-6),
+        "isig": 14e-6 * np.sin(2 * np.pi * 1e6 * time),
+        "vdd": np.full_like(time, 1.2),
+        "idd": np.full_like(time, 100e-6),
+        "en": np.where(time >= 1e-6, 1.2, 0.0),
+        "band": np.zeros_like(time),
+    }
+    with pytest.raises(MeasureError, match="band never passes"):
+        converter(wave, 40e-6)

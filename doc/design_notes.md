@@ -97,6 +97,7 @@ The band shares C_F. In the 100 kHz band nine of the ten common-gate units from 
 - **Mismatch in both bands.** Over 16 fixed-seed samples at tt the 1 MHz sine reads -2.77 to +2.34% with a sigma of 1.38%, all 16 within 5% (`signoff sim signoff/legrms.toml wake --corner tt --samples 16`), and the 100 kHz sine in the 100 kHz band reads -1.93 to +3.81% with a sigma of 1.55% (a scratch row of 16 samples on `benches/band.sp`, same seeds), both on commit 71e7d60 with schematic blocks and the extracted core. The 1:9 split of the common-gate stage and the trim copy add little to the spread of the 1 MHz band.
 - **Three decks kept the old port lists.** The `sd_dc`, `floor` and `good` decks instantiate `lpf` and `wake` on their own, and they were not given the new ports, so in the clean-clone run of `.ci/run` on commit acb156e every run of `sd_dc_error`, `sd_mismatch`, `sd_dc_supply`, `divisor_floor` and `supply_good` stopped with "Too few parameters for subcircuit". They tie the lpf to the 1 MHz band (FAST to ENA, SLOW to ENB) and BAND to VSS now, and a script that counted the ports of every instance of our cells in the tracked files found no other.
 - **The output-mirror fault no longer applied.** `tests/cases/faults/output_mirror_fingers.patch` was made again for the band's lpf before the trim copy was added below the output mirror, so its context no longer matched and `signoff run` reported the fault as an error in the same clean-clone run. It is made again from the present cell, and `git apply --check` passes for every fault patch.
+- **Left as they are.** The model bench writes its own 100 kHz top deck (`model/bench.py`, `band_deck`), which repeats the circuit and the run of `benches/band.sp` and `benches/band.inc`. Benches share no results, so the run itself is needed twice, but the deck could include `benches/band.inc`; that was not done because it needs the model bench run again at every corner. The 3% trim of the 100 kHz band compensates at the output for the squarer's lag at 1 MHz, to which the 1 MHz band's output mirror is centred. Mending the lag in the squarer would remove both the trim and the 3% step at a change of band; it is not attempted here.
 - **The band runs stopped at the end of the preset.** With the step limited to 50 ns at 100 kHz, ngspice stopped for too small a step about 3.8 us after EN (ss_hot at 20 uA peak with a 20 ns first step, tt at 10 uA peak with a 2 ns first step, "trouble with node inn"). Allowing 100 Newton iterations a step did not help. A tighter truncation error (`option trtol=1` in the band decks) passes both, with 20% more steps.
 
 ## Layout
