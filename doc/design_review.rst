@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Rows 17 to 21 were found while the model, the noise estimate and the records were built. Rows 22 to 25 are the review of the converter with its core drawn (held on commit c40894c), and rows 22 and 23 were answered by the resizing recorded in the design notes, section Matching and the supply range. Rows 26 to 29 were found when the crest-factor set, the unipolar square and the 3 MHz sine were run on transistors, and rows 30 to 33 when the 100 kHz band was built. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by arithmetic and found the faults below. A second reading of the plan and the specification added the source-wiring case (row 8), and a review of the first whole converter added rows 9 to 16. Rows 17 to 21 were found while the model, the noise estimate and the records were built. Rows 22 to 25 are the review of the converter with its core drawn (held on commit c40894c), and rows 22 and 23 were answered by the resizing recorded in the design notes, section Matching and the supply range. Rows 26 to 29 were found when the crest-factor set, the unipolar square and the 3 MHz sine were run on transistors, rows 30 to 33 when the 100 kHz band was built, and row 34 when other signal sources were run. Each case is covered by a bench of ``signoff/legrms.toml`` or by a recorded run, as the last column says. Figures that a bench prints but no limit gates are marked "printed". Unless a row names a scratch run, the figures of rows 9 to 16 come from ``make signoff`` on the circuit of commit ae1b441, with the blocks as schematics and ``tl_core`` extracted.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - Not changed. More headroom would come from a lower OUT level or a larger follower shift in the lpf. It was not tried.
      - ``stab`` at every corner (printed ``pm_filt100k_*``, ``pm_fd100k_*``); ``band`` at ss_hot
+   * - 34
+     - Common-mode input current reads as signal and more source resistance raises the DC error: other sources miss the DC error and RMS rows.
+     - medium
+     - Documents require a floating 100 kOhm source across the pins.
+     - unrecorded scratch ``sd_dc`` and top runs

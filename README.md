@@ -35,7 +35,7 @@ The converter is implicit. A two-quadrant squarer/divider on an electronically s
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | input | differential signal current, positive into INP |
+| INP, INN | input | differential signal current, positive into INP, from a floating source of 100 kOhm across the pins, with no common-mode current |
 | IREF | input | 10 uA reference, sourced into the pin |
 | EN | input | high is on, low is power-down (INP and INN are then clamped to VSS) |
 | BAND | input | low is the 1 MHz band, high the 100 kHz band; CMOS level, ignored in power-down |

@@ -12,7 +12,7 @@ The IP has no synthesised logic. Its sequencing (enable buffer, supply-good flag
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
-| INP, INN | input | differential signal current, positive into INP, from a source of at least 100 kOhm |
+| INP, INN | input | differential signal current, positive into INP, from a floating source of 100 kOhm across the pins, which carries no common-mode current |
 | IREF | input | 10 uA reference, sourced into the pin |
 | EN | input | CMOS level, high is on, low is power-down (INP and INN are then clamped to VSS) |
 | BAND | input | CMOS level, low is the 1 MHz band, high the 100 kHz band; ignored in power-down, where it draws no current even when left open |
@@ -39,6 +39,9 @@ The squarer reads about 3 points lower at 100 to 300 kHz than at 1 MHz, so the 1
 | Reference current | 10 uA (the supply-good threshold is checked at 8 to 12 uA) |
 | Signal | 1 MHz nominal, 5 to 30 uA peak sine; 3 MHz is a stretch row; 50 kHz to 0.5 MHz in the 100 kHz band |
 | Load | NMOS diode 4/1 um through a 0 V source |
+| Signal source | a floating source of 100 kOhm across the pins, which carries no common-mode current |
+
+Common-mode current into INP and INN is read as signal. A source whose resistors return the pins to a fixed level therefore misses the DC error and RMS rows, and a source of more than 100 kOhm misses the DC error row at ss, 85 C.
 
 ## Characteristics
 
